@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------
+# Makefile: build, test and sign off borrow-chain
+# ----------------------------------------------------------------
+
+# Settings
+PYTHON_EXE ?= python3
+CELLS      ?= bo_fa_1 bo_maj3_1
+MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC       = magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD       = $(abspath build)
+
+MAKEFLAGS   += --no-print-directory
+SHELL       := bash
+.SHELLFLAGS := -e -o pipefail -c
+
+ifeq ($(strip $(PDK_ROOT)),)
+ifneq ($(filter-out clean views,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is not set. Export it as the folder that holds ihp-sg13g2)
+endif
+endif
+
+# signoff runs its own make in a copy of the project, so it is started
+# without this make's flags and command-line variables.
+SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff
+
+LAYOUT_CELLS = $(addprefix layout-,$(CELLS))
+cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
+
+# Magic exits with status 0 when its script is missing or stops on an
+# uncaught Tcl error, so the script is looked for first and the log is
+# searched afterwards for the message Magic prints on such an error.
+script_check = test -f $(1) || { echo "$(1) is missing" >&2; exit 1; }
+log_check    = ! grep -q '^Error parsing' $(1) || { echo "Tcl error, see $(1)" >&2; exit 1; }
+
+.PHONY: all template layout $(LAYOUT_CELLS) extract views signoff unit test clean
+
+# ----------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------
+all:
+	$(MAKE) template
+	$(MAKE) layout
+	$(MAKE) extract
+
+template:
+	@mkdir -p build
+	$(PYTHON_EXE) tech/measure_template.py --compare tech/template.tcl > build/template.txt \
+	    || { cat build/template.txt; exit 1; }
+
+layout: $(LAYOUT_CELLS)
+
+# Old views are removed first, so a run that writes nothing fails the check below.
+$(LAYOUT_CELLS): layout-%:
+	@rm -rf build/work/$* $(call cell_views,$*)
+	@mkdir -p build/work/$* build/mag build/gds build/lef
+	@$(call script_check,layout/lib/build.tcl)
+	cd build/work/$* && CELL=$* BUILD=$(BUILD) PDK=ihp-sg13g2 \
+	    $(MAGIC) $(abspath layout/lib/build.tcl) < /dev/null 2>&1 | tee magic.log
+	@$(call log_check,build/work/$*/magic.log)
+	@for view in $(call cell_views,$*); do \
+	    test -s $$view || { echo "layout: $$view was not written" >&2; exit 1; }; \
+	done
+
+extract:
+	$(SIGNOFF) extract signoff/bo_stdcell.toml
+
+views:
+	@mkdir -p lef
+	cp build/lef/*.lef lef/
+
+# ----------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------
+signoff:
+	$(SIGNOFF) run signoff/bo_stdcell.toml
+
+unit:
+	$(PYTHON_EXE) -m pytest -q tests
+	@mkdir -p build
+	@$(call script_check,tests/layout/all.tcl)
+	$(MAGIC) tests/layout/all.tcl < /dev/null 2>&1 | tee build/unit_magic.log
+	@$(call log_check,build/unit_magic.log)
+
+# Each step is a make of its own, so that a step fails the whole and
+# its CPU time is printed. JOBS sets the layout step's parallel runs.
+test:
+	@scripts/cputime unit $(MAKE) unit
+	@scripts/cputime template $(MAKE) template
+	@scripts/cputime layout $(MAKE) $(if $(JOBS),-j$(JOBS) --output-sync=target) layout
+	@scripts/cputime extract $(MAKE) extract
+	@scripts/cputime signoff $(MAKE) signoff
+
+clean:
+	rm -rf build

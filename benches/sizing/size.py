@@ -1,0 +1,593 @@
+#!/usr/bin/env python3
+# ======================================================================
+# size.py  Per-stack width sweep for bo_fa_1 and bo_maj3_1
+# ======================================================================
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+
+# ----------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------
+
+CORNERS = {
+    'typ':  ('mos_tt', 1.20,  25.0),
+    'slow': ('mos_ss', 1.08, 125.0),
+}
+LOAD       = 23.4e-15
+SLEW       = 96.6e-12
+RAMP       = SLEW / 0.6
+LENGTH     = 0.13
+TRAN_STOP  = 1.2e-9
+TRAN_STEP  = 10e-12
+EDGE_AT    = 0.1e-9
+RUN_LIMIT  = 120
+
+# ----------------------------------------------------------------------
+# Limits and rule
+# ----------------------------------------------------------------------
+
+LIMITS = {'n': (0.30, 0.64), 'p': (0.30, 1.00)}
+GRID = 0.02
+CANDIDATES = {
+    'n': [0.30, 0.38, 0.46, 0.54, 0.64],
+    'p': [0.30, 0.48, 0.66, 0.84, 1.00],
+}
+STATES_NEEDED = 6
+KNEE          = 0.05
+ARCS_KEPT     = 2
+
+# ----------------------------------------------------------------------
+# Stacks and the arcs that time them
+# ----------------------------------------------------------------------
+
+# Arcs are (switching input index, edge, static inputs (A, B, CI), output).
+# The static value of the switching input is the one before the edge.
+CARRY_STACKS = {
+    'carry_n_ab': (['MN1', 'MN2'],
+                   [(0, 'rise', (0, 1, 0), 'co'), (1, 'rise', (1, 0, 0), 'co')]),
+    'carry_n_ci': (['MN3', 'MN4', 'MN5'],
+                   [(2, 'rise', (1, 0, 0), 'co'), (2, 'rise', (0, 1, 0), 'co')]),
+    'carry_p_ab': (['MP1', 'MP2'],
+                   [(0, 'fall', (1, 0, 1), 'co'), (1, 'fall', (0, 1, 1), 'co')]),
+    'carry_p_ci': (['MP3', 'MP4', 'MP5'],
+                   [(2, 'fall', (1, 0, 1), 'co'), (2, 'fall', (0, 1, 1), 'co')]),
+}
+
+FA_STACKS = dict(CARRY_STACKS)
+FA_STACKS.update({
+    'sum_n_any': (['MN6', 'MN7', 'MN8', 'MN9'],
+                  [(0, 'rise', (0, 0, 0), 's'), (2, 'rise', (0, 0, 0), 's'),
+                   (1, 'fall', (1, 1, 0), 's'), (2, 'fall', (1, 0, 1), 's')]),
+    'sum_n_all': (['MN10', 'MN11', 'MN12'],
+                  [(0, 'rise', (0, 1, 1), 's'), (1, 'rise', (1, 0, 1), 's'),
+                   (2, 'rise', (1, 1, 0), 's')]),
+    'sum_p_any': (['MP6', 'MP7', 'MP8', 'MP9'],
+                  [(0, 'fall', (1, 1, 1), 's'), (2, 'fall', (1, 1, 1), 's'),
+                   (1, 'rise', (1, 0, 0), 's'), (2, 'rise', (1, 0, 0), 's')]),
+    'sum_p_all': (['MP10', 'MP11', 'MP12'],
+                  [(0, 'fall', (1, 0, 0), 's'), (1, 'fall', (0, 1, 0), 's'),
+                   (2, 'fall', (0, 0, 1), 's')]),
+    'co_inv_n':  (['MN13'], 'co'),
+    'co_inv_p':  (['MP13'], 'co'),
+    's_inv_n':   (['MN14'], 's'),
+    's_inv_p':   (['MP14'], 's'),
+})
+
+
+def output_arcs(stacks):
+    """Give each output inverter every stack arc that ends at its output."""
+    for name, (devices, arcs) in stacks.items():
+        if isinstance(arcs, str):
+            union = []
+            for other in stacks.values():
+                if isinstance(other[1], list):
+                    union += [arc for arc in other[1] if arc[3] == arcs and arc not in union]
+            stacks[name] = (devices, union)
+    return stacks
+
+
+MAJ_STACKS = {name: (devices, [(i, e, s, 'x') for i, e, s, _ in arcs])
+              for name, (devices, arcs) in CARRY_STACKS.items()}
+MAJ_STACKS.update({
+    'x_inv_n': (['MN6'], 'x'),
+    'x_inv_p': (['MP6'], 'x'),
+})
+output_arcs(FA_STACKS)
+output_arcs(MAJ_STACKS)
+
+
+def majority(a, b, c):
+    return int(a + b + c >= 2)
+
+
+CELLS = {
+    'bo_fa_1': {
+        'stacks': FA_STACKS,
+        'logic': lambda a, b, c: {'s': a ^ b ^ c, 'co': majority(a, b, c)},
+        'standby': True,
+    },
+    'bo_maj3_1': {
+        'stacks': MAJ_STACKS,
+        'logic': lambda a, b, c: {'x': majority(a, b, c)},
+        'standby': False,
+    },
+}
+
+STATES = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+
+class SizingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# CDL reading
+# ----------------------------------------------------------------------
+
+DEVICE_LINE = re.compile(
+    r'^(M\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_nmos|sg13_lv_pmos) '
+    r'm=1 w=([0-9.]+)(n|u) l=130\.00n ng=1$')
+
+
+def parse_cdl(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f'{path}: no such file')
+    name, ports, pininfo, devices, ended = None, None, None, {}, False
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        if line.startswith('.SUBCKT '):
+            words = line.split()
+            name, ports = words[1], words[2:]
+        elif line.startswith('*.PININFO '):
+            pininfo = dict(word.split(':') for word in line.split()[1:])
+        elif line == '.ENDS':
+            ended = True
+        else:
+            match = DEVICE_LINE.match(line)
+            if not match or name is None or ended:
+                raise SizingError(f'{path}:{number}: unparsed line: {raw}')
+            device, drain, gate, source, bulk, model, width, unit = match.groups()
+            if device in devices:
+                raise SizingError(f'{path}:{number}: {device} given twice')
+            scale = 1e-3 if unit == 'n' else 1.0
+            devices[device] = {
+                'nets': (drain, gate, source, bulk), 'model': model,
+                'kind': 'n' if model.endswith('nmos') else 'p',
+                'width': round(float(width) * scale, 4)}
+    if name is None or pininfo is None or not ended or not devices:
+        raise SizingError(f'{path}: incomplete subcircuit')
+    if sorted(pininfo) != sorted(ports):
+        raise SizingError(f'{path}: PININFO does not match the port list')
+    return {'name': name, 'ports': ports, 'pininfo': pininfo, 'devices': devices}
+
+
+def check_widths(cell, stacks):
+    """Fail on a width past the template limits, off the grid or split in a stack."""
+    devices = cell['devices']
+    grouped = [d for members, _ in stacks.values() for d in members]
+    if sorted(grouped) != sorted(devices):
+        raise SizingError(f"{cell['name']}: stacks do not cover the devices exactly")
+    for name, device in devices.items():
+        low, high = LIMITS[device['kind']]
+        width = device['width']
+        if not low - 1e-9 <= width <= high + 1e-9:
+            raise SizingError(f'{name}: width {width:.2f} outside {low:.2f} to {high:.2f}')
+        if abs(width / GRID - round(width / GRID)) > 1e-6:
+            raise SizingError(f'{name}: width {width:.3f} off the {GRID:.2f} grid')
+    for stack, (members, _) in stacks.items():
+        widths = {devices[d]['width'] for d in members}
+        if len(widths) != 1:
+            raise SizingError(f'{stack}: devices differ in width')
+
+
+def stack_widths(cell, stacks):
+    return {stack: cell['devices'][members[0]]['width']
+            for stack, (members, _) in stacks.items()}
+
+
+# ----------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------
+
+def subckt(cell, stacks, widths, name):
+    lines = [f".subckt {name} {' '.join(cell['ports'])}"]
+    for stack, (members, _) in stacks.items():
+        for device in members:
+            nets = ' '.join(cell['devices'][device]['nets'])
+            model = cell['devices'][device]['model']
+            lines.append(f'X{device} {nets} {model} w={widths[stack]:.2f}u '
+                         f'l={LENGTH:.2f}u ng=1 m=1')
+    lines.append('.ends')
+    return '\n'.join(lines)
+
+
+KIT_ADDER = """.subckt kit_fa CO S A B CI VDD VSS
+Xab_xor  ab A B VDD VSS sg13g2_xor2_1
+Xs_xor   S ab CI VDD VSS sg13g2_xor2_1
+Xab_nand g1 A B VDD VSS sg13g2_nand2_1
+Xci_nand g2 CI ab VDD VSS sg13g2_nand2_1
+Xco_nand CO g1 g2 VDD VSS sg13g2_nand2_1
+.ends"""
+
+
+def instance(name, cell, pins, subckt_name):
+    return f"X{name} {' '.join(pins[port] for port in cell['ports'])} {subckt_name}"
+
+
+def header(title, corner, kit_cells=False):
+    library, vdd, temp = CORNERS[corner]
+    models = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2/libs.tech/ngspice/models'
+    kit = Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice'
+    lines = [f'* {title}', f'.lib {models}/cornerMOSlv.lib {library}']
+    if kit_cells:
+        lines.append(f'.include {kit}/sg13g2_stdcell.spice')
+    return lines + [f'.temp {temp:g}', f'Vvdd vdd 0 {vdd:g}'], vdd
+
+
+# ----------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------
+
+RESULT = re.compile(r'^(\w+)\s*=\s*([-+0-9.eE]+)', re.M)
+
+
+def run_deck(folder, name, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2/libs.tech/ngspice/.spiceinit',
+                folder / '.spiceinit')
+    deck = folder / f'{name}.sp'
+    deck.write_text('\n'.join(lines) + '\n.end\n')
+    env = dict(os.environ, PDK='ihp-sg13g2', OMP_NUM_THREADS='1')
+    try:
+        done = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise SizingError(f'{deck}: ngspice timed out after {RUN_LIMIT} s')
+    (folder / f'{name}.log').write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SizingError(f'{deck}: ngspice exited with {done.returncode}')
+    text = done.stdout
+    if re.search(r'failed|error', text + done.stderr, re.I):
+        raise SizingError(f'{deck}: ngspice reported a failure, see {name}.log')
+    return {key.lower(): float(value) for key, value in RESULT.findall(text)}
+
+
+def control(body):
+    return ['.control', 'set num_threads=1', 'option noinit', *body, 'quit', '.endc']
+
+
+def require(results, keys, deck):
+    missing = [key for key in keys if key not in results]
+    if missing:
+        raise SizingError(f'{deck}: no result for {", ".join(missing[:4])}')
+    return [results[key] for key in keys]
+
+
+# ----------------------------------------------------------------------
+# Standby leakage in all eight states
+# ----------------------------------------------------------------------
+
+def leakage(folder, name, cell, subckts, corner):
+    """Supply leakage in watts for each subcircuit and state."""
+    kit_cells = any(text is KIT_ADDER for _, text in subckts)
+    lines, vdd = header(f'{name} standby leakage, {corner}', corner, kit_cells)
+    lines.append(f'Vhigh high 0 {vdd:g}')
+    lines.extend(text for _, text in subckts)
+    keys = []
+    for index, (sub_name, _) in enumerate(subckts):
+        for state in STATES:
+            tag = f'l{index}_{"".join(map(str, state))}'
+            supply = f'sup_{tag}'
+            pins = {'VDD': supply, 'VSS': '0'}
+            for port, value in zip(cell['inputs'], state):
+                pins[port] = 'high' if value else '0'
+            for port in cell['outputs']:
+                pins[port] = f'{port.lower()}_{tag}'
+            lines.append(f'V{tag} {supply} 0 {vdd:g}')
+            lines.append(instance(tag, cell, pins, sub_name))
+            keys.append(tag)
+    body = ['op'] + [f'let {k} = -v{k}#branch*{vdd:g}' for k in keys]
+    lines.extend(control(body + [f'print {k}' for k in keys]))
+    values = require(run_deck(folder, name, lines), keys, name)
+    table = {}
+    for index, (sub_name, _) in enumerate(subckts):
+        table[sub_name] = values[index * 8:(index + 1) * 8]
+    return table
+
+
+def states_below(cell_leak, kit_leak):
+    if len(cell_leak) != 8 or len(kit_leak) != 8:
+        raise SizingError('leakage needs eight states on both sides')
+    return sum(1 for mine, kit in zip(cell_leak, kit_leak) if mine < kit)
+
+
+# ----------------------------------------------------------------------
+# Delay of the timing arcs
+# ----------------------------------------------------------------------
+
+def arc_states(cell, arc):
+    index, edge, static, output = arc
+    before = list(static)
+    if before[index] != (0 if edge == 'rise' else 1):
+        raise SizingError(f'arc {arc}: input starts at the wrong level')
+    after = list(before)
+    after[index] = 1 - before[index]
+    old = cell['logic'](*before)[output]
+    new = cell['logic'](*after)[output]
+    if old == new:
+        raise SizingError(f'arc {arc}: output does not switch')
+    return before, 'rise' if new else 'fall'
+
+
+def delays(folder, name, cell, subckts):
+    """50 % delay of every arc of each (name, text, arcs) subcircuit, typical corner."""
+    lines, vdd = header(f'{name} arc delays, typ', 'typ')
+    lines.extend(text for _, text, _ in subckts)
+    measures = []
+    for index, (sub_name, _, arcs) in enumerate(subckts):
+        for number, arc in enumerate(arcs):
+            before, out_edge = arc_states(cell, arc)
+            tag = f'd{index}_{number}'
+            pins = {'VDD': 'vdd', 'VSS': '0'}
+            for position, port in enumerate(cell['inputs']):
+                if position == arc[0]:
+                    start, end = (0, vdd) if arc[1] == 'rise' else (vdd, 0)
+                    node = f'in_{tag}'
+                    lines.append(f'V{tag} {node} 0 PWL(0 {start:g} {EDGE_AT:g} {start:g} '
+                                 f'{EDGE_AT + RAMP:g} {end:g})')
+                    pins[port] = node
+                else:
+                    pins[port] = 'vdd' if before[position] else '0'
+            for port in cell['outputs']:
+                node = f'{port.lower()}_{tag}'
+                pins[port] = node
+                lines.append(f'C{port.lower()}_{tag} {node} 0 {LOAD:g}')
+            lines.append(instance(tag, cell, pins, sub_name))
+            target = f'{arc[3]}_{tag}'
+            measures.append((index, f'meas tran {tag} trig v(in_{tag}) val={vdd / 2:g} '
+                                    f'{arc[1]}=1 targ v({target}) val={vdd / 2:g} '
+                                    f'{out_edge}=1', tag))
+    body = [f'tran {TRAN_STEP:g} {TRAN_STOP:g} 0 {TRAN_STEP:g}']
+    body += [m for _, m, _ in measures]
+    lines.extend(control(body))
+    results = run_deck(folder, name, lines)
+    per_arc = {}
+    for index, (sub_name, _, _) in enumerate(subckts):
+        keys = [tag for i, _, tag in measures if i == index]
+        per_arc[sub_name] = require(results, keys, name)
+    return per_arc
+
+
+def describe(cell, arc):
+    index, edge, static, output = arc
+    state = ''.join(map(str, static))
+    return f"{cell['inputs'][index]} {edge} from {state} to {output.upper()}"
+
+
+def worst_of(values):
+    if not values or any(value <= 0 for value in values):
+        raise SizingError(f'bad delay set {values}')
+    return max(values)
+
+
+# ----------------------------------------------------------------------
+# Logic check of the CDL as written
+# ----------------------------------------------------------------------
+
+def logic_check(folder, cell, corner):
+    sub_name = cell['name']
+    widths = stack_widths(cell, cell['stacks'])
+    lines, vdd = header(f'{sub_name} logic, {corner}', corner)
+    lines.append(subckt(cell, cell['stacks'], widths, sub_name))
+    keys = []
+    for state in STATES:
+        tag = 'f' + ''.join(map(str, state))
+        pins = {'VDD': 'vdd', 'VSS': '0'}
+        for port, value in zip(cell['inputs'], state):
+            pins[port] = 'vdd' if value else '0'
+        for port in cell['outputs']:
+            pins[port] = f'{port.lower()}_{tag}'
+            keys.append((state, port, f'{port.lower()}_{tag}'))
+        lines.append(instance(tag, cell, pins, sub_name))
+    body = ['op'] + [f'let {node} = v({node})' for _, _, node in keys]
+    lines.extend(control(body + [f'print {node}' for _, _, node in keys]))
+    name = f'{sub_name}_logic_{corner}'
+    values = require(run_deck(folder, name, lines), [node for _, _, node in keys], name)
+    wrong = []
+    for (state, port, _), value in zip(keys, values):
+        expected = cell['logic'](*state)[port.lower()]
+        if not judge_level(value, vdd, expected):
+            wrong.append(f'{port}={value:.3f} V at A,B,C={state}')
+    return wrong
+
+
+def judge_level(value, vdd, expected):
+    return value > 0.9 * vdd if expected else value < 0.1 * vdd
+
+
+# ----------------------------------------------------------------------
+# Width choice
+# ----------------------------------------------------------------------
+
+def choose(rows):
+    """Smallest width within KNEE of the fastest that keeps the standby count."""
+    usable = [row for row in rows
+              if all(count >= STATES_NEEDED for count in row['below'].values())]
+    if not usable:
+        raise SizingError('no candidate keeps the standby count')
+    fastest = min(row['delay'] for row in usable)
+    return min(row['width'] for row in usable if row['delay'] <= fastest * (1 + KNEE))
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def load_cell(name):
+    cell = parse_cdl(ROOT / 'cdl' / f'{name}.cdl')
+    if cell['name'] != name:
+        raise SizingError(f'cdl/{name}.cdl holds {cell["name"]}')
+    cell.update(CELLS[name])
+    cell['inputs'] = [p for p in cell['ports'] if cell['pininfo'][p] == 'I']
+    cell['outputs'] = [p for p in cell['ports'] if cell['pininfo'][p] == 'O']
+    if len(cell['inputs']) != 3:
+        raise SizingError(f'{name}: expected three inputs')
+    check_widths(cell, cell['stacks'])
+    return cell
+
+
+def slowest_arcs(cell, arcs, timing, count=ARCS_KEPT):
+    """Slowest arcs of each output edge, as timed on the CDL widths."""
+    kept = []
+    for edge in ('rise', 'fall'):
+        same = [arc for arc in arcs if arc_states(cell, arc)[1] == edge]
+        same.sort(key=lambda arc: timing[arc], reverse=True)
+        kept += same[:count]
+    return kept
+
+
+def sweep(folder, cell, kit_leak, timing, base_below):
+    stacks = cell['stacks']
+    base = stack_widths(cell, stacks)
+    base_name = f"{cell['name']}_base"
+    unique = {base_name: subckt(cell, stacks, base, base_name)}
+    timed, plan = [], []
+    for stack, (members, arcs) in stacks.items():
+        if len(members) == 1:
+            arcs = slowest_arcs(cell, arcs, timing)
+        kind = cell['devices'][members[0]]['kind']
+        widths = sorted({round(w, 2) for w in CANDIDATES[kind]} | {round(base[stack], 2)})
+        names = []
+        for width in widths:
+            sub_name = f"{cell['name']}_{stack}_{round(width * 100):03d}"
+            text = subckt(cell, stacks, dict(base, **{stack: width}), sub_name)
+            timed.append((sub_name, text, arcs))
+            if abs(width - base[stack]) < 1e-9:
+                names.append(base_name)
+            else:
+                unique[sub_name] = text
+                names.append(sub_name)
+        plan.append((stack, widths, [t[0] for t in timed[-len(widths):]], names))
+
+    # Small decks per stack, because large ones run slower than linear
+    per_arc, below = {}, {name: {} for name in unique}
+    below[base_name] = dict(base_below)
+    for stack, _, timed_names, names in plan:
+        group = [entry for entry in timed if entry[0] in timed_names]
+        per_arc.update(delays(folder, f"{cell['name']}_{stack}_delay", cell, group))
+        if cell['standby']:
+            subs = [(name, unique[name]) for name in names if name != base_name]
+            for corner in CORNERS:
+                leak = leakage(folder, f"{cell['name']}_{stack}_leak_{corner}", cell,
+                               subs, corner)
+                for name in leak:
+                    below[name][corner] = states_below(leak[name], kit_leak[corner])
+
+    picks, report = {}, []
+    for stack, widths, timed_names, names in plan:
+        rows = [{'width': width, 'delay': worst_of(per_arc[timed_name]), 'below': below[name]}
+                for width, timed_name, name in zip(widths, timed_names, names)]
+        picks[stack] = choose(rows)
+        report.append((stack, rows, picks[stack]))
+    return picks, report
+
+
+def final(folder, cell, kit_leak):
+    stacks = cell['stacks']
+    widths = stack_widths(cell, stacks)
+    sub = (cell['name'], subckt(cell, stacks, widths, cell['name']))
+    arcs = []
+    for _, group in stacks.values():
+        arcs += [arc for arc in group if arc not in arcs]
+    per_arc = delays(folder, f"{cell['name']}_final_delay", cell,
+                     [sub + (arcs,)])[cell['name']]
+    timing = dict(zip(arcs, per_arc))
+    below, leak, kit = {}, {}, {}
+    for corner in CORNERS:
+        subs = [sub]
+        if cell['standby']:
+            subs.append(('kit_fa', KIT_ADDER))
+        table = leakage(folder, f"{cell['name']}_final_leak_{corner}", cell, subs, corner)
+        leak[corner] = table[cell['name']]
+        if cell['standby']:
+            kit[corner] = table['kit_fa']
+            below[corner] = states_below(table[cell['name']], table['kit_fa'])
+    return timing, leak, below, kit
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument('--out', default=str(ROOT / 'build' / 'sizing'))
+    parser.add_argument('--final-only', action='store_true',
+                        help='skip the sweep and check the CDL as written')
+    args = parser.parse_args()
+    if 'PDK_ROOT' not in os.environ or shutil.which('ngspice') is None:
+        raise SizingError('PDK_ROOT and ngspice are both needed')
+    started = time.time()
+    folder = Path(args.out) / 'run'
+    if folder.exists():
+        shutil.rmtree(folder)
+    failed = False
+    kit_leak = None
+    for name in CELLS:
+        cell = load_cell(name)
+        print(f'== {name}')
+        for corner in CORNERS:
+            wrong = logic_check(folder, cell, corner)
+            print(f'logic {corner:5s} {"pass" if not wrong else "FAIL"} (8 states)')
+            for item in wrong:
+                print(f'  {item}')
+            failed |= bool(wrong)
+
+        timing, leak, below, kit = final(folder, cell, kit_leak)
+        if cell['standby']:
+            kit_leak = kit
+        if not args.final_only:
+            picks, report = sweep(folder, cell, kit_leak, timing, below)
+            print(f'{"stack":12s} {"w/um":>5s} {"worst/ps":>9s} {"typ":>4s} {"slow":>4s}')
+            for stack, rows, pick in report:
+                for row in rows:
+                    mark = '*' if row['width'] == pick else ''
+                    counts = [str(row['below'].get(c, '-')) for c in CORNERS]
+                    print(f'{stack:12s} {row["width"]:5.2f} {row["delay"] * 1e12:9.1f} '
+                          f'{counts[0]:>4s} {counts[1]:>4s} {mark}')
+            widths = stack_widths(cell, cell['stacks'])
+            moved = [s for s in picks if abs(picks[s] - widths[s]) > 1e-9]
+            print('sweep picks the CDL widths' if not moved else
+                  'sweep moves ' + ' '.join(f'{s}={picks[s]:.2f}' for s in moved))
+
+        widths = stack_widths(cell, cell['stacks'])
+        print('as written: ' + ' '.join(f'{s}={w:.2f}' for s, w in widths.items()))
+        worst = max(timing, key=timing.get)
+        print(f'as written: worst arc {timing[worst] * 1e12:.1f} ps, {describe(cell, worst)}')
+        for corner in CORNERS:
+            cells = ' '.join(f'{v * 1e12:.1f}' for v in leak[corner])
+            line = f'leak {corner:5s} pW {cells}'
+            if cell['standby']:
+                kits = ' '.join(f'{v * 1e12:.1f}' for v in kit[corner])
+                line += f' | kit {kits} | below kit {below[corner]}/8'
+                failed |= below[corner] < STATES_NEEDED
+            print(line)
+    print(f'elapsed {time.time() - started:.0f} s')
+    return 1 if failed else 0
+
+
+if __name__ == '__main__':
+    try:
+        sys.exit(main())
+    except SizingError as error:
+        print(f'size.py: {error}', file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,245 @@
+=============
+Design review
+=============
+
+The plan of the library (borrow-chain architecture) was reviewed once before
+any design work, and the findings are kept in the Design review of the
+architecture, Section 1. Each finding is held here with its fix and the test or
+run that covers it. Failing cases are restated from that review in short.
+
+The first landing is step 1 of the order of work (borrow-chain architecture,
+Section 12). It contains the cell template, the layout procedures, and
+bo_fa_1 and bo_maj3_1 through layout, LVS, LEF, abutment and signoff in CI,
+with the fault cut_carry_fa. Where a finding is covered by a later step, that
+step is named and the part is listed in signoff/pending with a key that
+begins with ``plan:``. Figures from runs are given as the name of the run that
+prints them.
+
+
+1 Findings of the first review
+------------------------------
+
+The twelve findings and the state of their cover after step 1 are listed
+below. Section numbers refer to the borrow-chain architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With one timing group per side state, release 2 needs about 273
+       groups (80 for the S output of bo_cmp42_1 alone), which is about 180
+       core-minutes of transients at the slow corner.
+     - Blocks release 2
+     - One group per input, output and sense, with a ``when`` over the side
+       states it covers. Every side state is screened at one grid point and
+       the table is filled from the slowest. Stop times follow slew and load
+       (Section 6.2).
+     - The characteriser's test that a merged group's table equals that of
+       its slowest side state at the screened point, and the CPU time
+       printed by .ci/run for the characterisation step. Step 2, not built
+       yet.
+   * - DR-2
+     - A wall-clock budget drawn up for 8 cores takes about 90 minutes on a
+       2-core machine, past the 60-minute limit of CI.
+     - Blocks a release
+     - The budget is kept in core-minutes, at most 100 in all, and CI prints
+       the CPU time of each step (Section 10).
+     - Started in step 1. .ci/run runs ``make test`` and prints the CPU time
+       of each step. The CPU time printed by .ci/run is compared with the
+       budget table at each release. Only the template, layout, LEF and
+       signoff steps exist so far.
+   * - DR-3
+     - The ORFS platform ihp-sg13g2 ignores ADDITIONAL_LIBS, so synthesis of
+       bo_sub4 stops on bo_fa_1 as an unknown module and timing has no arcs
+       for the library's cells.
+     - Costs a day
+     - The block sets ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
+       ADDITIONAL_FAST_LIBS (Section 7).
+     - The block's ORFS run in CI, and a check that the block's timing
+       report names bo_fa_1 arcs. Step 3, not built yet.
+   * - DR-4
+     - Row cells landed before the block that uses them, so signoff's routed
+       check failed over several landings, and cut_carry_fa landed two steps
+       after the cell it breaks.
+     - Costs a day
+     - Central cells first, then the routed block, then more cells. Every
+       landing that adds a row cell adds it to the block, and each fault
+       lands with the part it tests (Section 12).
+     - In step 1, cut_carry_fa lands with bo_fa_1 and is run by signoff's
+       faults check. The routed block comes next (step 3, not built yet),
+       and the routed check stays on the pending list until then.
+   * - DR-5
+     - signoff extracts from build/gds, so a patch to layout/bo_fa_1.tcl
+       leaves the copied GDS unchanged and cut_carry_fa passes lvs.
+     - Costs a day
+     - The fault's build remakes that one cell's GDS in the copy. In
+       signoff/bo_stdcell.toml, cut_carry_fa has
+       ``build = "make layout CELLS=bo_fa_1"`` and ``fails = "lvs"``
+       (Section 8).
+     - signoff's faults check on every CI run, from step 1.
+       swap_b_ci_ama1 follows the same rule when it lands with bo_fa_ama1_1
+       in step 4, not built yet.
+   * - DR-6
+     - The planned grid did not span the kit's tables, so the middle grid
+       point was a different operating point in each library, and the whole
+       of bo_sub4 was to be compared with a single kit subtractor.
+     - Costs a day
+     - The grid is a subset of the kit's index values. Pins carry
+       max_transition 1.263 ns and max_capacitance 0.18 pF. Comparisons use
+       the point 0.0966 ns, 0.0234 pF, and block/kitref is compared with the
+       exact chain alone (Sections 6.1 and 7).
+     - The comparison report's test against a hand calculation at the
+       shared point. The grid and limits come with the characteriser in
+       step 2 and the report in step 5. Neither is built yet.
+   * - DR-7
+     - The compressor paper's Table 1 has X4 to X1 in and Carry and Sum out,
+       and its rows 9 to 16 repeat rows 1 to 8, so X4 reaches no device. The
+       plan had given bo_cmp42a_1 the pins CI, S, C and CO.
+     - Costs a day (release 2)
+     - bo_cmp42a_1 has X1 to X4 in and S and CO out. Release 2's own review
+       settles whether X4 stays, and error figures are taken against the
+       exact compressor with X4 = CI (Section 3).
+     - The table reader's unit test on the compressor table (step 4) and
+       release 2's review. Neither is built yet. Case SR-1 in Section 2
+       corrects the error distance for this cell.
+   * - DR-8
+     - In the comparative analysis, Table 4, the error-count rows hold nine
+       values under ten columns, so which design lacks a count depends on an
+       unstated reading. Table 3 labels two columns InAX2 and InAX3.
+     - Costs a day
+     - The reading is stated once in models/table4_reading.csv, the reader
+       fails on any row that does not fit it, and every design with a
+       published table is recounted (Section 9.2).
+     - The reader's tests: the stated reading passes, a shifted row fails and
+       a missing table fails. Step 4, not built yet.
+   * - DR-9
+     - With a signed R, the relative error is negative for the 120 vectors
+       with a < b, so a study and a model written apart can disagree on
+       MRED. At 0.60 V and below no settled 1 reaches half the nominal
+       supply.
+     - Costs a day (release 2)
+     - R = a - b, R' = 16 co + d - 16, MRED over \|R\| for the 240 vectors
+       with a != b, and the sweep ends at 0.62 V (Section 9.5).
+     - Unit tests of studies/vos and of studies/vos/model.py on the
+       truth-table cases given in Section 9.5. Release 2, not built yet.
+   * - DR-10
+     - A signoff bench runs at every corner, so at slow_1p08V_125C the exact
+       chain misses the period found at typical. The period search alone
+       takes over 30 minutes in CI.
+     - Blocks release 2's CI
+     - The release study commits the period as a number. The CI bench runs
+       1.20, 1.00 and 0.80 V in parallel at typ_1p20V_25C only, with the
+       reason written on its rows (Section 9.5).
+     - The VOS bench in CI. Release 2, not built yet.
+   * - DR-11
+     - Raising every PMOS of the mirror adder to balance rise and fall leaves
+       it below the kit-gate adder in only 4 of 8 states at typical, short
+       of the 6 that the standby row asks for.
+     - Costs a day
+     - Each series stack is sized on its own, with standby leakage as a
+       constraint (Section 3).
+     - Started in step 1 by the sizing run of doc/sizing.rst
+       (benches/sizing/), which holds the leakage of bo_fa_1 in each input
+       state against the NAND-NAND carry kit-gate adder. Its result is the
+       state count printed by that run. The standby bench (spec row
+       standby_states) at both corners comes in step 5, not built yet.
+   * - DR-12
+     - Generator devices placed apart at a 1.02 um pitch make a 14-device
+       row wider than the kit-gate adder, and an NMOS and a PMOS that each
+       carry both gate contacts do not fit between the tap strips.
+     - Costs a redesign if missed
+     - Neighbours share a diffusion contact. Devices are drawn without the
+       generator's gate contacts, and the cell's own poly contacts sit in
+       the channel between the rows. Cell widths are whole sites
+       (Section 2).
+     - Step 1. The placing procedures in layout/lib with their tcltest
+       cases, and signoff's drc, lvs and abutment on bo_fa_1 and bo_maj3_1.
+       The width of each cell in sites is the SIZE in its LEF, compared with
+       the kit-gate adder (two sg13g2_xor2_1 and three sg13g2_nand2_1, 28
+       sites in the kit's LEF). The datasheet records it in step 5.
+
+
+2 Cases of the second review
+----------------------------
+
+Three further cases were raised against the plan after the first review.
+Each holds for the plan as written. All three concern parts that are not
+built yet, so each row gives the rule that the part must follow when built
+and the unit case it must pass, and each is a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 22 16 22 10
+
+   * - Case
+     - Failing case
+     - Rule when built
+     - Unit case
+     - Checked here
+     - Pending row
+   * - SR-1
+     - Error figures of bo_cmp42a_1 (Sections 9.2 and 3). The distance
+       \|(2 CO + S) - (2 CO' + S')\| leaves out the exact compressor's C
+       output. With X4 = CI the exact outputs are S = X1 ^ X2 ^ X3,
+       CO = maj(X1, X2, X3) and C = X4. The cell gives the same S and CO, so
+       every row reads 0. At X1 = X2 = X3 = 0 and X4 = CI = 1 the exact
+       value is 2 and the cell gives 0.
+     - For the approximate compressor the exact value is S + 2 (C + CO) of
+       the exact 4:2 compressor with X4 = CI, compared with S' + 2 CO' of
+       the cell. Full adders keep the distance of Section 9.2. The error
+       figures land in step 4.
+     - Distance 2 in each of the eight rows with X4 = 1 and 0 in the other
+       eight, 16 in total.
+     - Recomputed by a short Python enumeration, kept outside the
+       repository, of the 16 rows of the compressor paper's Table 1 as
+       printed. Carry and Sum equal maj(X1, X2, X3) and X1 ^ X2 ^ X3 in
+       every row. The exact compressor, built as two full adders, meets
+       X1 + X2 + X3 + X4 + CI = S + 2 (C + CO) in every row. The plan's
+       distance totals 0 and the corrected one 16, with 2 in the eight rows
+       with X4 = 1.
+     - ``plan:case:cmp42a_error_distance``
+   * - SR-2
+     - Internal power (Section 6.2). In bo_fa_1 with B = 0 and CI = 1, a
+       rising A makes S fall and CO rise in one event. The A-to-S and
+       A-to-CO groups each take the whole cell's supply energy less their
+       own load's CV\ :sup:`2`, so each holds the event's energy E, and a
+       power tool that adds the internal power of every switching output
+       reports about 2E. In bo_fa_ama1_1 and bo_fa_inxa3_1 S = !CO, so every
+       output event counts twice.
+     - Where one input edge switches several outputs, the characteriser
+       subtracts the load energy of all of them from the event's supply
+       energy and divides the rest among their groups, so that the groups
+       sum to the event's energy once. The characteriser lands in step 2.
+     - bo_fa_1, B = 0, CI = 1, A rising. At one grid point the internal
+       energies of the A-to-S and A-to-CO groups sum to the supply energy of
+       that transient less the CV\ :sup:`2` of both loads.
+     - Not simulated, because the characteriser is not built. The case
+       follows from the text of Section 6.2.
+     - ``plan:case:internal_power_shared_event``
+   * - SR-3
+     - Standby comparison (Section 9.3). The reference is the candidate with
+       the least mean leakage, but a mean does not order state counts. In
+       equal units, bo_fa_1 leaks 9 in every state, a candidate P leaks 10
+       in six states and 1 in two (mean 7.75), and the xor2, xnor2 and
+       a21oi adder leaks 8 in four states and 20 in four (mean 14). P is
+       picked and the bench prints 6, a pass, while bo_fa_1 is below the
+       xor2, xnor2 and a21oi adder in only 4 states.
+     - At each corner benches/standby counts the states in which bo_fa_1
+       leaks less than each candidate separately, prints the least count as
+       standby.fa_states_below_kit, and lists the missed states against the
+       candidate that gave it. The bench lands in step 5.
+     - The example above prints 4 with the candidates given in either
+       order, and a candidate with a missing state fails the bench.
+     - Recomputed by a short Python enumeration kept outside the repository.
+       The means are 7.75 and 14, the counts 6 against P and 4 against the
+       xor2, xnor2 and a21oi adder, so the least-mean rule prints 6 and the
+       least count is 4. The sizing run of step 1 compares bo_fa_1 with the
+       NAND-NAND carry adder alone, so its count is an upper bound on what
+       this rule will print.
+     - ``plan:case:standby_least_count``

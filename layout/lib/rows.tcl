@@ -1,0 +1,111 @@
+# ==========================================================================
+# rows.tcl
+# Device rows, routing tracks and checks of the cell frame
+# ==========================================================================
+
+namespace eval bo {
+    variable here [file dirname [file normalize [info script]]]
+    variable grid 0.005
+
+    # ------------------------------------------------------------------
+    # Row plan (um)
+    # ------------------------------------------------------------------
+    # NMOS Activ is top-aligned and PMOS Activ bottom-aligned, so every
+    # gate column crosses the channel straight and the device widths
+    # only move the outer edges. pSD.j keeps NMOS gates within 0.48 to
+    # 1.46 and NW.d keeps NMOS Activ below 1.44; pSD.i keeps PMOS gates
+    # within 2.06 to 3.30.
+    variable plan
+    array set plan {
+        nmos_top        1.400
+        nmos_low        0.480
+        pmos_bottom     2.200
+        pmos_high       3.300
+        pitch           0.510
+        device_width    0.810
+        contact         0.160
+        contact_reach   0.130
+        poly_half       0.065
+        gate_extension  0.180
+        diff_enclosure  0.070
+
+        r1_bottom       0.450
+        r1_top          0.610
+        r1_band_bottom  0.400
+        t1_bottom       1.540
+        t1_top          1.700
+        t1_via_top      1.750
+        t2_bottom       1.930
+        t2_top          2.090
+        r5_bottom       3.220
+        r5_top          3.380
+        r5_band_top     3.380
+
+        pad_poly        0.070
+        pad_reach       0.130
+        via_reach       0.145
+        jog_half        0.080
+
+        jl_bottom       0.220
+        jl_top          0.350
+        ju_bottom       3.430
+        ju_top          3.560
+
+        m1_space        0.180
+        m1_min_area     0.090
+        via_size        0.200
+        m2_half         0.100
+        m2_nmos_via     1.185
+        m2_pmos_via     2.415
+        m2_channel      1.645
+
+        edge_riser_in   0.145
+        edge_riser_out  0.305
+        via_pad_reach   0.200
+        via_pad_bottom  1.510
+    }
+
+    proc fmt {value} {
+        variable grid
+        set snapped [expr {round($value / $grid) * $grid}]
+        return [format %.3f $snapped]
+    }
+
+    proc fail {message} {
+        return -code error "layout: $message"
+    }
+
+    # layout/CELL.tcl holds each cell's rows and wiring.
+    proc cell_source {name} {
+        variable here
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            fail "cell name $name is not a plain name"
+        }
+        set path [file normalize [file join $here .. $name.tcl]]
+        if {![file readable $path]} {
+            fail "no cell source $path"
+        }
+        return $path
+    }
+}
+
+# ==========================================================================
+# Template numbers measured from the kit
+# ==========================================================================
+namespace eval bo {
+    variable template_file [file normalize [file join $here .. .. tech template.tcl]]
+    if {![file readable $template_file]} {
+        fail "cannot read $template_file"
+    }
+    uplevel #0 [list source $template_file]
+    variable t
+    array set t [array get ::template]
+    foreach name {cell_height site_width rail_width nwell_bottom nwell_top
+                  nwell_overhang psd_tap_bottom psd_tap_top psd_pmos_bottom
+                  psd_pmos_top tap_vss_bottom tap_vss_top tap_vdd_bottom
+                  tap_vdd_top tap_cut_size tap_cut_offset tap_cut_pitch} {
+        if {![info exists t($name)]} {
+            fail "template value $name is missing from $template_file"
+        }
+    }
+}
