@@ -36,11 +36,11 @@ RUN_LIMIT  = 120
 # Limits and rule
 # ----------------------------------------------------------------------
 
-LIMITS = {'n': (0.30, 0.64), 'p': (0.30, 1.00)}
+LIMITS = {'n': (0.30, 0.64), 'p': (0.30, 0.86)}
 GRID = 0.02
 CANDIDATES = {
     'n': [0.30, 0.38, 0.46, 0.54, 0.64],
-    'p': [0.30, 0.48, 0.66, 0.84, 1.00],
+    'p': [0.30, 0.44, 0.58, 0.72, 0.86],
 }
 STATES_NEEDED = 6
 KNEE          = 0.05
@@ -106,6 +106,32 @@ output_arcs(FA_STACKS)
 output_arcs(MAJ_STACKS)
 
 
+# Devices that share a diffusion contact in the layout must share a
+# width, so the stacks of one diffusion segment are sized together.
+def segments(stacks, groups):
+    merged = {}
+    for name, members in groups.items():
+        devices, arcs = [], []
+        for member in members:
+            member_devices, member_arcs = stacks[member]
+            devices += member_devices
+            arcs += [arc for arc in member_arcs if arc not in arcs]
+        merged[name] = (devices, arcs)
+    return merged
+
+
+FA_STACKS = segments(FA_STACKS, {
+    'carry_n': ['carry_n_ab', 'carry_n_ci', 'co_inv_n'],
+    'carry_p': ['carry_p_ab', 'carry_p_ci', 'co_inv_p'],
+    'sum_n':   ['sum_n_any', 'sum_n_all', 's_inv_n'],
+    'sum_p':   ['sum_p_any', 'sum_p_all', 's_inv_p'],
+})
+MAJ_STACKS = segments(MAJ_STACKS, {
+    'carry_n': ['carry_n_ab', 'carry_n_ci', 'x_inv_n'],
+    'carry_p': ['carry_p_ab', 'carry_p_ci', 'x_inv_p'],
+})
+
+
 def majority(a, b, c):
     return int(a + b + c >= 2)
 
@@ -149,12 +175,19 @@ def parse_cdl(path):
         if not line:
             continue
         if line.startswith('.SUBCKT '):
+            if name is not None:
+                raise SizingError(f'{path}:{number}: second subcircuit')
             words = line.split()
             name, ports = words[1], words[2:]
         elif line.startswith('*.PININFO '):
-            pininfo = dict(word.split(':') for word in line.split()[1:])
+            pairs = [word.split(':') for word in line.split()[1:]]
+            if any(len(pair) != 2 or pair[1] not in ('I', 'O', 'B') for pair in pairs):
+                raise SizingError(f'{path}:{number}: unparsed line: {raw}')
+            pininfo = dict(pairs)
         elif line == '.ENDS':
             ended = True
+        elif line.startswith('*'):
+            continue
         else:
             match = DEVICE_LINE.match(line)
             if not match or name is None or ended:
@@ -260,13 +293,13 @@ def run_deck(folder, name, lines):
     if done.returncode != 0:
         raise SizingError(f'{deck}: ngspice exited with {done.returncode}')
     text = done.stdout
-    if re.search(r'failed|error', text + done.stderr, re.I):
+    if re.search(r'failed|error|warning|ignored', text + done.stderr, re.I):
         raise SizingError(f'{deck}: ngspice reported a failure, see {name}.log')
     return {key.lower(): float(value) for key, value in RESULT.findall(text)}
 
 
 def control(body):
-    return ['.control', 'set num_threads=1', 'option noinit', *body, 'quit', '.endc']
+    return ['.control', 'set num_threads=1', *body, 'quit', '.endc']
 
 
 def require(results, keys, deck):
@@ -422,14 +455,21 @@ def judge_level(value, vdd, expected):
 # Width choice
 # ----------------------------------------------------------------------
 
-def choose(rows):
-    """Smallest width within KNEE of the fastest that keeps the standby count."""
+def choose(rows, current):
+    """Keep the current width while it is within KNEE of the fastest usable one.
+
+    Otherwise take the smallest usable width within KNEE. Keeping the current
+    width stops the output inverters from trading places between runs.
+    """
     usable = [row for row in rows
               if all(count >= STATES_NEEDED for count in row['below'].values())]
     if not usable:
         raise SizingError('no candidate keeps the standby count')
-    fastest = min(row['delay'] for row in usable)
-    return min(row['width'] for row in usable if row['delay'] <= fastest * (1 + KNEE))
+    limit = min(row['delay'] for row in usable) * (1 + KNEE)
+    near = [row['width'] for row in usable if row['delay'] <= limit]
+    if any(abs(width - current) < 1e-9 for width in near):
+        return current
+    return min(near)
 
 
 # ----------------------------------------------------------------------
@@ -500,7 +540,7 @@ def sweep(folder, cell, kit_leak, timing, base_below):
     for stack, widths, timed_names, names in plan:
         rows = [{'width': width, 'delay': worst_of(per_arc[timed_name]), 'below': below[name]}
                 for width, timed_name, name in zip(widths, timed_names, names)]
-        picks[stack] = choose(rows)
+        picks[stack] = choose(rows, base[stack])
         report.append((stack, rows, picks[stack]))
     return picks, report
 
@@ -529,10 +569,12 @@ def final(folder, cell, kit_leak):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description='Per-stack width sweep')
     parser.add_argument('--out', default=str(ROOT / 'build' / 'sizing'))
     parser.add_argument('--final-only', action='store_true',
                         help='skip the sweep and check the CDL as written')
+    parser.add_argument('--cell', action='append', choices=sorted(CELLS),
+                        help='size only this cell (repeatable)')
     args = parser.parse_args()
     if 'PDK_ROOT' not in os.environ or shutil.which('ngspice') is None:
         raise SizingError('PDK_ROOT and ngspice are both needed')
@@ -542,7 +584,7 @@ def main():
         shutil.rmtree(folder)
     failed = False
     kit_leak = None
-    for name in CELLS:
+    for name in args.cell or CELLS:
         cell = load_cell(name)
         print(f'== {name}')
         for corner in CORNERS:

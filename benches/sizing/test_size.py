@@ -1,0 +1,215 @@
+# ======================================================================
+# test_size.py  Unit tests for the sizing driver
+# ======================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import size  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+
+MAJ = """.SUBCKT bo_maj3_1 X A B C VDD VSS
+*.PININFO A:I B:I C:I X:O VDD:B VSS:B
+MN1 x1 B VSS VSS sg13_lv_nmos m=1 w={n}n l=130.00n ng=1
+MN2 cn A x1 VSS sg13_lv_nmos m=1 w={n}n l=130.00n ng=1
+MN3 x2 A VSS VSS sg13_lv_nmos m=1 w={n}n l=130.00n ng=1
+MN4 x2 B VSS VSS sg13_lv_nmos m=1 w={n}n l=130.00n ng=1
+MN5 cn C x2 VSS sg13_lv_nmos m=1 w={n}n l=130.00n ng=1
+MP1 p1 B VDD VDD sg13_lv_pmos m=1 w={p}u l=130.00n ng=1
+MP2 cn A p1 VDD sg13_lv_pmos m=1 w={p}u l=130.00n ng=1
+MP3 p2 A VDD VDD sg13_lv_pmos m=1 w={p}u l=130.00n ng=1
+MP4 p2 B VDD VDD sg13_lv_pmos m=1 w={p}u l=130.00n ng=1
+MP5 cn C p2 VDD sg13_lv_pmos m=1 w={p}u l=130.00n ng=1
+MN6 X cn VSS VSS sg13_lv_nmos m=1 w={n}n l=130.00n ng=1
+MP6 X cn VDD VDD sg13_lv_pmos m=1 w={p}u l=130.00n ng=1
+.ENDS
+"""
+
+
+def write_cell(tmp_path, n='640.00', p='0.860', text=None):
+    path = tmp_path / 'bo_maj3_1.cdl'
+    path.write_text(text if text is not None else MAJ.format(n=n, p=p))
+    return path
+
+
+def checked(tmp_path, **widths):
+    cell = size.parse_cdl(write_cell(tmp_path, **widths))
+    size.check_widths(cell, size.MAJ_STACKS)
+    return cell
+
+
+# ----------------------------------------------------------------------
+# Width limits
+# ----------------------------------------------------------------------
+
+def test_widths_at_the_limits_pass(tmp_path):
+    cell = checked(tmp_path, n='640.00', p='0.860')
+    assert size.stack_widths(cell, size.MAJ_STACKS)['carry_n'] == 0.64
+
+
+def test_lowest_widths_pass(tmp_path):
+    checked(tmp_path, n='300.00', p='0.300')
+
+
+@pytest.mark.parametrize('widths', [
+    {'n': '660.00'},
+    {'n': '280.00'},
+    {'p': '0.880'},
+    {'p': '0.280'},
+])
+def test_width_past_a_limit_fails(tmp_path, widths):
+    with pytest.raises(size.SizingError, match='outside'):
+        checked(tmp_path, **widths)
+
+
+def test_width_off_grid_fails(tmp_path):
+    with pytest.raises(size.SizingError, match='grid'):
+        checked(tmp_path, n='510.00')
+
+
+def test_split_stack_fails(tmp_path):
+    text = MAJ.format(n='500.00', p='0.860').replace(
+        'MN2 cn A x1 VSS sg13_lv_nmos m=1 w=500.00n', 'MN2 cn A x1 VSS sg13_lv_nmos m=1 w=520.00n')
+    cell = size.parse_cdl(write_cell(tmp_path, text=text))
+    with pytest.raises(size.SizingError, match='differ'):
+        size.check_widths(cell, size.MAJ_STACKS)
+
+
+def test_missing_device_fails(tmp_path):
+    text = MAJ.format(n='500.00', p='0.860').replace(
+        'MP6 X cn VDD VDD sg13_lv_pmos m=1 w=0.860u l=130.00n ng=1\n', '')
+    cell = size.parse_cdl(write_cell(tmp_path, text=text))
+    with pytest.raises(size.SizingError, match='cover'):
+        size.check_widths(cell, size.MAJ_STACKS)
+
+
+# ----------------------------------------------------------------------
+# CDL reading
+# ----------------------------------------------------------------------
+
+def test_project_cdl_files_pass():
+    for name in size.CELLS:
+        cell = size.load_cell(name)
+        assert cell['name'] == name
+
+
+def test_missing_cdl_fails(tmp_path):
+    with pytest.raises(size.SizingError, match='no such file'):
+        size.parse_cdl(tmp_path / 'absent.cdl')
+
+
+@pytest.mark.parametrize('old, new', [
+    ('l=130.00n ng=1\nMN2', 'l=150.00n ng=1\nMN2'),
+    ('sg13_lv_nmos m=1 w=500.00n', 'nokit_nmos m=1 w=500.00n'),
+    ('*.PININFO A:I', '*.PININFO A'),
+    ('.ENDS', ''),
+    ('MN6 X cn', 'MN6 X  cn'),
+])
+def test_garbled_cdl_fails(tmp_path, old, new):
+    text = MAJ.format(n='500.00', p='0.860')
+    assert old in text
+    with pytest.raises(size.SizingError):
+        size.parse_cdl(write_cell(tmp_path, text=text.replace(old, new, 1)))
+
+
+# ----------------------------------------------------------------------
+# Worst delay, standby count and width choice
+# ----------------------------------------------------------------------
+
+def test_worst_is_the_largest_in_both_orders():
+    assert size.worst_of([1.0e-10, 2.0e-10]) == 2.0e-10
+    assert size.worst_of([2.0e-10, 1.0e-10]) == 2.0e-10
+
+
+@pytest.mark.parametrize('values', [[], [1.0e-10, 0.0], [-1.0e-10]])
+def test_bad_delay_set_fails(values):
+    with pytest.raises(size.SizingError):
+        size.worst_of(values)
+
+
+def test_states_below_counts_strictly():
+    kit = [10.0] * 8
+    assert size.states_below([9.0] * 7 + [10.0], kit) == 7
+    assert size.states_below([10.0] + [9.0] * 7, kit) == 7
+    assert size.states_below([11.0] * 8, kit) == 0
+
+
+def test_states_below_needs_eight_states():
+    with pytest.raises(size.SizingError):
+        size.states_below([1.0] * 7, [2.0] * 8)
+    with pytest.raises(size.SizingError):
+        size.states_below([1.0] * 8, [2.0] * 9)
+
+
+def rows(*entries):
+    return [{'width': w, 'delay': d, 'below': {'typ': t, 'slow': s}} for w, d, t, s in entries]
+
+
+def test_choice_takes_smallest_within_knee():
+    table = rows((0.30, 130.0, 8, 8), (0.46, 104.0, 8, 8), (0.64, 100.0, 8, 8))
+    assert size.choose(table, 0.64) == 0.64
+    assert size.choose(table, 0.30) == 0.46
+    assert size.choose(list(reversed(table)), 0.30) == 0.46
+
+
+def test_choice_just_past_the_knee():
+    table = rows((0.46, 105.1, 8, 8), (0.64, 100.0, 8, 8))
+    assert size.choose(table, 0.46) == 0.64
+    table = rows((0.46, 104.9, 8, 8), (0.64, 100.0, 8, 8))
+    assert size.choose(table, 0.46) == 0.46
+
+
+def test_choice_drops_widths_below_the_standby_count():
+    table = rows((0.46, 120.0, 8, 8), (0.64, 100.0, 6, 5))
+    assert size.choose(table, 0.64) == 0.46
+    table = rows((0.46, 120.0, 8, 8), (0.64, 100.0, 5, 6))
+    assert size.choose(table, 0.64) == 0.46
+    table = rows((0.46, 120.0, 8, 8), (0.64, 100.0, 6, 6))
+    assert size.choose(table, 0.64) == 0.64
+
+
+def test_choice_fails_without_a_usable_width():
+    with pytest.raises(size.SizingError):
+        size.choose(rows((0.46, 120.0, 5, 8)), 0.46)
+
+
+# ----------------------------------------------------------------------
+# Arcs, levels and results
+# ----------------------------------------------------------------------
+
+def test_every_arc_switches_its_output():
+    for name, spec in size.CELLS.items():
+        cell = dict(spec, inputs=['A', 'B', 'C'])
+        for _, arcs in spec['stacks'].values():
+            assert arcs
+            for arc in arcs:
+                size.arc_states(cell, arc)
+
+
+def test_arc_without_output_change_fails():
+    cell = dict(size.CELLS['bo_maj3_1'], inputs=['A', 'B', 'C'])
+    with pytest.raises(size.SizingError):
+        size.arc_states(cell, (0, 'rise', (0, 0, 0), 'x'))
+    with pytest.raises(size.SizingError):
+        size.arc_states(cell, (0, 'rise', (1, 1, 0), 'x'))
+
+
+def test_logic_levels_just_past_the_margins():
+    assert size.judge_level(1.081, 1.2, 1)
+    assert not size.judge_level(1.079, 1.2, 1)
+    assert size.judge_level(0.119, 1.2, 0)
+    assert not size.judge_level(0.121, 1.2, 0)
+
+
+def test_missing_result_fails():
+    with pytest.raises(size.SizingError, match='no result'):
+        size.require({'d0_0': 1.0e-10}, ['d0_0', 'd0_1'], 'deck')
+
+
+def test_broken_deck_fails(tmp_path):
+    with pytest.raises(size.SizingError):
+        size.run_deck(tmp_path, 'broken', ['* broken deck', 'R1 a', '.control', 'op', 'quit', '.endc'])
