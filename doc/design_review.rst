@@ -52,8 +52,12 @@ below. Section numbers refer to the borrow-chain architecture.
        the CPU time of each step (Section 10).
      - Started in step 1. .ci/run runs ``make test`` and prints the CPU time
        of each step. The CPU time printed by .ci/run is compared with the
-       budget table at each release. Only the template, layout, LEF and
-       signoff steps exist so far.
+       budget table at each release. Only the unit, template, layout,
+       extract and signoff steps exist so far. A run of .ci/run from a fresh
+       clone with an empty HOME printed 4.4 s for the install step, 7.0 s
+       for the unit tests, 0.3 s for the template, 1.0 s for the layout,
+       2.6 s for the extraction and 77.5 s for the whole signoff run with
+       its fault, about 1.6 core-minutes in all.
    * - DR-3
      - The ORFS platform ihp-sg13g2 ignores ADDITIONAL_LIBS, so synthesis of
        bo_sub4 stops on bo_fa_1 as an unknown module and timing has no arcs
@@ -82,9 +86,11 @@ below. Section numbers refer to the borrow-chain architecture.
        signoff/bo_stdcell.toml, cut_carry_fa has
        ``build = "make layout CELLS=bo_fa_1"`` and ``fails = "lvs"``
        (Section 8).
-     - signoff's faults check on every CI run, from step 1.
-       swap_b_ci_ama1 follows the same rule when it lands with bo_fa_ama1_1
-       in step 4, not built yet.
+     - signoff's faults check on every CI run, from step 1. In the CI run
+       above, cut_carry_fa turned bo_fa_1's lvs item from pass to fail (20
+       nets in the layout against 19 in the schematic). swap_b_ci_ama1
+       follows the same rule when it lands with bo_fa_ama1_1 in step 4, not
+       built yet.
    * - DR-6
      - The planned grid did not span the kit's tables, so the middle grid
        point was a different operating point in each library, and the whole
@@ -162,7 +168,9 @@ below. Section numbers refer to the borrow-chain architecture.
        cases, and signoff's drc, lvs and abutment on bo_fa_1 and bo_maj3_1.
        The width of each cell in sites is the SIZE in its LEF, compared with
        the kit-gate adder (two sg13g2_xor2_1 and three sg13g2_nand2_1, 28
-       sites in the kit's LEF). The datasheet records it in step 5.
+       sites in the kit's LEF). ``make layout`` gives bo_fa_1 18 sites
+       (8.64 um, 32.66 um2) and bo_maj3_1 8 sites (doc/layout.rst). The
+       datasheet records it in step 5.
 
 
 2 Cases of the second review

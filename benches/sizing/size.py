@@ -365,9 +365,9 @@ def arc_states(cell, arc):
     return before, 'rise' if new else 'fall'
 
 
-def delays(folder, name, cell, subckts):
+def delays(folder, name, cell, subckts, kit_cells=False):
     """50 % delay of every arc of each (name, text, arcs) subcircuit, typical corner."""
-    lines, vdd = header(f'{name} arc delays, typ', 'typ')
+    lines, vdd = header(f'{name} arc delays, typ', 'typ', kit_cells)
     lines.extend(text for _, text, _ in subckts)
     measures = []
     for index, (sub_name, _, arcs) in enumerate(subckts):

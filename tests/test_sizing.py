@@ -1,16 +1,17 @@
 # ======================================================================
-# test_size.py  Unit tests for the sizing driver
+# test_sizing.py  Unit tests for the sizing driver
 # ======================================================================
 
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import size  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
-ROOT = Path(__file__).resolve().parent.parent.parent
+SPEC = importlib.util.spec_from_file_location('size', ROOT / 'benches' / 'sizing' / 'size.py')
+size = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(size)
 
 MAJ = """.SUBCKT bo_maj3_1 X A B C VDD VSS
 *.PININFO A:I B:I C:I X:O VDD:B VSS:B

@@ -66,9 +66,9 @@ The folders of the repository are listed below.
 | lef/            | committed LEF abstracts                                                  |
 | benches/sizing/ | ngspice sizing sweep on the schematics                                   |
 | signoff/        | sign-off configuration, the locked limits file and the pending list      |
-| tests/          | unit tests                                                               |
+| tests/          | unit tests (pytest), and tests/layout/ for the layout procedures (tcltest in Magic) |
 | tests/cases/    | test inputs written for the project                                      |
 | tests/fixtures/ | files copied from elsewhere by command                                   |
 | tests/faults/   | deliberate test bugs that sign-off plants in a copy of the project       |
-| doc/            | library documentation                                                    |
+| doc/            | cell layouts (layout.rst), sizing run (sizing.rst), design review table  |
 | scripts/        | build helpers                                                            |
