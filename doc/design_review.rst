@@ -227,8 +227,13 @@ and the unit case it must pass, and each is a row of signoff/pending.
      - bo_fa_1, B = 0, CI = 1, A rising. At one grid point the internal
        energies of the A-to-S and A-to-CO groups sum to the supply energy of
        that transient less the CV\ :sup:`2` of both loads.
-     - Not simulated, because the characteriser is not built. The case
-       follows from the text of Section 6.2.
+     - Simulated with tests/cases/review/shared_event.sp on the extracted
+       bo_fa_1 at the typical corner (``ngspice -b shared_event.sp`` after
+       ``make extract``, both outputs loaded with 0.0234 pF). The event
+       draws 43.3 fJ from the supply, 33.7 fJ of which charge the CO load.
+       Taking the load's CV\ :sup:`2` off the group whose output rises, the
+       A-to-S group holds 43.3 fJ and the A-to-CO group 9.7 fJ, 53.0 fJ
+       together against 9.7 fJ of energy spent inside the cell.
      - ``plan:case:internal_power_shared_event``
    * - SR-3
      - Standby comparison (Section 9.3). The reference is the candidate with
