@@ -15,56 +15,47 @@ the same carry stage with C in place of CI, followed by one inverter. The
 schematics are cdl/bo_fa_1.cdl and cdl/bo_maj3_1.cdl. Every device is an
 sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um and one finger.
 
-Every device in a series stack has the width of its stack, and each inverter
-device is sized on its own. The layout template allows NMOS widths from 0.30 um
-to 0.64 um and PMOS widths from 0.30 um to 1.00 um, in steps of 0.02 um.
+The layout shares a diffusion contact between neighbouring devices. Where two
+neighbours differ in width, the end cap of the narrower gate passes 0.04 um
+from the wider Activ, and Gat.d needs 0.07 um. Every device of one diffusion
+segment therefore has one width, and the output inverter is part of the
+segment of its stage.
 
 2 Device widths
 ---------------
 
 The widths of bo_fa_1 are listed below. The delay column is the worst 50 %
-delay among the arcs that time the stack, at the chosen width, at the typical
-corner.
+delay among the arcs that time the segment, at the listed width, at the
+typical corner.
 
-============  ================  =========  ==========
-Stack         Devices           Width/um   Delay/ps
-============  ================  =========  ==========
-carry_n_ab    MN1 MN2           0.64       247.3
-carry_n_ci    MN3 MN4 MN5       0.64       238.3
-carry_p_ab    MP1 MP2           1.00       253.5
-carry_p_ci    MP3 MP4 MP5       1.00       248.1
-sum_n_any     MN6 MN7 MN8 MN9   0.54       340.0
-sum_n_all     MN10 MN11 MN12    0.64       257.0
-sum_p_any     MP6 MP7 MP8 MP9   0.84       321.9
-sum_p_all     MP10 MP11 MP12    1.00       295.8
-co_inv_n      MN13              0.46       253.5
-co_inv_p      MP13              0.66       253.5
-s_inv_n       MN14              0.38       340.0
-s_inv_p       MP14              0.66       340.0
-============  ================  =========  ==========
+==========  ==============================  =========  ==========
+Segment     Devices                         Width/um   Delay/ps
+==========  ==============================  =========  ==========
+carry_n     MN1 to MN5, MN13                0.64       250.2
+carry_p     MP1 to MP5, MP13                0.86       250.2
+sum_n       MN6 to MN12, MN14               0.64       328.7
+sum_p       MP6 to MP12, MP14               0.86       328.7
+==========  ==============================  =========  ==========
 
 The widths of bo_maj3_1 are listed below in the same form.
 
-============  ================  =========  ==========
-Stack         Devices           Width/um   Delay/ps
-============  ================  =========  ==========
-carry_n_ab    MN1 MN2           0.64       205.9
-carry_n_ci    MN3 MN4 MN5       0.64       197.3
-carry_p_ab    MP1 MP2           1.00       214.1
-carry_p_ci    MP3 MP4 MP5       1.00       209.3
-x_inv_n       MN6               0.54       214.1
-x_inv_p       MP6               0.84       214.1
-============  ================  =========  ==========
+==========  ==============================  =========  ==========
+Segment     Devices                         Width/um   Delay/ps
+==========  ==============================  =========  ==========
+carry_n     MN1 to MN5, MN6                 0.64       213.3
+carry_p     MP1 to MP5, MP6                 0.86       213.3
+==========  ==============================  =========  ==========
 
-The slowest arc of bo_fa_1 is B falling with A = 1 and CI = 0, which raises S
-through cn and the sum stage in 340.0 ps. The slowest arc of bo_maj3_1 is B
-falling with A = 0 and C = 1, which lowers X in 214.1 ps.
+Both segments of one output are timed by every arc that ends at that output,
+so they share a worst arc. The slowest arc of bo_fa_1 is B falling with A = 1
+and CI = 0, which raises S in 328.7 ps. The slowest arc of bo_maj3_1 is B
+falling with A = 0 and C = 1, which lowers X in 213.3 ps.
 
 3 Sizing method
 ---------------
 
 The schematics are simulated in ngspice with the models of cornerMOSlv.lib.
-The conditions are listed below.
+The conditions and limits are listed below.
 
 ============================  ================================================
 Quantity                      Value
@@ -75,25 +66,55 @@ Load on every output          0.0234 pF
 Input transition              0.0966 ns from 20 % to 80 %, linear ramp
 Delay                         50 % of the input to 50 % of the output
 Time step                     10 ps maximum, 1.2 ns simulated
+NMOS width limits (um)        0.30 to 0.64, grid 0.02
+PMOS width limits (um)        0.30 to 0.86, grid 0.02
 Candidate NMOS widths (um)    0.30, 0.38, 0.46, 0.54, 0.64
-Candidate PMOS widths (um)    0.30, 0.48, 0.66, 0.84, 1.00
+Candidate PMOS widths (um)    0.30, 0.44, 0.58, 0.72, 0.86
 ============================  ================================================
 
-Each stack is swept on its own while every other device keeps its width from
-the CDL. A stack is timed by the arcs in which it alone pulls its node.
-sum_n_any and sum_p_any are also timed by the arcs that reach S through cn. An output inverter is
-timed by the two slowest rise arcs and the two slowest fall arcs of its output,
-as measured on the CDL widths.
+The upper limits come from the poly contact rows of the layout. The NMOS
+Activ top is fixed at 1.40 um, and the contact row R1 under the NMOS row must
+stay 0.14 um from Activ, which caps the NMOS at 0.64 um. The PMOS Activ bottom
+is at 2.20 um, and the contact row R5 and the poly jumper JU above the PMOS row
+need the PMOS Activ top at or below 3.06 um, which caps the PMOS at 0.86 um.
+
+Each segment is swept on its own while every other segment keeps its width
+from the CDL. A segment is timed by the union of the arcs of its stacks and of
+its output inverter, and its inverter brings every arc that ends at its
+output. The worst arc of each candidate is listed below for bo_fa_1, in ps.
+
+=========  =========  =========  =========  =========
+Width/um   carry_n    sum_n      Width/um   carry_p    sum_p
+=========  =========  =========  =========  =========
+0.30       303.2      374.3      0.30       406.9      446.5
+0.38       279.7      357.3      0.44       332.7      380.7
+0.46       265.8      345.0      0.58       291.6      350.1
+0.54       256.9      336.2      0.72       266.5      335.2
+0.64       250.2      328.7      0.86       250.2      328.7
+=========  =========  =========  =========  =========
+
+The same sweep of bo_maj3_1 is listed below, in ps.
+
+=========  =========  =========  =========
+Width/um   carry_n    Width/um   carry_p
+=========  =========  =========  =========
+0.30       262.5      0.30       337.2
+0.38       239.8      0.44       266.3
+0.46       226.2      0.58       237.6
+0.54       218.4      0.72       222.8
+0.64       213.3      0.86       213.3
+=========  =========  =========  =========
 
 A candidate is usable when bo_fa_1 with that candidate leaks less than the
 kit-gate adder in at least 6 of the 8 input states at both corners. Among the
 usable candidates, the CDL width is kept while its delay is within 5 % of the
 fastest candidate. Otherwise the smallest width within 5 % of the fastest is
-taken. The CDL was updated with the picks and the sweep repeated until the
-sweep picked every CDL width. The widths of Section 2 are therefore a fixed
-point of this rule. Keeping the current width inside the 5 % band is needed because
-the S inverter's NMOS and PMOS otherwise trade the worst arc between runs and
-never settle.
+taken. The CDL widths were set to the upper limits by the layout, and the
+sweep keeps them in every segment of both cells. Narrower candidates also lie
+within the 5 % band in five of the six segments: 0.54 um for both carry_n,
+0.46 um and 0.54 um for sum_n (0.46 um at 345.0 ps against a band edge of
+345.1 ps), 0.72 um for sum_p and 0.72 um for the carry_p of bo_maj3_1. Only
+the carry_p of bo_fa_1 needs its full width.
 
 4 Standby leakage
 -----------------
@@ -102,41 +123,42 @@ Leakage is the supply current times the supply voltage at a DC operating point,
 with the inputs held by a separate source. The reference is the kit-gate adder
 with the least leakage: two sg13g2_xor2_1 for S and a NAND-NAND carry of three
 sg13g2_nand2_1 (CO = nand(nand(A, B), nand(CI, A ^ B))), simulated from the
-kit's SPICE netlist at schematic level. The leakage of bo_fa_1 at its final
+kit's SPICE netlist at schematic level. The leakage of bo_fa_1 at its CDL
 widths is compared with the reference below, in pW.
 
 =========  ============  ===========  ============  ===========
 A B CI     bo_fa_1 typ   kit typ      bo_fa_1 slow  kit slow
 =========  ============  ===========  ============  ===========
-0 0 0      336.5         625.3         913.9        2374.0
-0 0 1      353.1         577.6        1362.9        2463.0
-0 1 0      307.9         575.8        1484.1        2729.8
-0 1 1      253.7         502.7        1519.1        3108.2
-1 0 0      286.3         549.1        1631.1        2859.0
-1 0 1      279.5         476.0        1391.1        3237.5
-1 1 0      240.4         507.8        1662.4        3011.4
-1 1 1      187.9         460.1        1825.0        3100.5
+0 0 0      358.1         625.3        1139.5        2374.0
+0 0 1      364.0         577.6        1450.3        2463.0
+0 1 0      325.6         575.8        1553.7        2729.8
+0 1 1      270.7         502.7        1529.4        3108.2
+1 0 0      307.0         549.1        1678.1        2859.0
+1 0 1      292.9         476.0        1420.0        3237.5
+1 1 0      260.1         507.8        1654.5        3011.4
+1 1 1      207.2         460.1        1850.8        3100.5
 =========  ============  ===========  ============  ===========
 
 bo_fa_1 leaks less than the reference in 8 of 8 states at the typical corner
 and in 8 of 8 states at the slow corner. Every candidate of the sweep also
 kept 8 of 8 at both corners, so the standby target did not limit any width
-inside the template's limits. The closest state is 0 0 1 at the typical corner,
-where bo_fa_1 leaks 61 % of the reference.
+inside the limits. The closest state is 0 0 1 at the typical corner, where
+bo_fa_1 leaks 63 % of the reference. At the slow corner the closest state is
+1 1 1, at 60 %.
 
 The leakage of bo_maj3_1 has no target and is given below for reference, in pW.
 
 =========  ============  ============
 A B C      typ           slow
 =========  ============  ============
-0 0 0      163.6          452.2
-0 0 1      166.7          589.2
-0 1 0      148.3          581.1
-0 1 1      137.9         1069.0
-1 0 0      146.3          571.1
-1 0 1      164.6          939.8
-1 1 0      122.4         1201.1
-1 1 1       61.6          566.4
+0 0 0      154.1          457.1
+0 0 1      160.2          595.0
+0 1 0      144.6          587.8
+0 1 1      128.4          952.8
+1 0 0      142.6          577.8
+1 0 1      151.3          842.2
+1 1 0      115.6         1066.7
+1 1 1       61.6          521.2
 =========  ============  ============
 
 5 Logic check
@@ -146,12 +168,43 @@ Each CDL is simulated at a DC operating point in all 8 input states at both
 corners. An output passes when it is above 90 % of the supply for a 1 and below
 10 % for a 0. Both cells pass in all 8 states at both corners.
 
-6 Reproduction
+6 Cross-check against the kit
+-----------------------------
+
+The driver's own leakage and delay measurements are compared with the kit's
+Liberty file for the typical corner (sg13g2_stdcell_typ_1p20V_25C.lib). The
+leakage of the kit-gate adder in state A = B = CI = 0 is compared with the sum
+of the leakage_power values of its five cells, each taken at the state its
+pins are in. The delay of sg13g2_inv_1 from the kit's SPICE netlist, measured
+with the ramp, thresholds and load of Section 3, is compared with cell_rise
+and cell_fall at 0.0966 ns and 0.0234 pF, which are index points of both
+tables. The results are listed below.
+
+====================  ==========  ==========  ==========  ==========
+Quantity              Measured    Liberty     Error       Tolerance
+====================  ==========  ==========  ==========  ==========
+Adder leakage, 0 0 0  625.3 pW    652.0 pW    -4.1 %      15 %
+inv_1 output rise     115.9 ps    127.4 ps    -9.0 %      10 %
+inv_1 output fall     103.5 ps    117.9 ps    -12.2 %     10 %
+====================  ==========  ==========  ==========  ==========
+
+The leakage and the rise delay agree within their tolerances. The fall delay
+does not. It stays in tests/test_sizing_reference.py as a listed miss, with
+the row plan:miss:sizing_inv_1_fall in signoff/pending, and the test fails
+again once it agrees while the row stands. Both measured delays are short of
+the Liberty values, which points at the linear input ramp or at the kit's
+schematic netlist against its characterised layout, but neither cause has
+been shown. The Liberty rise and fall values lie within 10 % of each other,
+so the tolerance alone cannot tell a swapped edge. A separate test requires
+the measured rise to be slower than the measured fall, as in the Liberty
+file, and it holds.
+
+7 Reproduction
 --------------
 
-Every figure in this note was made by the command below, run from the top of
-the repository with PDK_ROOT set and ngspice on the path. It takes about 140 s
-on one core.
+Sections 2 to 5 come from one run of the command below on the committed CDL
+files, both cells with the sweep, run from the top of the repository with
+PDK_ROOT set and ngspice on the path. It took 104 s on one core.
 
 .. code-block:: sh
 
@@ -162,16 +215,26 @@ build/sizing/run, and ngspice is run there with PDK=ihp-sg13g2 and one thread.
 The command exits with 1 when a logic check fails or bo_fa_1 leaks less than
 the reference in fewer than 6 states at either corner, and with 2 when a CDL
 line, a width, a deck or a measurement is wrong. ``--final-only`` skips the
-sweep, and ``--cell`` limits the run to one cell. The driver's own tests run
-with ``python3 -m pytest benches/sizing/test_size.py``.
+sweep, and ``--cell`` limits the run to one cell.
 
-7 Limitations
+The figures of Section 6 are printed by the command below. The unit step of
+the Makefile runs these tests and the driver's unit tests
+(tests/test_sizing.py) with the rest of the tests folder.
+
+.. code-block:: sh
+
+   $PYTHON_EXE -m pytest -q -rA tests/test_sizing_reference.py
+
+8 Limitations
 -------------
 
 The figures are from the schematic, without wiring parasitics, and the
-standby comparison of the release is made on extracted netlists. The sweep
-drives every input with an ideal source, so the input capacitance that a wide
-stack adds costs nothing here, which favours the widest candidates. The carry
-stacks and the two-high sum stacks end at or near the template's limits for
-this reason. The output inverters come out smaller than the stacks because a
-larger inverter loads cn or sn more than it speeds the output at 0.0234 pF.
+standby comparison of the release is made on extracted netlists. Every width
+sits at the upper limit of the template. These limits were set by the layout,
+not by the sweep, and the sweep drives every input with an ideal source, so
+the input capacitance that a wide segment adds costs nothing here and the
+widest candidates look best. The output inverters are as wide as the stacks of
+their segment. A narrower inverter would load cn or sn less, but it cannot be
+drawn without a width step inside the segment. The inverter delay of Section 6
+comes out 9 % to 12 % below the Liberty values, and the delays of Section 2
+are measured in the same way.
