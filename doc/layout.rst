@@ -38,18 +38,19 @@ Name        y (um)           Use
 VSS rail    -0.22 to 0.22    Metal1 rail over the p-tap strip
 JL          0.22 to 0.35     poly jumper under the column feet
 R1          0.45 to 0.61     poly contacts at column feet, Metal1 track
-NMOS        top at 1.40      Activ from 1.40 - W; W at most 0.64
+NMOS        top at 1.40      Activ from 1.40 - W; W from 0.44 to 0.64
 T1          1.54 to 1.70     poly contacts in the channel, Metal1 track
 T2          1.93 to 2.09     Metal1 track, reached by a jog from T1
-PMOS        bottom at 2.20   Activ to 2.20 + W; W at most 0.86
+PMOS        bottom at 2.20   Activ to 2.20 + W; W from 0.44 to 0.86
 R5          3.22 to 3.38     poly contacts at column heads, Metal1 track
 JU          3.43 to 3.56     poly jumper over the column heads
 VDD rail    3.56 to 4.00     Metal1 rail over the n-tap strip
 ==========  ===============  ================================================
 
-The limits on W follow from these tracks: an R1 contact keeps 0.14 um from
-the NMOS Activ (Cnt.e), and a column that a JU jumper passes ends 0.18 um
-short of it (Gat.b). pSD.j and NW.d bound the NMOS window at 0.48 um and
+The limits on W follow from these tracks. An R1 contact keeps 0.14 um from
+the NMOS Activ (Cnt.e), a column that a JU jumper passes ends 0.18 um short
+of it (Gat.b), and a Via1 on a contact stripe needs the stripe 0.29 um tall,
+so W is at least 0.44 um. pSD.j and NW.d bound the NMOS window at 0.48 um and
 1.44 um, and pSD.i bounds the PMOS window at 3.30 um.
 
 Every VSS diffusion contact drops straight to the VSS rail and every VDD

@@ -31,10 +31,10 @@ typical corner.
 ==========  ==============================  =========  ==========
 Segment     Devices                         Width/um   Delay/ps
 ==========  ==============================  =========  ==========
-carry_n     MN1 to MN5, MN13                0.64       250.2
-carry_p     MP1 to MP5, MP13                0.86       250.2
-sum_n       MN6 to MN12, MN14               0.64       328.7
-sum_p       MP6 to MP12, MP14               0.86       328.7
+carry_n     MN1 to MN5, MN13                0.54       245.1
+carry_p     MP1 to MP5, MP13                0.86       245.1
+sum_n       MN6 to MN12, MN14               0.46       352.5
+sum_p       MP6 to MP12, MP14               0.58       352.5
 ==========  ==============================  =========  ==========
 
 The widths of bo_maj3_1 are listed below in the same form.
@@ -42,14 +42,14 @@ The widths of bo_maj3_1 are listed below in the same form.
 ==========  ==============================  =========  ==========
 Segment     Devices                         Width/um   Delay/ps
 ==========  ==============================  =========  ==========
-carry_n     MN1 to MN5, MN6                 0.64       213.3
-carry_p     MP1 to MP5, MP6                 0.86       213.3
+carry_n     MN1 to MN5, MN6                 0.46       232.8
+carry_p     MP1 to MP5, MP6                 0.72       232.8
 ==========  ==============================  =========  ==========
 
 Both segments of one output are timed by every arc that ends at that output,
 so they share a worst arc. The slowest arc of bo_fa_1 is B falling with A = 1
-and CI = 0, which raises S in 328.7 ps. The slowest arc of bo_maj3_1 is B
-falling with A = 0 and C = 1, which lowers X in 213.3 ps.
+and CI = 0, which raises S in 352.5 ps. The slowest arc of bo_maj3_1 is B
+falling with A = 0 and C = 1, which lowers X in 232.8 ps.
 
 3 Sizing method
 ---------------
@@ -66,55 +66,59 @@ Load on every output          0.0234 pF
 Input transition              0.0966 ns from 20 % to 80 %, linear ramp
 Delay                         50 % of the input to 50 % of the output
 Time step                     10 ps maximum, 1.2 ns simulated
-NMOS width limits (um)        0.30 to 0.64, grid 0.02
-PMOS width limits (um)        0.30 to 0.86, grid 0.02
-Candidate NMOS widths (um)    0.30, 0.38, 0.46, 0.54, 0.64
-Candidate PMOS widths (um)    0.30, 0.44, 0.58, 0.72, 0.86
+NMOS width limits (um)        0.44 to 0.64, grid 0.02
+PMOS width limits (um)        0.44 to 0.86, grid 0.02
+Candidate NMOS widths (um)    0.44, 0.46, 0.50, 0.54, 0.64
+Candidate PMOS widths (um)    0.44, 0.58, 0.66, 0.72, 0.86
 ============================  ================================================
 
-The upper limits come from the poly contact rows of the layout. The NMOS
-Activ top is fixed at 1.40 um, and the contact row R1 under the NMOS row must
-stay 0.14 um from Activ, which caps the NMOS at 0.64 um. The PMOS Activ bottom
-is at 2.20 um, and the contact row R5 and the poly jumper JU above the PMOS row
+The limits come from the layout's tracks (doc/layout.rst). The NMOS Activ top
+is fixed at 1.40 um, and the contact row R1 under the NMOS row must stay
+0.14 um from Activ, which caps the NMOS at 0.64 um. The PMOS Activ bottom is
+at 2.20 um, and the contact row R5 and the poly jumper JU above the PMOS row
 need the PMOS Activ top at or below 3.06 um, which caps the PMOS at 0.86 um.
+A Via1 on a contact stripe needs the stripe 0.29 um tall, which sets the
+lower limit of 0.44 um for both.
 
 Each segment is swept on its own while every other segment keeps its width
 from the CDL. A segment is timed by the union of the arcs of its stacks and of
 its output inverter, and its inverter brings every arc that ends at its
 output. The worst arc of each candidate is listed below for bo_fa_1, in ps.
 
-=========  =========  =========  =========  =========
+=========  =========  =========  =========  =========  =========
 Width/um   carry_n    sum_n      Width/um   carry_p    sum_p
-=========  =========  =========  =========  =========
-0.30       303.2      374.3      0.30       406.9      446.5
-0.38       279.7      357.3      0.44       332.7      380.7
-0.46       265.8      345.0      0.58       291.6      350.1
-0.54       256.9      336.2      0.72       266.5      335.2
-0.64       250.2      328.7      0.86       250.2      328.7
-=========  =========  =========  =========  =========
+=========  =========  =========  =========  =========  =========
+0.44       256.5      354.1      0.44       310.1      379.6
+0.46       253.7      352.5      0.58       277.2      352.4
+0.50       248.9      349.6      0.66       265.2      344.5
+0.54       245.1      347.3      0.72       258.0      340.9
+0.64       238.9      343.0      0.86       245.1      337.3
+=========  =========  =========  =========  =========  =========
 
 The same sweep of bo_maj3_1 is listed below, in ps.
 
 =========  =========  =========  =========
 Width/um   carry_n    Width/um   carry_p
 =========  =========  =========  =========
-0.30       262.5      0.30       337.2
-0.38       239.8      0.44       266.3
-0.46       226.2      0.58       237.6
-0.54       218.4      0.72       222.8
-0.64       213.3      0.86       213.3
+0.44       235.1      0.44       273.8
+0.46       232.8      0.58       243.0
+0.50       229.1      0.66       236.6
+0.54       226.4      0.72       232.8
+0.64       222.8      0.86       226.2
 =========  =========  =========  =========
 
 A candidate is usable when bo_fa_1 with that candidate leaks less than the
 kit-gate adder in at least 6 of the 8 input states at both corners. Among the
 usable candidates, the CDL width is kept while its delay is within 5 % of the
 fastest candidate. Otherwise the smallest width within 5 % of the fastest is
-taken. The CDL widths were set to the upper limits by the layout, and the
-sweep keeps them in every segment of both cells. Narrower candidates also lie
-within the 5 % band in five of the six segments: 0.54 um for both carry_n,
-0.46 um and 0.54 um for sum_n (0.46 um at 345.0 ps against a band edge of
-345.1 ps), 0.72 um for sum_p and 0.72 um for the carry_p of bo_maj3_1. Only
-the carry_p of bo_fa_1 needs its full width.
+taken. Keeping the current width stops the widths from walking down the band
+from run to run, because each narrower segment slows the others and moves
+their band. The CDL widths were reached by repeating the sweep from the upper
+limits and writing its picks back, and the last run keeps every CDL width in
+both cells. Narrower candidates also lie within the band in three of the six
+segments (carry_n of bo_fa_1 down to 0.50 um, sum_n down to 0.44 um, and
+carry_p of bo_maj3_1 down to 0.66 um), so the widths depend on the path
+taken to them.
 
 4 Standby leakage
 -----------------
@@ -129,36 +133,36 @@ widths is compared with the reference below, in pW.
 =========  ============  ===========  ============  ===========
 A B CI     bo_fa_1 typ   kit typ      bo_fa_1 slow  kit slow
 =========  ============  ===========  ============  ===========
-0 0 0      358.1         625.3        1139.5        2374.0
-0 0 1      364.0         577.6        1450.3        2463.0
-0 1 0      325.6         575.8        1553.7        2729.8
-0 1 1      270.7         502.7        1529.4        3108.2
-1 0 0      307.0         549.1        1678.1        2859.0
-1 0 1      292.9         476.0        1420.0        3237.5
-1 1 0      260.1         507.8        1654.5        3011.4
-1 1 1      207.2         460.1        1850.8        3100.5
+0 0 0      282.5         625.3         888.6        2374.0
+0 0 1      287.3         577.6        1115.3        2463.0
+0 1 0      256.6         575.8        1181.6        2729.8
+0 1 1      220.0         502.7        1308.3        3108.2
+1 0 0      244.4         549.1        1263.0        2859.0
+1 0 1      242.6         476.0        1198.3        3237.5
+1 1 0      208.6         507.8        1428.8        3011.4
+1 1 1      162.0         460.1        1380.7        3100.5
 =========  ============  ===========  ============  ===========
 
 bo_fa_1 leaks less than the reference in 8 of 8 states at the typical corner
 and in 8 of 8 states at the slow corner. Every candidate of the sweep also
 kept 8 of 8 at both corners, so the standby target did not limit any width
-inside the limits. The closest state is 0 0 1 at the typical corner, where
-bo_fa_1 leaks 63 % of the reference. At the slow corner the closest state is
-1 1 1, at 60 %.
+inside the limits. The closest state is 1 0 1 at the typical corner, where
+bo_fa_1 leaks 51 % of the reference. At the slow corner the closest state is
+1 1 0, at 47 %.
 
 The leakage of bo_maj3_1 has no target and is given below for reference, in pW.
 
 =========  ============  ============
 A B C      typ           slow
 =========  ============  ============
-0 0 0      154.1          457.1
-0 0 1      160.2          595.0
-0 1 0      144.6          587.8
-0 1 1      128.4          952.8
-1 0 0      142.6          577.8
-1 0 1      151.3          842.2
-1 1 0      115.6         1066.7
-1 1 1       61.6          521.2
+0 0 0      123.1          368.6
+0 0 1      124.3          454.9
+0 1 0      111.3          448.1
+0 1 1      106.4          773.9
+1 0 0      110.1          442.1
+1 0 1      125.4          681.7
+1 1 0       96.2          869.4
+1 1 1       49.4          414.5
 =========  ============  ============
 
 5 Logic check
@@ -204,7 +208,7 @@ file, and it holds.
 
 Sections 2 to 5 come from one run of the command below on the committed CDL
 files, both cells with the sweep, run from the top of the repository with
-PDK_ROOT set and ngspice on the path. It took 104 s on one core.
+PDK_ROOT set and ngspice on the path. It took 87 s on one core.
 
 .. code-block:: sh
 
@@ -229,12 +233,11 @@ the Makefile runs these tests and the driver's unit tests
 -------------
 
 The figures are from the schematic, without wiring parasitics, and the
-standby comparison of the release is made on extracted netlists. Every width
-sits at the upper limit of the template. These limits were set by the layout,
-not by the sweep, and the sweep drives every input with an ideal source, so
-the input capacitance that a wide segment adds costs nothing here and the
-widest candidates look best. The output inverters are as wide as the stacks of
-their segment. A narrower inverter would load cn or sn less, but it cannot be
-drawn without a width step inside the segment. The inverter delay of Section 6
-comes out 9 % to 12 % below the Liberty values, and the delays of Section 2
-are measured in the same way.
+standby comparison of the release is made on extracted netlists. The sweep
+drives every input with an ideal source, so the input capacitance that a wide
+segment adds costs nothing here. The widths depend on the path the repeated
+sweeps took (Section 3). The output inverters are as wide as the stacks of
+their segment, because a narrower inverter cannot be drawn without a width
+step inside the segment. The inverter delay of Section 6 comes out 9 % to
+12 % below the Liberty values, and the delays of Section 2 are measured in
+the same way.

@@ -53,14 +53,14 @@ def test_widths_at_the_limits_pass(tmp_path):
 
 
 def test_lowest_widths_pass(tmp_path):
-    checked(tmp_path, n='300.00', p='0.300')
+    checked(tmp_path, n='440.00', p='0.440')
 
 
 @pytest.mark.parametrize('widths', [
     {'n': '660.00'},
-    {'n': '280.00'},
+    {'n': '420.00'},
     {'p': '0.880'},
-    {'p': '0.280'},
+    {'p': '0.420'},
 ])
 def test_width_past_a_limit_fails(tmp_path, widths):
     with pytest.raises(size.SizingError, match='outside'):

@@ -36,11 +36,11 @@ RUN_LIMIT  = 120
 # Limits and rule
 # ----------------------------------------------------------------------
 
-LIMITS = {'n': (0.30, 0.64), 'p': (0.30, 0.86)}
+LIMITS = {'n': (0.44, 0.64), 'p': (0.44, 0.86)}
 GRID = 0.02
 CANDIDATES = {
-    'n': [0.30, 0.38, 0.46, 0.54, 0.64],
-    'p': [0.30, 0.44, 0.58, 0.72, 0.86],
+    'n': [0.44, 0.46, 0.50, 0.54, 0.64],
+    'p': [0.44, 0.58, 0.66, 0.72, 0.86],
 }
 STATES_NEEDED = 6
 KNEE          = 0.05
@@ -459,7 +459,7 @@ def choose(rows, current):
     """Keep the current width while it is within KNEE of the fastest usable one.
 
     Otherwise take the smallest usable width within KNEE. Keeping the current
-    width stops the output inverters from trading places between runs.
+    width stops the widths from walking down the band from run to run.
     """
     usable = [row for row in rows
               if all(count >= STATES_NEEDED for count in row['below'].values())]
