@@ -151,10 +151,13 @@ below. Section numbers refer to the borrow-chain architecture.
      - Each series stack is sized on its own, with standby leakage as a
        constraint (Section 3).
      - Started in step 1 by the sizing run of doc/sizing.rst
-       (benches/sizing/), which holds the leakage of bo_fa_1 in each input
-       state against the NAND-NAND carry kit-gate adder. Its result is the
-       state count printed by that run. The standby bench (spec row
-       standby_states) at both corners comes in step 5, not built yet.
+       (``python3 benches/sizing/size.py``), which sizes each diffusion
+       segment on its own and holds the leakage of bo_fa_1 in each input
+       state against the NAND-NAND carry kit-gate adder. At the chosen
+       widths it printed 8 of 8 states at both corners, the closest at 51 %
+       of the reference, on the schematic. The standby bench (spec row
+       standby_states) on extracted netlists at both corners comes in step
+       5, not built yet.
    * - DR-12
      - Generator devices placed apart at a 1.02 um pitch make a 14-device
        row wider than the kit-gate adder, and an NMOS and a PMOS that each
@@ -256,3 +259,55 @@ and the unit case it must pass, and each is a row of signoff/pending.
        NAND-NAND carry adder alone, so its count is an upper bound on what
        this rule will print.
      - ``plan:case:standby_least_count``
+
+
+3 Changes made while drawing step 1
+-----------------------------------
+
+Drawing the first two cells changed three points of the plan. Each is held
+below in the same form as the findings, with the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1-1
+     - Neighbours that share a diffusion contact but differ in width put
+       the narrower gate's end cap 0.04 um from the wider Activ, and Gat.d
+       asks 0.07 um. Sizing each series stack on its own (Section 3 of the
+       plan, DR-11) gives such steps inside a segment.
+     - Costs a redesign if missed
+     - Every device of one diffusion segment has one width, and the sizing
+       run sweeps whole segments, each output inverter with its stage
+       (doc/sizing.rst).
+     - signoff's drc on both cells, and the sizing driver's check that the
+       devices of a segment share one width (tests/test_sizing.py).
+   * - S1-2
+     - The channel between the rows holds one row of poly contacts, so
+       Metal1 and poly cannot carry cn, sn and the joins of x2 and z1 as
+       well as the inputs. A search over the device orders with a simplified
+       model of the tracks, made while the cells were drawn and not kept,
+       found no order that closes with Metal1 and poly alone.
+     - Costs a day
+     - Metal2 carries cn, sn and the joins, as the plan allows where
+       Metal1 cannot close a net, and the LEF lists it as an obstruction.
+       The input pins lie on the tracks next to the rails, away from it
+       (doc/layout.rst).
+     - signoff's lef and lvs checks. Pin access past the obstructions is
+       first tried by the routed block of step 3, not built yet.
+   * - S1-3
+     - The tracks above and below the device rows and the Metal2 vias on
+       the contact stripes bound the device widths. A PMOS wider than
+       0.86 um ends within 0.18 um of a JU jumper, and a stripe of a device
+       narrower than 0.44 um has no room for a Via1.
+     - Costs a day
+     - NMOS widths lie within 0.44 to 0.64 um and PMOS widths within 0.44
+       to 0.86 um. The sizing run uses these limits.
+     - The tcltest cases jumper-1 and jumper-2 (tests/layout/wire.test), the
+       layout procedures' own checks, and the width limits of the sizing
+       driver with their tests.
