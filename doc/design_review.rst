@@ -54,10 +54,10 @@ below. Section numbers refer to the borrow-chain architecture.
        of each step. The CPU time printed by .ci/run is compared with the
        budget table at each release. Only the unit, template, layout,
        extract and signoff steps exist so far. A run of .ci/run from a fresh
-       clone with an empty HOME printed 4.4 s for the install step, 7.0 s
-       for the unit tests, 0.3 s for the template, 1.0 s for the layout,
-       2.6 s for the extraction and 77.5 s for the whole signoff run with
-       its fault, about 1.6 core-minutes in all.
+       clone with an empty HOME printed 3.6 s for the install step, 7.0 s
+       for the unit tests, 0.2 s for the template, 0.7 s for the layout,
+       2.4 s for the extraction and 55.9 s for the whole signoff run with
+       its fault, about 1.2 core-minutes in all.
    * - DR-3
      - The ORFS platform ihp-sg13g2 ignores ADDITIONAL_LIBS, so synthesis of
        bo_sub4 stops on bo_fa_1 as an unknown module and timing has no arcs
