@@ -26,11 +26,6 @@ proc bo::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc bo::erase_rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    erase $layer
-}
-
 # --------------------------------------------------------------------------
 # Device widths of the cell, by schematic device name
 # --------------------------------------------------------------------------

@@ -22,7 +22,6 @@ namespace eval bo {
         pmos_bottom     2.200
         pmos_high       3.300
         pitch           0.510
-        device_width    0.810
         contact         0.160
         contact_reach   0.130
         poly_half       0.065
