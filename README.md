@@ -48,6 +48,8 @@ A single cell can be rebuilt with `make layout CELLS=bo_fa_1`. The layout step r
 
 CI calls .ci/run, which installs the Debian and Python packages the project uses, checks for the tools above and then runs `make test`.
 
+The device widths come from the sizing run `python3 benches/sizing/size.py`, which takes about 90 s on one core and is not part of `make test`. Its results and method are in doc/sizing.rst, and the cell layouts are described in doc/layout.rst.
+
 ## 4 Sign-off
 
 The library is signed off only when the last line printed by `signoff run signoff/bo_stdcell.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and those items are still open. SIGNOFF FAIL and SIGNOFF ERROR end the run with a non-zero exit status, so `make test` fails.
