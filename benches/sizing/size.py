@@ -569,7 +569,7 @@ def final(folder, cell, kit_leak):
 
 
 def main():
-    parser = argparse.ArgumentParser(description='Per-stack width sweep')
+    parser = argparse.ArgumentParser(description='Per-segment width sweep')
     parser.add_argument('--out', default=str(ROOT / 'build' / 'sizing'))
     parser.add_argument('--final-only', action='store_true',
                         help='skip the sweep and check the CDL as written')
