@@ -23,6 +23,10 @@ endif
 # without this make's flags and command-line variables.
 SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff
 
+CORNERS      = typ_1p20V_25C slow_1p08V_125C
+LIBS         = $(foreach corner,$(CORNERS),build/lib/bo_stdcell_$(corner).lib)
+CHARACTERISE = tclsh char/characterise.tcl
+
 LAYOUT_CELLS = $(addprefix layout-,$(CELLS))
 cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 
@@ -32,7 +36,7 @@ cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 script_check = test -f $(1) || { echo "$(1) is missing" >&2; exit 1; }
 log_check    = ! grep -q '^Error parsing' $(1) || { echo "Tcl error, see $(1)" >&2; exit 1; }
 
-.PHONY: all template layout $(LAYOUT_CELLS) extract views signoff unit test clean
+.PHONY: all template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views checks leakage signoff unit test clean
 
 # ----------------------------------------------------------------
 # Build
@@ -41,6 +45,8 @@ all:
 	$(MAKE) template
 	$(MAKE) layout
 	$(MAKE) extract
+	$(MAKE) liberty
+	$(MAKE) verilog
 
 template:
 	@mkdir -p build
@@ -64,30 +70,65 @@ $(LAYOUT_CELLS): layout-%:
 extract:
 	$(SIGNOFF) extract signoff/bo_stdcell.toml
 
+# Screening picks each group's slowest side state, so the table runs
+# are known only after the screening runs. Each step writes a make file
+# of ngspice runs, one run folder each, which this make's -j spreads
+# over the cores. Decks are rewritten only when they change, so only
+# changed runs are simulated again.
+liberty:
+	$(CHARACTERISE) screen
+	$(MAKE) -f build/char/screen.mk
+	$(CHARACTERISE) tables
+	$(MAKE) -f build/char/tables.mk
+	$(MAKE) liberty-files
+
+liberty-files:
+	$(CHARACTERISE) liberty
+
+verilog:
+	@rm -rf build/verilog
+	tclsh models/make_verilog.tcl build/lib/bo_stdcell_typ_1p20V_25C.lib build/verilog
+
 views:
-	@mkdir -p lef
+	@mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ----------------------------------------------------------------
 # Check
 # ----------------------------------------------------------------
+# Own checks on the built views: leakage in every state, and the tests
+# that compare built figures with hand calculations and second runs.
+checks: leakage
+	$(PYTHON_EXE) -m pytest -q -m built tests
+
+leakage:
+	$(PYTHON_EXE) checks/leakage_states.py $(LIBS) --jobs $(or $(JOBS),1)
+
 signoff:
 	$(SIGNOFF) run signoff/bo_stdcell.toml
 
 unit:
-	$(PYTHON_EXE) -m pytest -q tests
+	$(PYTHON_EXE) -m pytest -q -m "not built" tests
+	@$(call script_check,tests/char/all.tcl)
+	tclsh tests/char/all.tcl
 	@mkdir -p build
 	@$(call script_check,tests/layout/all.tcl)
 	$(MAGIC) tests/layout/all.tcl < /dev/null 2>&1 | tee build/unit_magic.log
 	@$(call log_check,build/unit_magic.log)
 
 # Each step is a make of its own, so that a step fails the whole and
-# its CPU time is printed. JOBS sets the layout step's parallel runs.
+# its CPU time is printed. JOBS sets the parallel runs of the layout,
+# characterisation and leakage steps.
 test:
 	@scripts/cputime unit $(MAKE) unit
 	@scripts/cputime template $(MAKE) template
 	@scripts/cputime layout $(MAKE) $(if $(JOBS),-j$(JOBS) --output-sync=target) layout
 	@scripts/cputime extract $(MAKE) extract
+	@scripts/cputime liberty $(MAKE) $(if $(JOBS),-j$(JOBS)) liberty
+	@scripts/cputime verilog $(MAKE) verilog
+	@scripts/cputime checks $(MAKE) checks
 	@scripts/cputime signoff $(MAKE) signoff
 
 clean:

@@ -1,0 +1,706 @@
+#!/usr/bin/env python3
+# ======================================================================
+# leakage_states.py  Liberty leakage per input state against ngspice
+# ======================================================================
+
+import argparse
+import concurrent.futures
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------
+
+RELATIVE_TOLERANCE = 0.02
+FLOOR_PW           = 1.0
+MEAN_TOLERANCE     = 0.001
+LIBRARY_PREFIX     = 'bo_stdcell_'
+
+# RUN_LIMIT (seconds) only guards against a hung ngspice. A run that
+# reaches it fails the check like any other run that gives no number.
+RUN_LIMIT = 600
+
+# Exit status, 2 when the check could not run
+EXIT_PASS    = 0
+EXIT_FAIL    = 1
+EXIT_NOT_RUN = 2
+
+UNIT_FORM  = re.compile(r'^(1|10|100)([munpf]?)W$')
+UNIT_SCALE = {'': 1e12, 'm': 1e9, 'u': 1e6, 'n': 1e3, 'p': 1.0, 'f': 1e-3}
+
+
+class CheckError(Exception):
+    """The check could not run."""
+
+
+class LibertyError(CheckError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Liberty syntax
+# ----------------------------------------------------------------------
+
+TOKEN = re.compile(r'''
+      (?P<space>   [ \t\r\f]+ | \\\r?\n )
+    | (?P<newline> \n )
+    | (?P<comment> /\*.*?\*/ | //[^\n]* )
+    | (?P<string>  "(?:[^"\\\n]|\\.)*" )
+    | (?P<punct>   [(){}:;,] )
+    | (?P<word>    [^\s(){}:;,"\\]+ )
+''', re.S | re.X)
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attributes: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def values(self, name):
+        return [(value, line) for key, value, line in self.attributes if key == name]
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def tokens(text, path):
+    line = 1
+    position = 0
+    found = []
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            raise LibertyError(f'{path}, line {line}: cannot read {text[position:position + 20]!r}')
+        kind = match.lastgroup
+        if kind in ('string', 'punct', 'word'):
+            found.append((kind, match.group(), line))
+        line += match.group().count('\n')
+        position = match.end()
+    found.append(('end', '', line))
+    return found
+
+
+class Parser:
+    def __init__(self, text, path):
+        self.path = path
+        self.items = tokens(text, path)
+        self.index = 0
+
+    def peek(self):
+        return self.items[self.index]
+
+    def take(self):
+        item = self.items[self.index]
+        self.index += 1
+        return item
+
+    def fail(self, line, message):
+        raise LibertyError(f'{self.path}, line {line}: {message}')
+
+    def expect(self, text):
+        kind, value, line = self.take()
+        if value != text or kind != 'punct':
+            self.fail(line, f'expected {text!r}, found {value or "end of file"!r}')
+
+    def body(self, group, closing):
+        while True:
+            kind, value, line = self.peek()
+            if kind == 'end' and not closing:
+                return
+            if kind == 'punct' and value == '}' and closing:
+                self.take()
+                return
+            if kind != 'word':
+                self.fail(line, f'expected a name, found {value or "end of file"!r}')
+            self.statement(group)
+
+    def statement(self, group):
+        _, name, line = self.take()
+        _, mark, mark_line = self.peek()
+        if mark == ':':
+            self.take()
+            parts = []
+            while self.peek()[1] != ';':
+                kind, value, value_line = self.take()
+                if kind not in ('word', 'string'):
+                    self.fail(value_line, f'{name}: unexpected {value or "end of file"!r}')
+                parts.append(unquote(value))
+            self.take()
+            if not parts:
+                self.fail(line, f'{name} has no value')
+            group.attributes.append((name, ' '.join(parts), line))
+        elif mark == '(':
+            self.take()
+            args = []
+            while self.peek()[1] != ')':
+                kind, value, arg_line = self.take()
+                if kind == 'punct' and value == ',':
+                    continue
+                if kind not in ('word', 'string'):
+                    self.fail(arg_line, f'{name}: unexpected {value or "end of file"!r}')
+                args.append(unquote(value))
+            self.take()
+            if self.peek()[1] == '{':
+                self.take()
+                child = Group(name, args, line)
+                self.body(child, closing=True)
+                group.groups.append(child)
+            else:
+                group.attributes.append((name, args, line))
+            if self.peek()[1] == ';':
+                self.take()
+        else:
+            self.fail(mark_line, f'{name}: expected ":" or "(", found {mark or "end of file"!r}')
+
+
+def unquote(value):
+    if value.startswith('"') and value.endswith('"'):
+        return value[1:-1]
+    return value
+
+
+def parse_liberty(text, path):
+    top = Group('file', [], 1)
+    Parser(text, path).body(top, closing=False)
+    return top
+
+
+# ----------------------------------------------------------------------
+# Liberty contents
+# ----------------------------------------------------------------------
+
+@dataclass
+class Cell:
+    name: str
+    line: int
+    inputs: list
+    leakage: dict
+    cell_leakage: float | None
+
+
+@dataclass
+class Library:
+    path: Path
+    name: str
+    nom_voltage: float
+    nom_temperature: float
+    cells: list
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LibertyError(f'{where}: {text!r} is not a number') from None
+    if not math.isfinite(value):
+        raise LibertyError(f'{where}: {text!r} is not a number')
+    return value
+
+
+def single(group, name, where, required=True):
+    found = group.values(name)
+    if len(found) > 1:
+        raise LibertyError(f'{where}, line {found[1][1]}: {name} is given twice')
+    if not found:
+        if required:
+            raise LibertyError(f'{where}, line {group.line}: no {name}')
+        return None, group.line
+    value, line = found[0]
+    if isinstance(value, list):
+        raise LibertyError(f'{where}, line {line}: {name} must be a simple attribute')
+    return value, line
+
+
+def state_label(inputs, state):
+    return ' '.join(f'{pin}={bit}' for pin, bit in zip(inputs, state))
+
+
+def all_states(inputs):
+    return list(itertools.product((0, 1), repeat=len(inputs)))
+
+
+def when_states(when, inputs, where):
+    """States of the inputs that a conjunction of literals covers."""
+    fixed = {}
+    for literal in when.split('&'):
+        literal = literal.strip()
+        match = re.fullmatch(r'(!?)\s*([A-Za-z_][A-Za-z0-9_]*)', literal)
+        if match is None:
+            raise LibertyError(f'{where}: when "{when}" is not a conjunction of pin literals')
+        pin = match.group(2)
+        if pin not in inputs:
+            raise LibertyError(f'{where}: when "{when}" names {pin}, which is no input of the cell')
+        if pin in fixed:
+            raise LibertyError(f'{where}: when "{when}" names {pin} twice')
+        fixed[pin] = 0 if match.group(1) else 1
+    return [state for state in all_states(inputs)
+            if all(state[inputs.index(pin)] == bit for pin, bit in fixed.items())]
+
+
+def read_cell(group, path):
+    if len(group.args) != 1:
+        raise LibertyError(f'{path}, line {group.line}: cell needs exactly one name')
+    name = group.args[0]
+    where = f'{path}, cell {name}'
+
+    # Input pins
+    if group.children('bus') or group.children('bundle'):
+        raise LibertyError(f'{where}, line {group.line}: bus and bundle pins are not read')
+    inputs = []
+    for pin in group.children('pin'):
+        direction, _ = single(pin, 'direction', where, required=False)
+        if direction == 'input':
+            inputs.extend(pin.args)
+    if not inputs:
+        raise LibertyError(f'{where}, line {group.line}: no input pins')
+    if len(set(inputs)) != len(inputs):
+        raise LibertyError(f'{where}, line {group.line}: an input pin is given twice')
+
+    # Leakage per state
+    leakage = {}
+    for power in group.children('leakage_power'):
+        value, value_line = single(power, 'value', where)
+        when, when_line = single(power, 'when', where)
+        value = number(value, f'{where}, line {value_line}')
+        for state in when_states(when, inputs, f'{where}, line {when_line}'):
+            if state in leakage:
+                raise LibertyError(f'{where}, line {power.line}: state {state_label(inputs, state)} '
+                                   f'is covered again, first at line {leakage[state][1]}')
+            leakage[state] = (value, power.line)
+
+    total, total_line = single(group, 'cell_leakage_power', where, required=False)
+    if total is not None:
+        total = number(total, f'{where}, line {total_line}')
+    return Cell(name, group.line, inputs, leakage, total)
+
+
+def read_liberty(path):
+    """Library name, conditions and leakage per cell, in picowatts."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f'Liberty file {path} is missing')
+    top = parse_liberty(path.read_text(errors='replace'), path)
+    libraries = top.children('library')
+    if len(libraries) != 1 or len(libraries[0].args) != 1:
+        raise LibertyError(f'{path}: expected exactly one named library group')
+    library = libraries[0]
+    where = f'{path}, library {library.args[0]}'
+
+    unit, unit_line = single(library, 'leakage_power_unit', where)
+    form = UNIT_FORM.match(unit.replace(' ', ''))
+    if form is None:
+        raise LibertyError(f'{where}, line {unit_line}: leakage_power_unit "{unit}" is not '
+                           f'1, 10 or 100 of W, mW, uW, nW, pW or fW')
+    scale = int(form.group(1)) * UNIT_SCALE[form.group(2)]
+
+    voltage, voltage_line = single(library, 'nom_voltage', where)
+    temperature, temperature_line = single(library, 'nom_temperature', where)
+    cells = [read_cell(group, path) for group in library.children('cell')]
+    if not cells:
+        raise LibertyError(f'{where}: no cells')
+    names = [cell.name for cell in cells]
+    for name in names:
+        if names.count(name) > 1:
+            raise LibertyError(f'{where}: cell {name} is given twice')
+    for cell in cells:
+        cell.leakage = {state: (value * scale, line) for state, (value, line) in cell.leakage.items()}
+        if cell.cell_leakage is not None:
+            cell.cell_leakage *= scale
+    return Library(path, library.args[0],
+                   number(voltage, f'{where}, line {voltage_line}'),
+                   number(temperature, f'{where}, line {temperature_line}'),
+                   cells)
+
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    hbt: str
+
+
+def read_limits(path):
+    """Kit name and corners of the limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f'limits file {path} is missing')
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f'limits file {path}: {error}') from None
+    corners = {}
+    for entry in limits.get('corner', []):
+        try:
+            corner = Corner(entry['name'], entry['process'], float(entry['vdd']),
+                            float(entry['temp']), entry.get('res', 'typ'),
+                            entry.get('cap', 'typ'), entry.get('hbt', 'typ'))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f'limits file {path}: corner {entry} is incomplete ({error})') from None
+        corners[corner.name] = corner
+    if 'kit' not in limits or not corners:
+        raise CheckError(f'limits file {path} holds no kit or no [[corner]]')
+    return limits['kit'], corners
+
+
+def corner_of(library, corners):
+    if not library.name.startswith(LIBRARY_PREFIX):
+        raise CheckError(f'{library.path}: library {library.name} does not begin with {LIBRARY_PREFIX}')
+    name = library.name[len(LIBRARY_PREFIX):]
+    if name not in corners:
+        raise CheckError(f'{library.path}: corner {name} is not a [[corner]] of the limits file '
+                         f'(known: {", ".join(corners)})')
+    return corners[name]
+
+
+def condition_findings(library, corner):
+    findings = []
+    if abs(library.nom_voltage - corner.vdd) > 1e-9:
+        findings.append(f'{library.path}: nom_voltage {library.nom_voltage:g} is not '
+                        f'the vdd {corner.vdd:g} of {corner.name}')
+    if abs(library.nom_temperature - corner.temp) > 1e-9:
+        findings.append(f'{library.path}: nom_temperature {library.nom_temperature:g} is not '
+                        f'the temp {corner.temp:g} of {corner.name}')
+    return findings
+
+
+def coverage_findings(cell, corner):
+    return [f'{cell.name} at {corner.name}: no leakage_power for {state_label(cell.inputs, state)}'
+            for state in all_states(cell.inputs) if state not in cell.leakage]
+
+
+def mean_finding(cell, corner):
+    where = f'{cell.name} at {corner.name}'
+    if cell.cell_leakage is None:
+        return [f'{where}: no cell_leakage_power']
+    states = all_states(cell.inputs)
+    if any(state not in cell.leakage for state in states):
+        return []
+    mean = sum(cell.leakage[state][0] for state in states) / len(states)
+    if abs(cell.cell_leakage - mean) > MEAN_TOLERANCE * abs(mean):
+        return [f'{where}: cell_leakage_power {cell.cell_leakage:.4g} pW is not '
+                f'the mean {mean:.4g} pW of its states']
+    return []
+
+
+# ----------------------------------------------------------------------
+# Tolerance
+# ----------------------------------------------------------------------
+
+def allowed_pw(simulated):
+    return max(RELATIVE_TOLERANCE * abs(simulated), FLOOR_PW)
+
+
+def out_of_tolerance(liberty, simulated):
+    """True when a Liberty state value (pW) misses the simulated one."""
+    return abs(liberty - simulated) > allowed_pw(simulated)
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def subckt_ports(netlist, cell):
+    lines = []
+    for line in Path(netlist).read_text(errors='replace').splitlines():
+        if line.startswith('+') and lines:
+            lines[-1] += ' ' + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == '.subckt' and words[1].lower() == cell.lower():
+            return [word for word in words[2:] if '=' not in word]
+    raise CheckError(f'{netlist} holds no .subckt {cell}')
+
+
+def model_lines(models, corner):
+    return [
+        f'.lib {models}/cornerMOSlv.lib mos_{corner.process}',
+        f'.lib {models}/cornerMOShv.lib mos_{corner.process}',
+        f'.lib {models}/cornerRES.lib res_{corner.res}',
+        f'.lib {models}/cornerCAP.lib cap_{corner.cap}',
+        f'.lib {models}/cornerHBT.lib hbt_{corner.hbt}',
+        f'.lib {models}/cornerDIO.lib dio_{corner.process}',
+        f'.include {models}/sg13g2_bondpad.lib',
+    ]
+
+
+def deck_text(cell, inputs, ports, corner, netlist, models):
+    """ngspice deck that prints "leak BITS WATTS" for every input state."""
+    nodes = []
+    names = {pin.upper(): pin for pin in inputs}
+    for port in ports:
+        key = port.upper()
+        if key == 'VDD':
+            nodes.append('vdd')
+        elif key == 'VSS':
+            nodes.append('0')
+        elif key in names:
+            nodes.append(f'in_{names[key].lower()}')
+        else:
+            nodes.append(f'open_{port.lower()}')
+    missing = [pin for pin in ['VDD', 'VSS', *names] if pin not in {port.upper() for port in ports}]
+    if missing:
+        raise CheckError(f'{netlist}: .subckt {cell} has no port {", ".join(missing)}')
+
+    lines = [f'* {cell} leakage per input state, {corner.name}',
+             *model_lines(models, corner),
+             f'.include {Path(netlist).resolve()}',
+             f'.temp {corner.temp:g}',
+             '',
+             f'Vvdd vdd 0 {corner.vdd:g}']
+    lines += [f'Vin_{pin.lower()} in_{pin.lower()} 0 0' for pin in inputs]
+    lines += [f'Xcell {" ".join(nodes)} {cell}', '']
+
+    lines += ['.control', 'set num_threads=1']
+    for state in all_states(inputs):
+        bits = ''.join(str(bit) for bit in state)
+        for pin, bit in zip(inputs, state):
+            lines.append(f'alter vin_{pin.lower()} dc = {bit * corner.vdd:g}')
+        lines += ['op',
+                  f'let leak = -i(vvdd)*{corner.vdd:g}',
+                  f'echo leak {bits} $&leak']
+    lines += ['quit', '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+# ----------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------
+
+LEAK_LINE = re.compile(r'^leak\s+([01]+)\s+(\S+)\s*$')
+TROUBLE   = re.compile(r'\b(error|fatal|abort|aborted|failed|singular|warning)\b'
+                       r'|no such|not found|could not|cannot|can\'t', re.I)
+
+
+def kit_paths(kit):
+    if not os.environ.get('PDK_ROOT'):
+        raise CheckError('PDK_ROOT is not set')
+    base = Path(os.environ['PDK_ROOT']) / kit / 'libs.tech' / 'ngspice'
+    if not (base / '.spiceinit').is_file() or not (base / 'models' / 'cornerMOSlv.lib').is_file():
+        raise CheckError(f'the ngspice models of {kit} are missing under {base}')
+    return base / 'models', base / '.spiceinit'
+
+
+def parse_output(text, inputs, deck):
+    """Leakage in pW for each state from the "leak" lines of a run."""
+    results = {}
+    for line in text.splitlines():
+        if not line.startswith('leak'):
+            continue
+        match = LEAK_LINE.match(line)
+        if match is None or len(match.group(1)) != len(inputs):
+            raise CheckError(f'{deck}: unparsed line {line!r}')
+        try:
+            watts = float(match.group(2))
+        except ValueError:
+            raise CheckError(f'{deck}: unparsed line {line!r}') from None
+        state = tuple(int(bit) for bit in match.group(1))
+        if state in results:
+            raise CheckError(f'{deck}: state {state_label(inputs, state)} is printed twice')
+        results[state] = watts * 1e12
+    missing = [state_label(inputs, state) for state in all_states(inputs) if state not in results]
+    if missing:
+        raise CheckError(f'{deck}: no simulated leakage for {"; ".join(missing)}')
+    return results
+
+
+def simulate(cell, inputs, corner, netlist, folder, kit):
+    """Simulated supply leakage (pW) of each input state of a cell."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CheckError(f'extracted netlist {netlist} is missing')
+    if shutil.which('ngspice') is None:
+        raise CheckError('ngspice was not found on PATH')
+    models, spiceinit = kit_paths(kit)
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / '.spiceinit')
+    deck = folder / f'{cell}.sp'
+    deck.write_text(deck_text(cell, inputs, subckt_ports(netlist, cell), corner, netlist, models))
+
+    env = dict(os.environ, PDK=kit, OMP_NUM_THREADS='1')
+    try:
+        done = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=RUN_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f'{deck}: ngspice did not finish within {RUN_LIMIT} s') from None
+    (folder / f'{cell}.log').write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CheckError(f'{deck}: ngspice exited with {done.returncode}, see {cell}.log')
+    for line in (done.stdout + '\n' + done.stderr).splitlines():
+        if TROUBLE.search(line) and not line.startswith('leak'):
+            raise CheckError(f'{deck}: ngspice printed {line.strip()!r}')
+    return parse_output(done.stdout, inputs, deck)
+
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+
+def compare_cell(cell, corner, simulated):
+    """Table rows and failures of one cell against its simulation."""
+    rows = []
+    failures = []
+    for state in all_states(cell.inputs):
+        label = state_label(cell.inputs, state)
+        actual = simulated[state]
+        if state not in cell.leakage:
+            rows.append((corner.name, cell.name, label, None, actual, None, 'missing'))
+            continue
+        liberty = cell.leakage[state][0]
+        difference = 100 * (liberty - actual) / abs(actual) if actual else None
+        if out_of_tolerance(liberty, actual):
+            rows.append((corner.name, cell.name, label, liberty, actual, difference, 'FAIL'))
+            shown = f'{difference:+.2f} %' if difference is not None else f'{liberty - actual:+.3g} pW'
+            failures.append(f'{cell.name} at {corner.name} {label} off by {shown}')
+        else:
+            rows.append((corner.name, cell.name, label, liberty, actual, difference, 'pass'))
+    return rows, failures
+
+
+def print_table(rows):
+    header = ('corner', 'cell', 'state', 'Liberty pW', 'simulated pW', 'difference %', 'result')
+    text = [[corner, cell, state,
+             '-' if liberty is None else f'{liberty:.3f}',
+             f'{simulated:.3f}',
+             '-' if difference is None else f'{difference:+.2f}'.replace('-0.00', '+0.00'),
+             result]
+            for corner, cell, state, liberty, simulated, difference, result in rows]
+    widths = [max(len(row[index]) for row in [header, *text]) for index in range(len(header))]
+    for row in [header, *text]:
+        left = [row[index].ljust(widths[index]) for index in range(3)]
+        right = [row[index].rjust(widths[index]) for index in range(3, 6)]
+        print('  '.join(left + right + [row[6]]).rstrip())
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description='Liberty leakage per input state against ngspice')
+    parser.add_argument('liberty', nargs='+', type=Path)
+    parser.add_argument('--netlists', type=Path, default=ROOT / 'build' / 'extracted')
+    parser.add_argument('--limits', type=Path, default=ROOT / 'signoff' / 'bo_stdcell.limits.toml')
+    parser.add_argument('--run', type=Path, default=ROOT / 'build' / 'checks' / 'leakage')
+    parser.add_argument('--jobs', type=int, default=1)
+    options = parser.parse_args(argv)
+    if options.jobs < 1:
+        parser.error('--jobs must be 1 or more')
+    return options
+
+
+def not_run(problems):
+    for problem in problems:
+        print(problem)
+    print('leakage_states: FAIL could not run: ' + '; '.join(problems))
+    return EXIT_NOT_RUN
+
+
+def main(argv=None):
+    options = arguments(argv)
+
+    # Tools, kit and inputs
+    problems = []
+    if shutil.which('ngspice') is None:
+        problems.append('ngspice was not found on PATH')
+    kit = corners = None
+    try:
+        kit, corners = read_limits(options.limits)
+        kit_paths(kit)
+    except CheckError as error:
+        problems.append(str(error))
+    libraries = []
+    for path in options.liberty:
+        try:
+            libraries.append(read_liberty(path))
+        except CheckError as error:
+            problems.append(str(error))
+
+    # Corners and netlists
+    jobs = []
+    findings = []
+    seen = {}
+    for library in libraries if corners else []:
+        try:
+            corner = corner_of(library, corners)
+        except CheckError as error:
+            problems.append(str(error))
+            continue
+        if corner.name in seen:
+            problems.append(f'{library.path} and {seen[corner.name]} are both for {corner.name}')
+            continue
+        seen[corner.name] = library.path
+        findings += condition_findings(library, corner)
+        for cell in library.cells:
+            netlist = options.netlists / f'{cell.name}.spice'
+            if not netlist.is_file():
+                problems.append(f'extracted netlist {netlist} is missing')
+            findings += coverage_findings(cell, corner) + mean_finding(cell, corner)
+            jobs.append((cell, corner, netlist))
+    if problems:
+        return not_run(problems)
+
+    # Simulation
+    def run(job):
+        cell, corner, netlist = job
+        folder = options.run / corner.name / cell.name
+        return simulate(cell.name, cell.inputs, corner, netlist, folder, kit)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = [pool.submit(run, job) for job in jobs]
+    results = []
+    for future in futures:
+        try:
+            results.append(future.result())
+        except (CheckError, OSError) as error:
+            problems.append(str(error))
+    if problems:
+        return not_run(problems)
+
+    # Comparison
+    rows = []
+    failures = []
+    for (cell, corner, _), simulated in zip(jobs, results):
+        cell_rows, cell_failures = compare_cell(cell, corner, simulated)
+        rows += cell_rows
+        failures += cell_failures
+    print_table(rows)
+    failures = findings + failures
+    for failure in failures:
+        print(failure)
+    if failures:
+        print('leakage_states: FAIL ' + '; '.join(failures))
+        return EXIT_FAIL
+    print(f'leakage_states: PASS {len(rows)} states')
+    return EXIT_PASS
+
+
+if __name__ == '__main__':
+    sys.exit(main())
