@@ -1,0 +1,64 @@
+/* ==================================================================
+   wrong_voltage.lib  bo_maj3_1 at typ with the slow corner voltage
+   ================================================================== */
+
+library (bo_stdcell_typ_1p20V_25C) {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1pW";
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 1.08;
+  cell (bo_maj3_1) {
+    area : 12.7008;
+    cell_leakage_power : 100;
+    leakage_power () {
+      value : 110;
+      when : "!A&!B&!C";
+    }
+    leakage_power () {
+      value : 120;
+      when : "!A&!B&C";
+    }
+    leakage_power () {
+      value : 100;
+      when : "!A&B&!C";
+    }
+    leakage_power () {
+      value : 100;
+      when : "!A&B&C";
+    }
+    leakage_power () {
+      value : 100;
+      when : "A&!B&!C";
+    }
+    leakage_power () {
+      value : 120;
+      when : "A&!B&C";
+    }
+    leakage_power () {
+      value : 90;
+      when : "A&B&!C";
+    }
+    leakage_power () {
+      value : 60;
+      when : "A&B&C";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (X) {
+      direction : output;
+      function : "(A&B)|(A&C)|(B&C)";
+    }
+  }
+}

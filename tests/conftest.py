@@ -1,0 +1,9 @@
+# ==========================================================================
+# conftest.py
+# Markers of the test suite
+# ==========================================================================
+
+
+def pytest_configure(config):
+    config.addinivalue_line(
+        "markers", "built: reads build/lib and build/verilog, which must have been built first")
