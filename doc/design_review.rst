@@ -10,10 +10,11 @@ run that covers it. Failing cases are restated from that review in short.
 The first landing is step 1 of the order of work (borrow-chain architecture,
 Section 12). It contains the cell template, the layout procedures, and
 bo_fa_1 and bo_maj3_1 through layout, LVS, LEF, abutment and signoff in CI,
-with the fault cut_carry_fa. Where a finding is covered by a later step, that
-step is named and the part is listed in signoff/pending with a key that
-begins with ``plan:``. Figures from runs are given as the name of the run that
-prints them.
+with the fault cut_carry_fa. Step 2 adds the characteriser, Liberty at both
+corners, Verilog with specify blocks and the leakage check. Where a finding is
+covered by a later step, that step is named and the part is listed in
+signoff/pending with a key that begins with ``plan:``. Figures from runs are
+given as the name of the run that prints them.
 
 
 1 Findings of the first review
@@ -40,10 +41,14 @@ below. Section numbers refer to the borrow-chain architecture.
        states it covers. Every side state is screened at one grid point and
        the table is filled from the slowest. Stop times follow slew and load
        (Section 6.2).
-     - The characteriser's test that a merged group's table equals that of
-       its slowest side state at the screened point, and the CPU time
-       printed by .ci/run for the characterisation step. Step 2, not built
-       yet.
+     - Step 2. The tcltest cases of tests/char/merged.test and
+       tests/char/choose.test: a merged group's table equals that of its
+       slowest side state at the screened point, with the slower state given
+       in both orders, and a side state whose screening run is missing,
+       garbled, cut short or holds an ngspice error stops the characteriser.
+       The CPU time of the characterisation step is printed by .ci/run as
+       ``cpu liberty``. The one-point screening was widened while
+       characterising (C2-1 and C2-2 in Section 4).
    * - DR-2
      - A wall-clock budget drawn up for 8 cores takes about 90 minutes on a
        2-core machine, past the 60-minute limit of CI.
@@ -102,7 +107,10 @@ below. Section numbers refer to the borrow-chain architecture.
        exact chain alone (Sections 6.1 and 7).
      - The comparison report's test against a hand calculation at the
        shared point. The grid and limits come with the characteriser in
-       step 2 and the report in step 5. Neither is built yet.
+       step 2 and the report in step 5. Since step 2 both Liberty files hold
+       the grid and the pin limits, and the built test of
+       tests/test_built_figures.py holds each pin limit to its tables' last
+       index. The report is not built yet.
    * - DR-7
      - The compressor paper's Table 1 has X4 to X1 in and Carry and Sum out,
        and its rows 9 to 16 repeat rows 1 to 8, so X4 reaches no device. The
@@ -237,7 +245,18 @@ and the unit case it must pass, and each is a row of signoff/pending.
        Taking the load's CV\ :sup:`2` off the group whose output rises, the
        A-to-S group holds 43.3 fJ and the A-to-CO group 9.7 fJ, 53.0 fJ
        together against 9.7 fJ of energy spent inside the cell.
-     - ``plan:case:internal_power_shared_event``
+     - Covered in step 2 by the tcltest cases of tests/char/shared.test,
+       which divide the figures above and find shares that sum to the energy
+       inside the cell once, and by the built test of
+       tests/test_built_figures.py, which integrates the supply energy of the
+       same event at 0.0966 ns and 0.0234 pF in a deck of its own and compares
+       it with the sum of the two groups in lib/bo_stdcell_typ_1p20V_25C.lib.
+       The sign-off's arcs check adds the groups of every switching output
+       too. The pending row is removed. The figures above were simulated on
+       the netlist of an earlier layout. The same deck run again on the
+       extracted netlist of this landing gives 41.4 fJ from the supply and
+       7.7 fJ inside the cell, and the test's own integration at the grid
+       point gives 7.66 fJ against 7.60 fJ in the Liberty.
    * - SR-3
      - Standby comparison (Section 9.3). The reference is the candidate with
        the least mean leakage, but a mean does not order state counts. In
@@ -311,3 +330,87 @@ below in the same form as the findings, with the run that shows it.
      - The tcltest cases jumper-1 and jumper-2 (tests/layout/wire.test), the
        layout procedures' own checks, and the width limits of the sizing
        driver with their tests.
+
+
+4 Changes made while characterising step 2
+------------------------------------------
+
+Characterising the two cells changed the method of Section 6 of the plan at
+five points. Each is held below in the same form as the findings, with the
+run or test that shows it. The screening, the splitting of groups and the
+sharing of energy are described in doc/characterisation.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2-1
+     - With every table filled from the state slowest at the middle point,
+       the 0.001 pF column held another state's slew wherever the slowest
+       state changed. In a run of every side state over the whole grid at
+       both corners, this happened in 89 of 1,200 entries, and 23 slews were
+       off by more than the arcs check's 5 % or 2 ps (bo_fa_1 CI to CO
+       falling, 70.7 ps against 58.6 ps at 1.263 ns and 0.001 pF, typical).
+       The sign-off's arcs check failed on such entries.
+     - Blocks sign-off
+     - The 0.001 pF column is screened in every side state together with
+       the middle point, and is filled point by point from the slowest
+       state. The rest of the table still comes from the state slowest at
+       the middle point. Replayed on the same all-state run, this left no
+       entry outside the tolerance.
+     - The tcltest case of tests/char/merged.test on the first column, and
+       the sign-off's arcs check in every CI run.
+   * - C2-2
+     - Two states of one group can lie within 1 % in delay and differ in
+       slew. bo_fa_1's negative A-to-S group at 0.001 pF and 0.0186 ns,
+       slow corner: 301.6 ps and 302.0 ps, slews 41.8 ps and 47.6 ps. Which
+       state is slower depends on the charge that earlier inputs left on
+       the inner nodes, so no single slew satisfies the arcs check for both.
+     - Blocks sign-off
+     - Such a group is split into one group for each state, at both
+       corners, so both Liberty files hold the same groups for multi-corner
+       timing. bo_fa_1 has 11 timing groups instead of 9 (the negative
+       groups of S from A and from B are split). The energy of a split
+       group's events is then written per state for every output that shares
+       them.
+     - The tcltest cases of tests/char/choose.test on the tie rule, just
+       inside and just past each limit, and the sign-off's arcs and liberty
+       checks.
+   * - C2-3
+     - At the default trtol, ngspice took so few steps on a fast output edge
+       after a slow input that the slew at 0.001 pF came out up to a third
+       long against a run at a 2 ps step (bo_fa_1, S falling at 1.263 ns,
+       66.2 ps against 49.7 ps).
+     - Blocks sign-off
+     - Every run uses trtol 0.15, chgtol 1e-16 and abstol 1e-9. The worst
+       error against the 2 ps run fell to a fifth of the arcs tolerance.
+       Sources and loads are altered in place between points, because a
+       reset parses the netlist and the models again and took half the time
+       of each point.
+     - The sign-off's arcs check and the CPU time of ``cpu liberty``.
+   * - C2-4
+     - A falling edge that followed a rising one in the same transient
+       started from inner nodes that had not settled, and its delay differed
+       by 1.3 % from the same edge started from the operating point.
+     - Minor
+     - Every transient holds one input edge and starts from the operating
+       point.
+     - The characteriser's check that every output lies within 2 % of its
+       logic value at the end of each window.
+   * - C2-5
+     - The plan's figure for screening (one grid point) and the
+       characterisation budget assumed one table per group. bo_fa_1 needs
+       nearly every state anyway (its groups' slowest states and the split
+       groups cover 20 of its 24 state and edge pairs per corner), so the
+       screening saves little on this cell.
+     - Costs time in release 2
+     - The screening keeps its role for wider cells, where most states are
+       never the slowest. The step's CPU time is printed by CI and compared
+       with the budget of 6 core-minutes for both cells at both corners.
+     - ``cpu liberty`` in every CI run.
+

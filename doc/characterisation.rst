@@ -1,0 +1,210 @@
+.. ======================================================================
+.. characterisation.rst  Liberty and Verilog views of the cells
+.. ======================================================================
+
+Characterisation
+================
+
+1 Design
+--------
+
+The Liberty files are written by char/characterise.tcl from ngspice runs on
+the netlists that ``signoff extract`` writes to build/extracted, the same
+netlists that the sign-off simulates. Each run includes the kit's model
+sections for its corner exactly as the sign-off's decks do. ``make liberty``
+runs three steps. The screening step simulates every input pin in every side
+state at the points named in Section 3, the table step simulates the states
+that the screening picked over the rest of the grid, and the Liberty step
+writes build/lib. Each step writes a make file with one ngspice run per input
+pin, so ``make -j`` spreads the runs over the cores, and each run has its own
+folder under build/char. A deck is rewritten only when its text changes, so
+``make liberty`` repeats only the runs whose decks changed.
+
+models/make_verilog.tcl reads the typical Liberty and writes each cell's
+Verilog model, with one conditional specify path per timing group. Each path's
+delays are the group's cell_rise and cell_fall at the table's middle point
+(0.3294 ns, 0.0648 pF).
+
+2 Conditions
+------------
+
+The corners and simulation settings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Corners
+     - typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V,
+       125 C, res and cap wcs)
+   * - Input slew, index_1 (ns)
+     - 0.0186, 0.0966, 0.3294, 0.6408, 1.263
+   * - Output load, index_2 (pF)
+     - 0.001, 0.0234, 0.0648, 0.108, 0.18, on every output
+   * - Input waveform
+     - straight ramp, full swing in slew / 0.6
+   * - Delay and slew thresholds
+     - 50 %, and 20 % to 80 %
+   * - Pin limits
+     - max_transition 1.263 ns, max_capacitance 0.18 pF
+   * - Start of each transient
+     - the operating point, with one input edge 0.05 ns in
+   * - Simulator options
+     - klu, gear, reltol 1e-3, chgtol 1e-16, trtol 0.15, abstol 1e-9,
+       one thread
+   * - Window after the edge
+     - the ramp plus 0.3 ns plus 24 ns per pF, half as much again at the
+       slow corner
+   * - Largest step
+     - 10 ps, or a 50th of the ramp or a 100th of the window if longer
+
+Every output must lie within 2 % of the supply of its logic value at the end
+of each window, or the characteriser stops. The trtol of 0.15 matters at the
+smallest load. With ngspice's default the output slew at 1 fF came out up to a
+third long against a run at a 2 ps step.
+
+3 Timing groups
+---------------
+
+Each output has one timing group for each input and sense, whose ``when`` and
+``sdf_cond`` cover the side states of that sense. The state that is slowest
+at the middle point (0.3294 ns, 0.0648 pF) fills the columns from 0.0234 pF
+on. The 0.001 pF column is screened in every side state and is filled point
+by point from the slowest state, because at that load the output edge follows
+the slope of the inner node, which differs from state to state. In an all-state
+run of both cells the slowest state at 0.001 pF differed from the one at the
+middle point in 89 of 1200 entries, and the output slews of the two states
+there differed by up to 22 %.
+
+Two states whose delays lie within 1 % can swap order with the charge left on
+the inner nodes by earlier inputs, so they share a table only where their
+slews agree to 5 % or 2 ps. Where they do not at a screened point, the group
+is split into one group for each state. A group split at one corner is split
+at both, so that both Liberty files hold the same groups.
+
+The groups of this landing are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 22 40
+
+   * - Cell
+     - Output
+     - Inputs
+     - Sense
+     - Groups
+   * - bo_fa_1
+     - S
+     - A, B, CI
+     - positive, negative
+     - 8: the negative groups from A and from B are split by state
+   * - bo_fa_1
+     - CO
+     - A, B, CI
+     - positive
+     - 3
+   * - bo_maj3_1
+     - X
+     - A, B, C
+     - positive
+     - 3
+
+4 Energy, capacitance and leakage
+---------------------------------
+
+The internal energy of an input edge is the energy drawn from VDD over its
+window, less leakage over the window and less the energy put into every
+rising output's load (its load times the supply times its swing in the
+window). Where one edge switches several outputs (bo_fa_1 whenever the other
+two inputs differ), the rest is divided equally among their groups, so that a
+power tool adding every switching output's internal power counts the event
+once. Groups of one input whose states overlap take their energy from the
+same state, the one that draws most at the middle point, or from each state
+where one of them is split. Input edges that switch no output (bo_maj3_1 with
+its other inputs equal) are written as scalar internal_power on the input pin.
+
+Input capacitance is the charge drawn from the input's source over its window
+divided by the supply, averaged over the side states at the middle point, for
+the rising and the falling edge. leakage_power is the supply power of VDD at
+the operating point in each input state, and cell_leakage_power is their mean.
+The current that the inputs' drivers supply to the gates is not counted. The
+sign-off prints it under all sources, and with every input high it doubles
+bo_fa_1's figure at the typical corner (157.8 pW from VDD against 311.8 pW).
+
+5 Figures
+---------
+
+The figures below are read from lib/ as committed, which ``make liberty``
+wrote from the extracted netlists of this landing. The first table gives
+bo_fa_1's delays at the comparison point (0.0966 ns, 0.0234 pF), with the
+slowest of its groups for each arc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Arc
+     - typ rise (ps)
+     - typ fall (ps)
+     - slow rise (ps)
+     - slow fall (ps)
+   * - A to S
+     - 338.6
+     - 315.8
+     - 520.6
+     - 495.8
+   * - B to S
+     - 349.3
+     - 324.8
+     - 540.8
+     - 512.0
+   * - CI to S
+     - 334.6
+     - 313.6
+     - 514.7
+     - 491.3
+   * - A to CO
+     - 225.9
+     - 240.6
+     - 343.4
+     - 367.7
+   * - B to CO
+     - 228.9
+     - 247.4
+     - 351.8
+     - 381.3
+   * - CI to CO
+     - 216.9
+     - 236.4
+     - 328.0
+     - 361.2
+
+The input capacitances and mean leakage are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Cell
+     - Capacitance, typ (fF)
+     - Mean leakage, typ and slow (pW)
+   * - bo_fa_1
+     - A 7.29, B 8.06, CI 5.16
+     - 225.4 and 1216.0
+   * - bo_maj3_1
+     - A 3.43, B 3.69, C 1.71
+     - 100.1 and 554.6
+
+6 Checks
+--------
+
+checks/leakage_states.py (``make leakage``) runs an operating point of its own
+in every input state of every cell at each corner and fails where a Liberty
+state is missing or differs by more than 2 % or 1 pW. The sign-off compares
+only three states, so the fault swap_leakage_when, which exchanges two states'
+``when`` in the characteriser, is caught by this check. The tests marked
+``built`` compare one shared event's energy with a separate integration, each
+input capacitance with a hand estimate from the extracted gate and wire
+capacitance, and each pin limit with its tables' last index.
