@@ -6,4 +6,4 @@
 
 def pytest_configure(config):
     config.addinivalue_line(
-        "markers", "built: reads build/lib and build/verilog, which must have been built first")
+        "markers", "built: reads build/extracted, build/lib or build/verilog, which must have been built first")

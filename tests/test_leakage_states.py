@@ -123,6 +123,7 @@ def test_missing_or_unparsed_value_fails():
         leakage.parse_output('leak 0\nleak 1 2.5E-10\n', ['A'], 'deck')
 
 
+@pytest.mark.built
 def test_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / 'bo_maj3_1.spice'
     netlist.write_text('* no subcircuit\n')
@@ -182,6 +183,7 @@ def write_case(path, values):
     return path
 
 
+@pytest.mark.built
 def test_maj3_against_ngspice(tmp_path, capsys):
     assert NETLIST.is_file(), f'{NETLIST} is missing, run make extract'
     simulated = leakage.simulate('bo_maj3_1', ['A', 'B', 'C'], TYP, NETLIST,
