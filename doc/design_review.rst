@@ -57,12 +57,14 @@ below. Section numbers refer to the borrow-chain architecture.
        the CPU time of each step (Section 10).
      - Started in step 1. .ci/run runs ``make test`` and prints the CPU time
        of each step. The CPU time printed by .ci/run is compared with the
-       budget table at each release. Only the unit, template, layout,
-       extract and signoff steps exist so far. A run of .ci/run from a fresh
-       clone with an empty HOME printed 3.6 s for the install step, 7.0 s
-       for the unit tests, 0.2 s for the template, 0.7 s for the layout,
-       2.4 s for the extraction and 55.9 s for the whole signoff run with
-       its fault, about 1.2 core-minutes in all.
+       budget table at each release. A run of .ci/run in step 2, from a fresh
+       clone with an empty HOME on an 8-core machine, printed 6.2 s for the
+       install step, 15.5 s for the unit tests, 0.3 s for the template, 1.5 s
+       for the layout, 3.4 s for the extraction, 271.7 s for the
+       characterisation of both cells at both corners (the issue's bound is
+       6 core-minutes), 0.1 s for the Verilog models, 11.6 s for the own
+       checks and 132.1 s for the whole signoff run with its two faults,
+       about 7.4 core-minutes in all.
    * - DR-3
      - The ORFS platform ihp-sg13g2 ignores ADDITIONAL_LIBS, so synthesis of
        bo_sub4 stops on bo_fa_1 as an unknown module and timing has no arcs
