@@ -61,7 +61,7 @@ below. Section numbers refer to the borrow-chain architecture.
        clone with an empty HOME on an 8-core machine, printed 6.2 s for the
        install step, 15.5 s for the unit tests, 0.3 s for the template, 1.5 s
        for the layout, 3.4 s for the extraction, 271.7 s for the
-       characterisation of both cells at both corners (the issue's bound is
+       characterisation of both cells at both corners (its budget is
        6 core-minutes), 0.1 s for the Verilog models, 11.6 s for the own
        checks and 132.1 s for the whole signoff run with its two faults,
        about 7.4 core-minutes in all.
