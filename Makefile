@@ -28,6 +28,23 @@ LIBS         = $(foreach corner,$(CORNERS),build/lib/bo_stdcell_$(corner).lib)
 CHARACTERISE = tclsh char/characterise.tcl
 
 LAYOUT_CELLS = $(addprefix layout-,$(CELLS))
+
+# Blocks: ORFS runs in build/block/NAME, with NUM_CORES threads each
+BLOCKS       = sub4 kitref mapped
+BLOCK_RUNS   = $(addprefix block-,$(BLOCKS))
+STA_RUNS     = $(addprefix sta-,$(BLOCKS))
+BLOCK_CORES ?= 2
+KIT_LIB      = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+ORFS         = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile
+STA          = openroad -no_init -no_splash -exit
+sta_libs     = $(KIT_LIB)/sg13g2_stdcell_$(1).lib build/lib/bo_stdcell_$(1).lib
+block_results = build/block/$(1)/results/ihp-sg13g2/$(1)/base
+
+# Outputs of the timed chain, and instances left out of it
+sta_outputs_sub4   = d_exact* co_exact
+sta_spares_sub4    = maj
+sta_outputs_kitref = d* co
+sta_outputs_mapped = d* co
 cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 
 # Magic exits with status 0 when its script is missing or stops on an
@@ -36,7 +53,8 @@ cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 script_check = test -f $(1) || { echo "$(1) is missing" >&2; exit 1; }
 log_check    = ! grep -q '^Error parsing' $(1) || { echo "Tcl error, see $(1)" >&2; exit 1; }
 
-.PHONY: all template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views checks leakage signoff unit test clean
+.PHONY: all template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views \
+        block $(BLOCK_RUNS) $(STA_RUNS) block-report checks leakage signoff unit test clean
 
 # ----------------------------------------------------------------
 # Build
@@ -47,6 +65,7 @@ all:
 	$(MAKE) extract
 	$(MAKE) liberty
 	$(MAKE) verilog
+	$(MAKE) block
 
 template:
 	@mkdir -p build
@@ -94,6 +113,39 @@ views:
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/block/report.rst doc/blocks.rst
+
+# ----------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------
+# Each block is placed and routed from the views in build/, then timed
+# at both corners on the flow's own parasitics.
+block: $(BLOCK_RUNS)
+	$(MAKE) block-report
+
+$(BLOCK_RUNS): block-%:
+	@rm -rf build/block/$*
+	@mkdir -p build/block/$*
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	cd build/block/$* && $(ORFS) DESIGN_CONFIG=$(abspath block/$*/config.mk) \
+	    WORK_HOME=$(abspath build/block/$*) NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1 \
+	    || { tail -40 build/block/$*/flow.log; echo "block $*: ORFS failed, see build/block/$*/flow.log" >&2; exit 1; }
+	@for view in 6_final.odb 6_final.gds 6_final.spef 6_final.v; do \
+	    test -s $(call block_results,$*)/$$view || { echo "block $*: $$view was not written" >&2; exit 1; }; \
+	done
+	$(MAKE) sta-$*
+
+$(STA_RUNS): sta-%:
+	for corner in $(CORNERS); do \
+	    STA_RESULTS=$(call block_results,$*) STA_CORNER=$$corner \
+	    STA_LIBS="$(call sta_libs,$$corner)" \
+	    STA_OUTPUTS="$(sta_outputs_$*)" STA_SPARES="$(sta_spares_$*)" \
+	    $(STA) block/sta.tcl > build/block/$*/sta_$$corner.rpt 2>&1 \
+	    || { cat build/block/$*/sta_$$corner.rpt; exit 1; }; \
+	done
+
+block-report:
+	$(PYTHON_EXE) block/report.py build/block --out build/block/report.rst
 
 # ----------------------------------------------------------------
 # Check
@@ -101,6 +153,7 @@ views:
 # Own checks on the built views: leakage in every state, and the tests
 # that compare built figures with hand calculations and second runs.
 checks: leakage
+	$(PYTHON_EXE) checks/block_timing_arcs.py build/block/sub4/sta_*.rpt
 	$(PYTHON_EXE) -m pytest -q -m built tests
 
 leakage:
@@ -128,6 +181,7 @@ test:
 	@scripts/cputime extract $(MAKE) extract
 	@scripts/cputime liberty $(MAKE) $(if $(JOBS),-j$(JOBS)) liberty
 	@scripts/cputime verilog $(MAKE) verilog
+	@scripts/cputime block $(MAKE) $(if $(JOBS),-j$(JOBS) --output-sync=target) block
 	@scripts/cputime checks $(MAKE) checks
 	@scripts/cputime signoff $(MAKE) signoff
 

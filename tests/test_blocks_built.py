@@ -1,0 +1,152 @@
+# ======================================================================
+# test_blocks_built.py  Tests of the routed blocks of make block
+# ======================================================================
+
+import bisect
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / 'tests' / 'cases' / 'block'
+BLOCKS = ROOT / 'build' / 'block'
+CHECK = ROOT / 'checks' / 'block_timing_arcs.py'
+CORNERS = ['typ_1p20V_25C', 'slow_1p08V_125C']
+
+sys.path.insert(0, str(ROOT / 'block'))
+import sta_report  # noqa: E402
+
+SPEC = importlib.util.spec_from_file_location('liberty_reader', ROOT / 'tests' / 'liberty_reader.py')
+reader = importlib.util.module_from_spec(SPEC)
+sys.modules['liberty_reader'] = reader
+SPEC.loader.exec_module(reader)
+
+pytestmark = pytest.mark.built
+
+# Largest share by which an arc's delay in the block may differ from the
+# Liberty table looked up here. OpenSTA's delays on the flow's SPEF came
+# within 0.3 % in the first run.
+ARC_TOLERANCE = 0.02
+
+
+def results(name):
+    return BLOCKS / name / 'results' / 'ihp-sg13g2' / name / 'base'
+
+
+def kit_folder():
+    pdk_root = os.environ.get('PDK_ROOT')
+    if not pdk_root:
+        pytest.fail('PDK_ROOT is not set')
+    return Path(pdk_root) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell'
+
+
+# ----------------------------------------------------------------------
+# Netlist and function
+# ----------------------------------------------------------------------
+
+def test_routed_netlist_holds_every_bo_instance():
+    source = (ROOT / 'block' / 'sub4' / 'bo_sub4.v').read_text()
+    wanted = dict((name, master) for master, name in
+                  re.findall(r'^\s*(bo_\w+)\s+(\w+)\s*\(', source, re.M))
+    assert len(wanted) == 5
+    routed = sta_report.read_netlist(results('sub4') / '6_final.v')
+    for name, master in wanted.items():
+        assert routed.get(name) == master, f'{master} {name} is not in the routed netlist'
+
+
+@pytest.mark.parametrize('name, top, exact', [('sub4', 'bo_sub4', True),
+                                              ('kitref', 'sub4_behav', False),
+                                              ('mapped', 'sub4_behav', False)])
+def test_routed_netlist_subtracts(tmp_path, name, top, exact):
+    kit = kit_folder() / 'verilog'
+    binary = tmp_path / 'sim'
+    defines = [f'-DBLOCK={top}'] + (['-DEXACT_CHAIN'] if exact else [])
+    compile_run = subprocess.run(
+        ['iverilog', *defines, '-o', str(binary), str(results(name) / '6_final.v'),
+         *map(str, sorted((ROOT / 'build' / 'verilog').glob('*.v'))),
+         str(kit / 'sg13g2_stdcell.v'), str(kit / 'sg13g2_udp.v'), str(CASES / 'tb_sub4.v')],
+        capture_output=True, text=True, timeout=300)
+    assert compile_run.returncode == 0, compile_run.stderr
+    run = subprocess.run(['vvp', '-n', str(binary)], capture_output=True, text=True, timeout=300)
+    match = re.search(r'^vectors 256 errors (\d+)$', run.stdout, re.M)
+    assert match, run.stdout + run.stderr
+    assert int(match.group(1)) == 0, run.stdout
+
+
+# ----------------------------------------------------------------------
+# Timing arcs
+# ----------------------------------------------------------------------
+
+def test_block_timed_without_bo_liberty_fails_the_arc_check(tmp_path):
+    kit = kit_folder() / 'lib'
+    report = tmp_path / 'sta_typ_1p20V_25C.rpt'
+    environment = dict(os.environ, STA_RESULTS=str(results('sub4')), STA_CORNER='typ_1p20V_25C',
+                       STA_LIBS=str(kit / 'sg13g2_stdcell_typ_1p20V_25C.lib'),
+                       STA_OUTPUTS='d_exact* co_exact', STA_SPARES='maj')
+    with report.open('w') as out:
+        subprocess.run(['openroad', '-no_init', '-no_splash', '-exit', str(ROOT / 'block' / 'sta.tcl')],
+                       env=environment, stdout=out, stderr=subprocess.STDOUT, timeout=300, check=True)
+    run = subprocess.run([sys.executable, str(CHECK), str(report)], capture_output=True, text=True)
+    assert run.returncode == 1, run.stdout
+    assert 'block_timing_arcs: FAIL' in run.stdout
+
+
+def interpolate(table, slew, load):
+    """Bilinear lookup, straight past the grid's edges, as OpenSTA does."""
+    def segment(axis, value):
+        low = max(0, min(len(axis) - 2, bisect.bisect_right(axis, value) - 1))
+        return low, (value - axis[low]) / (axis[low + 1] - axis[low])
+
+    i, u = segment(table.index_1, slew)
+    j, w = segment(table.index_2, load)
+    values = table.values
+    return ((1 - u) * (1 - w) * values[i][j] + u * (1 - w) * values[i + 1][j]
+            + (1 - u) * w * values[i][j + 1] + u * w * values[i + 1][j + 1])
+
+
+def liberty_delay(cell, input_row, output_row, swap_edge=False):
+    """Slowest table delay of the arc's groups at the block's slew and load."""
+    related = input_row.pin.rpartition('/')[2]
+    output = reader.only(cell, 'pin', output_row.pin.rpartition('/')[2])
+    rising = (output_row.edge == '^') != swap_edge
+    same_edge = input_row.edge == output_row.edge
+    delays = []
+    for group in reader.children(output, 'timing'):
+        if reader.text(group, 'related_pin') != related:
+            continue
+        if (reader.text(group, 'timing_sense') == 'positive_unate') != same_edge:
+            continue
+        table = reader.table(group, 'cell_rise' if rising else 'cell_fall')
+        delays.append(interpolate(table, input_row.slew, output_row.cap))
+    assert delays, f'no timing group of {related} to {output_row.pin} in the Liberty'
+    return max(delays)
+
+
+@pytest.mark.parametrize('corner', CORNERS)
+def test_chain_delay_against_liberty_lookup(corner):
+    library = reader.read_liberty(ROOT / 'build' / 'lib' / f'bo_stdcell_{corner}.lib')
+    cell = reader.only(library, 'cell', 'bo_fa_1')
+    worst = sta_report.read_sta(BLOCKS / 'sub4' / f'sta_{corner}.rpt').worst()
+
+    block_sum = lookup_sum = 0.0
+    swapped_apart = False
+    for previous, row in zip(worst.rows, worst.rows[1:]):
+        if row.cell != 'bo_fa_1' or row.cap is None:
+            continue
+        lookup = liberty_delay(cell, previous, row)
+        assert row.delay == pytest.approx(lookup, rel=ARC_TOLERANCE), row.pin
+        block_sum += row.delay
+        lookup_sum += lookup
+        swapped = liberty_delay(cell, previous, row, swap_edge=True)
+        swapped_apart |= abs(swapped - row.delay) > ARC_TOLERANCE * row.delay
+
+    assert block_sum > 0.0
+    assert block_sum == pytest.approx(lookup_sum, rel=ARC_TOLERANCE)
+    # The tolerance must tell the arcs' edges apart
+    assert swapped_apart
