@@ -11,7 +11,9 @@ The first landing is step 1 of the order of work (borrow-chain architecture,
 Section 12). It contains the cell template, the layout procedures, and
 bo_fa_1 and bo_maj3_1 through layout, LVS, LEF, abutment and signoff in CI,
 with the fault cut_carry_fa. Step 2 adds the characteriser, Liberty at both
-corners, Verilog with specify blocks and the leakage check. Where a finding is
+corners, Verilog with specify blocks and the leakage check. Step 3 adds the
+routed block bo_sub4, the kit-only and adder-mapped references and the Yosys
+adder map. Where a finding is
 covered by a later step, that step is named and the part is listed in
 signoff/pending with a key that begins with ``plan:``. Figures from runs are
 given as the name of the run that prints them.
@@ -72,8 +74,13 @@ below. Section numbers refer to the borrow-chain architecture.
      - Costs a day
      - The block sets ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
        ADDITIONAL_FAST_LIBS (Section 7).
-     - The block's ORFS run in CI, and a check that the block's timing
-       report names bo_fa_1 arcs. Step 3, not built yet.
+     - ``make block`` in every CI run places and routes bo_sub4 and the
+       mapped block with the library's Liberty at both corners (ADDITIONAL_FAST_LIBS
+       waits for the fast corner, which is later work). checks/block_timing_arcs.py
+       (``make checks``) fails unless the worst path of bo_sub4 at each corner
+       passes bo_fa_1 arcs with a delay, and tests/test_blocks_built.py holds
+       its case with the library's Liberty left out, which must fail, and a
+       lookup of each arc's delay in the Liberty within 2 %.
    * - DR-4
      - Row cells landed before the block that uses them, so signoff's routed
        check failed over several landings, and cut_carry_fa landed two steps
@@ -83,8 +90,8 @@ below. Section numbers refer to the borrow-chain architecture.
        landing that adds a row cell adds it to the block, and each fault
        lands with the part it tests (Section 12).
      - In step 1, cut_carry_fa lands with bo_fa_1 and is run by signoff's
-       faults check. The routed block comes next (step 3, not built yet),
-       and the routed check stays on the pending list until then.
+       faults check. From step 3 on, signoff's routed check passes in every
+       CI run on bo_sub4, which holds bo_fa_1 and bo_maj3_1 as drawn.
    * - DR-5
      - signoff extracts from build/gds, so a patch to layout/bo_fa_1.tcl
        leaves the copied GDS unchanged and cut_carry_fa passes lvs.
@@ -416,3 +423,55 @@ sharing of energy are described in doc/characterisation.rst.
        with the budget of 6 core-minutes for both cells at both corners.
      - ``cpu liberty`` in every CI run.
 
+
+5 Changes made while routing step 3
+-----------------------------------
+
+Placing and routing the blocks changed or settled the plan's Section 7 at four
+points. Each is held below in the same form as the findings. The figures are
+in doc/blocks.rst, which names the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3-1
+     - The plan writes the reference as ``assign {co, d} = a + ~b + 1``. In
+       a 5-bit context ~b is widened before it is inverted, so its fifth bit
+       is 1 and co comes out as the borrow, the inverse of bo_sub4's
+       co_exact, in all 256 vectors.
+     - Costs a day (blocks that differ in function)
+     - block/kitref/sub4_behav.v takes the complement at 4 bits in a wire of
+       its own. kitref and mapped share this source.
+     - tests/test_subtractor_rtl.py, which finds all 256 vectors wrong with
+       the inline complement, and the exhaustive simulation of all three
+       routed netlists in tests/test_blocks_built.py.
+   * - C3-2
+     - With the library's Liberty in the flow, ABC maps part of the kit-only
+       reference onto bo_maj3_1 (two instances in the first run), so kitref
+       was not on sg13g2_stdcell alone.
+     - Costs a day (wrong comparison)
+     - Only bo_sub4 and mapped include block/views.mk, which adds the
+       library's LEF, GDS and Liberty. kitref reads the platform alone.
+     - The report's instance table in doc/blocks.rst.
+   * - C3-3
+     - With two corners defined in one OpenSTA run, report_power gives zero
+       for every instance at the second corner, in the flow's final report
+       as well as in block/sta.tcl.
+     - Costs a day (leakage of zero at the slow corner)
+     - block/sta.tcl times and reports one corner per run, and the flow is
+       run without CORNERS. The report reader fails on a counted instance
+       with no leakage.
+     - tests/test_block_report.py, on a report whose bo_fa_1 has no leakage.
+   * - C3-4
+     - A core of 55.68 um by 52.92 um still failed the platform's TopMetal2
+       stripes (PDN-0185).
+     - Minor
+     - All three blocks use one floorplan, a 70.08 um by 68.04 um core in a
+       106.56 um by 105.84 um die, with the platform's grid unchanged.
+     - ``make block`` in every CI run.
