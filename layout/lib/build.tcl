@@ -13,7 +13,7 @@ if {[catch {
         }
     }
     set here [file dirname [file normalize [info script]]]
-    foreach part {rows place wire finish} {
+    foreach part {rows place wire route finish} {
         source [file join $here $part.tcl]
     }
     source [bo::cell_source $::env(CELL)]

@@ -129,22 +129,22 @@ proc bo::place_device {kind w xc} {
     set bottom_tap $t(tap_vss_top)
     set top_tap    $t(tap_vdd_bottom)
     if {$kind eq "n"} {
-        set activ_top    $plan(nmos_top)
-        set activ_bottom [expr {$plan(nmos_top) - $w}]
+        set activ_bottom $plan(nmos_bottom)
+        set activ_top    [expr {$plan(nmos_bottom) + $w}]
         if {$activ_bottom < $bottom_tap} {
             fail "NMOS of width $w at x = $xc overlaps the VSS tap strip"
         }
-        if {$activ_bottom < $plan(nmos_low) - 1e-9} {
-            fail "NMOS of width $w at x = $xc reaches below $plan(nmos_low) (pSD.j)"
+        if {$activ_top > $plan(nmos_high) + 1e-9} {
+            fail "NMOS of width $w at x = $xc reaches above $plan(nmos_high) (NW.d)"
         }
     } else {
-        set activ_bottom $plan(pmos_bottom)
-        set activ_top    [expr {$plan(pmos_bottom) + $w}]
+        set activ_top    $plan(pmos_top)
+        set activ_bottom [expr {$plan(pmos_top) - $w}]
         if {$activ_top > $top_tap} {
             fail "PMOS of width $w at x = $xc overlaps the VDD tap strip"
         }
-        if {$activ_top > $plan(pmos_high) + 1e-9} {
-            fail "PMOS of width $w at x = $xc reaches above $plan(pmos_high) (pSD.i)"
+        if {$activ_bottom < $plan(pmos_low) - 1e-9} {
+            fail "PMOS of width $w at x = $xc reaches below $plan(pmos_low) (pSD.i)"
         }
     }
     # The generator draws each device around its gate centre.
@@ -163,7 +163,7 @@ proc bo::place_device {kind w xc} {
 # names its NMOS and PMOS nets; a column names its NMOS and PMOS devices
 # and their gate net. Neighbours in a segment share one diffusion
 # contact, and segments are one pitch apart.
-proc bo::cell {name sites x0 segments} {
+proc bo::cell {name sites x0 segments {modes {}}} {
     variable cell
     variable width
     variable plan
@@ -174,6 +174,7 @@ proc bo::cell {name sites x0 segments} {
     variable nodes
     variable pads
     variable devices
+    variable jumpers
 
     check_sites $sites
     set cell    $name
@@ -181,6 +182,7 @@ proc bo::cell {name sites x0 segments} {
     set columns 0
     set nodes   0
     set pads    {}
+    set jumpers {}
     array unset column
     array unset node
     array unset devices
@@ -236,8 +238,8 @@ proc bo::cell {name sites x0 segments} {
                 set column($k,p)    $pdev
                 set column($k,l)    $previous_node
                 lappend node($previous_node,cols) $k
-                lassign [place_device n [width_of $ndev] $xc] column($k,nbot) -
-                lassign [place_device p [width_of $pdev] $xc] - column($k,ptop)
+                lassign [place_device n [width_of $ndev] $xc] column($k,nbot) column($k,ntop)
+                lassign [place_device p [width_of $pdev] $xc] column($k,pbot) column($k,ptop)
                 set x [expr {$x + $plan(pitch)}]
                 set previous $k
             } else {
@@ -258,8 +260,109 @@ proc bo::cell {name sites x0 segments} {
     # Gate columns cross the channel
     foreach k [lsort -integer [column_list]] {
         set xc $column($k,x)
-        rect poly [expr {$xc - $plan(poly_half)}] $plan(nmos_top) \
-                  [expr {$xc + $plan(poly_half)}] $plan(pmos_bottom)
+        rect poly [expr {$xc - $plan(poly_half)}] $column($k,ntop) \
+                  [expr {$xc + $plan(poly_half)}] $column($k,pbot)
+    }
+
+    contacts $modes
+}
+
+# --------------------------------------------------------------------------
+# Diffusion contacts
+# --------------------------------------------------------------------------
+# The generator contacts every source and drain over the device width.
+# A node may keep only the cut nearest the rail or the channel, or none,
+# so that Metal1 can pass over the rest of its diffusion. The devices
+# are flattened first and the cuts given up are painted back as
+# diffusion, before any wire is drawn.
+proc bo::contacts {modes} {
+    variable cell
+    variable node
+    variable nodes
+    if {[llength $modes] % 3 != 0} {
+        fail "contact modes are read as node, side and mode: {$modes}"
+    }
+    foreach {ref side mode} $modes {
+        if {$side ni {n p}} {
+            fail "contact side $side is neither n nor p"
+        }
+        if {$mode ni {full low high none}} {
+            fail "contact mode $mode is not full, low, high or none"
+        }
+        set node([node_index $ref],$side,mode) $mode
+    }
+
+    set flat ${cell}_flat
+    load $cell
+    select top cell
+    flatten -nolabels $flat
+    load $flat
+    cellname delete $cell
+    cellname rename $flat $cell
+    load $cell
+    select top cell
+    edit
+
+    for {set i 1} {$i <= $nodes} {incr i} {
+        foreach side {n p} {
+            if {[mode $i $side] ne "full"} {
+                carve $i $side
+            }
+        }
+    }
+}
+
+proc bo::mode {i side} {
+    variable node
+    if {[info exists node($i,$side,mode)]} {
+        return $node($i,$side,mode)
+    }
+    return full
+}
+
+# Cut range (y1 y2) that a node keeps on one side, empty for none
+proc bo::contact_range {i side} {
+    variable plan
+    lassign [stripe $i $side] - - y1 y2
+    set c $plan(contact)
+    switch -- [mode $i $side] {
+        full {return [list $y1 $y2]}
+        low  {return [list $y1 [expr {$y1 + $c}]]}
+        high {return [list [expr {$y2 - $c}] $y2]}
+        none {return {}}
+    }
+}
+
+proc bo::carve {i side} {
+    variable node
+    variable plan
+    lassign [stripe $i $side] - - y1 y2
+    set keep [contact_range $i $side]
+    set x  $node($i,x)
+    set h  [expr {$plan(contact) / 2.0}]
+    if {$side eq "n"} {
+        set cut ndiffc
+        set diffusion ndiff
+    } else {
+        set cut pdiffc
+        set diffusion pdiff
+    }
+    if {$keep eq ""} {
+        set pieces [list $y1 $y2]
+    } else {
+        lassign $keep k1 k2
+        set pieces {}
+        if {$k1 > $y1 + 1e-9} {lappend pieces $y1 $k1}
+        if {$k2 < $y2 - 1e-9} {lappend pieces $k2 $y2}
+    }
+    # The generator's Metal1 over the cut is as wide as a via landing.
+    set m $plan(via_reach)
+    foreach {a b} $pieces {
+        box values [fmt [expr {$x - $h}]]um [fmt $a]um [fmt [expr {$x + $h}]]um [fmt $b]um
+        erase $cut
+        paint $diffusion
+        box values [fmt [expr {$x - $m}]]um [fmt $a]um [fmt [expr {$x + $m}]]um [fmt $b]um
+        erase metal1
     }
 }
 
@@ -313,17 +416,21 @@ proc bo::stripe {i side} {
     set r  $plan(contact_reach)
     set e  $plan(diff_enclosure)
     set nb 99.0
+    set nt 99.0
+    set pb -99.0
     set pt -99.0
     foreach k $node($i,cols) {
         set nb [expr {min($nb, $column($k,nbot))}]
+        set nt [expr {min($nt, $column($k,ntop))}]
+        set pb [expr {max($pb, $column($k,pbot))}]
         set pt [expr {max($pt, $column($k,ptop))}]
     }
     if {$side eq "n"} {
         return [list [expr {$x - $r}] [expr {$x + $r}] \
-                     [expr {$nb + $e}] [expr {$plan(nmos_top) - $e}]]
+                     [expr {$nb + $e}] [expr {$nt - $e}]]
     }
     return [list [expr {$x - $r}] [expr {$x + $r}] \
-                 [expr {$plan(pmos_bottom) + $e}] [expr {$pt - $e}]]
+                 [expr {$pb + $e}] [expr {$pt - $e}]]
 }
 
 proc bo::lowest_nmos {} {

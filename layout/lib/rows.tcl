@@ -10,17 +10,16 @@ namespace eval bo {
     # ------------------------------------------------------------------
     # Row plan (um)
     # ------------------------------------------------------------------
-    # NMOS Activ is top-aligned and PMOS Activ bottom-aligned, so every
-    # gate column crosses the channel straight and the device widths
-    # only move the outer edges. pSD.j keeps NMOS gates within 0.48 to
-    # 1.46 and NW.d keeps NMOS Activ below 1.44; pSD.i keeps PMOS gates
-    # within 2.06 to 3.30.
+    # NMOS Activ is bottom-aligned and PMOS Activ top-aligned, so every
+    # gate column crosses the channel straight and narrow devices leave
+    # the channel wider. NW.d keeps NMOS Activ below 1.44 and pSD.i keeps
+    # PMOS gates above 2.06.
     variable plan
     array set plan {
-        nmos_top        1.400
-        nmos_low        0.480
-        pmos_bottom     2.200
-        pmos_high       3.300
+        nmos_bottom     0.840
+        nmos_high       1.440
+        pmos_top        3.060
+        pmos_low        2.060
         pitch           0.510
         contact         0.160
         contact_reach   0.130

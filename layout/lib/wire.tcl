@@ -405,11 +405,17 @@ proc bo::rails {} {
                     fail "$rail node at x = $node($i,x) is next to the $track contact of column $k"
                 }
             }
-            lassign [stripe $i $side] sx1 sx2 sy1 sy2
+            set mode [mode $i $side]
+            if {$mode eq "none" || ($side eq "n" && $mode eq "high")
+                    || ($side eq "p" && $mode eq "low")} {
+                fail "$rail node at x = $node($i,x) keeps no cut beside its rail"
+            }
+            lassign [stripe $i $side] sx1 sx2
+            lassign [contact_range $i $side] cy1 cy2
             if {$side eq "n"} {
-                rect metal1 $sx1 0 $sx2 $sy1
+                rect metal1 $sx1 0 $sx2 $cy1
             } else {
-                rect metal1 $sx1 $sy2 $sx2 $h
+                rect metal1 $sx1 $cy2 $sx2 $h
             }
         }
     }
@@ -419,17 +425,20 @@ proc bo::rails {} {
 # Stripe area
 # --------------------------------------------------------------------------
 # A narrow device leaves its contact stripe under the minimum Metal1
-# area, so every stripe is widened to the via reach.
+# area, so every stripe is widened to the via reach. A node that keeps
+# one cut gets a pad of that cut's height.
 proc bo::stripes {} {
     variable node
     variable nodes
     variable plan
     for {set i 1} {$i <= $nodes} {incr i} {
         foreach side {n p} {
-            lassign [stripe $i $side] sx1 sx2 sy1 sy2
+            set range [contact_range $i $side]
+            if {$range eq ""} continue
+            lassign $range y1 y2
             set x $node($i,x)
             set vr $plan(via_reach)
-            rect metal1 [expr {$x - $vr}] $sy1 [expr {$x + $vr}] $sy2
+            rect metal1 [expr {$x - $vr}] $y1 [expr {$x + $vr}] $y2
         }
     }
 }
