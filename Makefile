@@ -85,6 +85,8 @@ $(LAYOUT_CELLS): layout-%:
 	@for view in $(call cell_views,$*); do \
 	    test -s $$view || { echo "layout: $$view was not written" >&2; exit 1; }; \
 	done
+	$(PYTHON_EXE) layout/lef_cuts.py build/gds/$*.gds build/lef/$*.lef
+	$(PYTHON_EXE) checks/routing_rules.py build/gds/$*.gds build/lef/$*.lef
 
 extract:
 	$(SIGNOFF) extract signoff/bo_stdcell.toml
