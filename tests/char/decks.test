@@ -110,3 +110,17 @@ test ports-2 {a netlist without the cell fails} -body {
 test ports-3 {a missing netlist fails} -body {
     decks::subckt_ports [file join [temporaryDirectory] absent.spice] bo_maj3_1
 } -returnCodes error -match glob -result {*cannot read*absent.spice*}
+
+# ------------------------------------------------------------------
+# Job files
+# ------------------------------------------------------------------
+test jobs-1 {a run depends on its deck and on the netlist the deck includes} -body {
+    set path [makeFile {} jobs.mk]
+    char::write_jobs $path [list [list run/a $netlist]]
+    lsearch -inline [read_lines $path] run/a/ngspice.out:*
+} -result "run/a/ngspice.out: run/a/deck.sp $netlist"
+
+test jobs-2 {a run listed without its netlist fails} -body {
+    set path [makeFile {} jobs.mk]
+    char::write_jobs $path [list run/a]
+} -returnCodes error -match glob -result {*does not name its folder and netlist*}
