@@ -72,6 +72,8 @@ def read_lef(path):
         words = line.split()
         if not words or words[0].startswith('#'):
             continue
+        if words[0] in ('PIN', 'OBS') and section is not None:
+            raise RuleError(f'{path}:{number}: {words[0]} inside the unclosed {section[0]} section')
         if words[0] == 'PIN' and len(words) == 2:
             section = ('pin', words[1])
             lef.pins[words[1]] = ['SIGNAL', []]

@@ -432,21 +432,3 @@ proc bo::stripe {i side} {
     return [list [expr {$x - $r}] [expr {$x + $r}] \
                  [expr {$pb + $e}] [expr {$pt - $e}]]
 }
-
-proc bo::lowest_nmos {} {
-    variable column
-    set low 99.0
-    foreach k [column_list] {
-        set low [expr {min($low, $column($k,nbot))}]
-    }
-    return $low
-}
-
-proc bo::highest_pmos {} {
-    variable column
-    set high -99.0
-    foreach k [column_list] {
-        set high [expr {max($high, $column($k,ptop))}]
-    }
-    return $high
-}

@@ -29,20 +29,12 @@ namespace eval bo {
 
         r1_bottom       0.450
         r1_top          0.610
-        r1_band_bottom  0.400
-        t1_bottom       1.540
-        t1_top          1.700
-        t1_via_top      1.750
-        t2_bottom       1.930
-        t2_top          2.090
         r5_bottom       3.220
         r5_top          3.380
-        r5_band_top     3.380
 
         pad_poly        0.070
         pad_reach       0.130
         via_reach       0.145
-        jog_half        0.080
 
         jl_bottom       0.220
         jl_top          0.350
@@ -50,17 +42,9 @@ namespace eval bo {
         ju_top          3.560
 
         m1_space        0.180
-        m1_min_area     0.090
-        via_size        0.200
-        m2_half         0.100
-        m2_nmos_via     1.185
-        m2_pmos_via     2.415
-        m2_channel      1.645
 
         edge_riser_in   0.145
         edge_riser_out  0.305
-        via_pad_reach   0.200
-        via_pad_bottom  1.510
     }
 
     proc fmt {value} {

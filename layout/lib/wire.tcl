@@ -1,12 +1,10 @@
 # ==========================================================================
 # wire.tcl
-# Poly contacts, Metal1 tracks, poly jumpers and Metal2 joins
+# Poly contacts, poly jumpers, outputs and rail drops
 # ==========================================================================
 
 # Tracks (um)
 #   R1   Metal1 below the NMOS row, poly contacts at column feet
-#   T1   poly contacts in the channel, Metal1 between them
-#   T2   Metal1 above T1, reached by a jog from a T1 contact
 #   R5   Metal1 above the PMOS row, poly contacts at column heads
 #   JL   poly jumper under R1, JU poly jumper over R5
 # Rail drops are drawn last, so they can keep clear of the R1 and R5
@@ -68,9 +66,6 @@ proc bo::pad {track k} {
             record_pad R1 $k
             fill_pad_jumper R1 $k
         }
-        T1 {
-            contact_at $xc $plan(t1_bottom) $plan(t1_top)
-        }
         R5 {
             if {$plan(r5_bottom) - $column($k,ptop) < 0.14 - 1e-9} {
                 fail "R5 contact of column $k is closer than 0.14 um to Activ"
@@ -83,116 +78,6 @@ proc bo::pad {track k} {
         default {fail "no contact track $track"}
     }
     record_pad $track $k
-}
-
-# A T1 contact that carries a Via1 up to Metal2
-proc bo::via_pad {k} {
-    variable plan
-    pad T1 $k
-    set xc [xcol $k]
-    set vr $plan(via_pad_reach)
-    set y1 $plan(via_pad_bottom)
-    set y2 $plan(t1_via_top)
-    rect metal1 [expr {$xc - $vr}] $y1 [expr {$xc + $vr}] $y2
-    via_at $xc $plan(m2_channel)
-    record_pad T2 $k
-}
-
-proc bo::via_at {x y} {
-    variable plan
-    set v  [expr {$plan(via_size) / 2.0}]
-    set vr $plan(via_reach)
-    set m  $plan(m2_half)
-    rect metal2 [expr {$x - $vr}] [expr {$y - $m}] [expr {$x + $vr}] [expr {$y + $m}]
-    rect via1   [expr {$x - $v}]  [expr {$y - $v}] [expr {$x + $v}]  [expr {$y + $v}]
-}
-
-# --------------------------------------------------------------------------
-# Metal1 tracks
-# --------------------------------------------------------------------------
-proc bo::track {track k1 k2} {
-    variable plan
-    if {$k2 < $k1} {
-        lassign [list $k1 $k2] k2 k1
-    }
-    set x1 [xcol $k1]
-    set x2 [xcol $k2]
-    set pr $plan(pad_reach)
-    switch -- $track {
-        R1 - R5 - T1 {
-            pad $track $k1
-            pad $track $k2
-            set y1 $plan([string tolower $track]_bottom)
-            set y2 $plan([string tolower $track]_top)
-            rect metal1 [expr {$x1 - $pr}] $y1 [expr {$x2 + $pr}] $y2
-            if {$track eq "T1"} {
-                for {set k [expr {$k1 + 1}]} {$k < $k2} {incr k} {
-                    record_pad T1 $k
-                }
-            }
-            return [list [expr {$x1 - $pr}] $y1 [expr {$x2 + $pr}] $y2]
-        }
-        T2 {
-            set j $plan(jog_half)
-            foreach k [list $k1 $k2] {
-                pad T1 $k
-                set xc [xcol $k]
-                rect metal1 [expr {$xc - $j}] $plan(t1_top) [expr {$xc + $j}] $plan(t2_bottom)
-            }
-            rect metal1 [expr {$x1 - $j}] $plan(t2_bottom) [expr {$x2 + $j}] $plan(t2_top)
-            return [list [expr {$x1 - $j}] $plan(t2_bottom) [expr {$x2 + $j}] $plan(t2_top)]
-        }
-        default {fail "no Metal1 track $track"}
-    }
-}
-
-# A lone contact that serves as a pin grows towards its row, then
-# sideways, until it has the minimum Metal1 area. It must stay 0.18 um
-# from every rail drop and from the contacts of other columns.
-proc bo::pin_pad {track k} {
-    variable plan
-    variable node
-    variable nodes
-    pad $track $k
-    set xc [xcol $k]
-    set s  $plan(m1_space)
-    if {$track eq "R1"} {
-        set y1   $plan(r1_band_bottom)
-        set y2   [expr {[lowest_nmos] + $plan(diff_enclosure) - $s}]
-        set rail VSS
-        set side n
-    } elseif {$track eq "R5"} {
-        set y1   [expr {[highest_pmos] - $plan(diff_enclosure) + $s}]
-        set y2   $plan(r5_band_top)
-        set rail VDD
-        set side p
-    } else {
-        fail "pins are drawn on R1 or R5, not $track"
-    }
-    set height [expr {$y2 - $y1}]
-    if {$height < 0.16 - 1e-9} {
-        fail "pin contact of column $k on $track has only $height um of height"
-    }
-    set half [expr {max($plan(pad_reach), $plan(m1_min_area) / $height / 2.0)}]
-    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
-    set x1 [expr {$xc - $half}]
-    set x2 [expr {$xc + $half}]
-    for {set i 1} {$i <= $nodes} {incr i} {
-        if {$node($i,$side) ne $rail} continue
-        set dx [expr {abs($node($i,x) - $xc) - $half - $plan(via_reach)}]
-        if {$dx < $s - 1e-9} {
-            fail "pin contact of column $k on $track comes within $dx um of a $rail drop"
-        }
-    }
-    foreach other [column_list] {
-        if {$other == $k || ![has_pad $track $other]} continue
-        set dx [expr {abs([xcol $other] - $xc) - $half - $plan(pad_reach)}]
-        if {$dx < $s - 1e-9} {
-            fail "pin contact of column $k on $track comes within $dx um of column $other"
-        }
-    }
-    rect metal1 $x1 $y1 $x2 $y2
-    return [list $x1 $y1 $x2 $y2]
 }
 
 # --------------------------------------------------------------------------
@@ -255,102 +140,6 @@ proc bo::fill_pad_jumper {track k} {
     } else {
         rect poly [expr {$xc - $pp}] $plan(r5_top) [expr {$xc + $pp}] $plan(ju_top)
     }
-}
-
-proc bo::bridge {k1 k2} {
-    variable plan
-    if {abs($k2 - $k1) != 1} {
-        fail "a channel bridge joins neighbouring columns, not $k1 and $k2"
-    }
-    set x1 [expr {min([xcol $k1], [xcol $k2]) - $plan(poly_half)}]
-    set x2 [expr {max([xcol $k1], [xcol $k2]) + $plan(poly_half)}]
-    rect poly $x1 [expr {$plan(t1_bottom) - $plan(pad_poly)}] \
-              $x2 [expr {$plan(t1_top) + $plan(pad_poly)}]
-}
-
-# --------------------------------------------------------------------------
-# Metal2
-# --------------------------------------------------------------------------
-# Metal2 closes what one channel of Metal1 cannot: the joins of a node
-# that the diffusion visits twice, and the nets cn and sn.
-proc bo::row_via_y {side} {
-    variable plan
-    return [expr {$side eq "n" ? $plan(m2_nmos_via) : $plan(m2_pmos_via)}]
-}
-
-proc bo::stripe_via {i side} {
-    variable node
-    variable plan
-    lassign [stripe $i $side] sx1 sx2 sy1 sy2
-    set y [row_via_y $side]
-    set v [expr {$plan(via_size) / 2.0}]
-    if {$y - $v - 0.045 < $sy1 - 1e-9 || $y + $v + 0.045 > $sy2 + 1e-9} {
-        fail "node at x = $node($i,x) has no room for a Via1 on its $side stripe"
-    }
-    via_at $node($i,x) $y
-}
-
-proc bo::link {side ref1 ref2} {
-    variable node
-    variable plan
-    set i1 [node_index $ref1]
-    set i2 [node_index $ref2]
-    if {$node($i1,$side) ne $node($i2,$side)} {
-        fail "join of $ref1 and $ref2 links $node($i1,$side) to $node($i2,$side)"
-    }
-    stripe_via $i1 $side
-    stripe_via $i2 $side
-    set y  [row_via_y $side]
-    set m  $plan(m2_half)
-    set vr $plan(via_reach)
-    rect metal2 [expr {min($node($i1,x), $node($i2,x)) - $vr}] [expr {$y - $m}] \
-                [expr {max($node($i1,x), $node($i2,x)) + $vr}] [expr {$y + $m}]
-}
-
-# Links a node's NMOS and PMOS stripes in Metal2, with the vertical
-# moved by shift (um) to keep clear of a neighbouring Via1.
-proc bo::cross {ref {shift 0.0}} {
-    variable node
-    variable plan
-    set i [node_index $ref]
-    if {$node($i,n) ne $node($i,p)} {
-        fail "node $ref joins $node($i,n) to $node($i,p)"
-    }
-    stripe_via $i n
-    stripe_via $i p
-    set x  [expr {$node($i,x) + $shift}]
-    set m  $plan(m2_half)
-    set vr $plan(via_reach)
-    set yn [row_via_y n]
-    set yp [row_via_y p]
-    rect metal2 [expr {$x - $m}] [expr {$yn - $vr}] [expr {$x + $m}] [expr {$yp + $vr}]
-    if {$shift != 0} {
-        foreach y [list $yn $yp] {
-            rect metal2 [expr {min($node($i,x), $x) - $vr}] [expr {$y - $m}] \
-                        [expr {max($node($i,x), $x) + $m}] [expr {$y + $m}]
-        }
-    }
-    return $x
-}
-
-proc bo::channel {x1 x2} {
-    variable plan
-    set m $plan(m2_half)
-    set y $plan(m2_channel)
-    rect metal2 [expr {min($x1, $x2)}] [expr {$y - $m}] [expr {max($x1, $x2)}] [expr {$y + $m}]
-}
-
-# An internal net: its node crosses in Metal2 and the channel carries it
-# to the gate contacts of its columns.
-proc bo::internal {ref cols {shift 0.0}} {
-    variable plan
-    set x  [cross $ref $shift]
-    set xs [list [expr {$x - $plan(m2_half)}] [expr {$x + $plan(m2_half)}]]
-    foreach k $cols {
-        via_pad $k
-        lappend xs [expr {[xcol $k] - $plan(via_reach)}] [expr {[xcol $k] + $plan(via_reach)}]
-    }
-    channel [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # --------------------------------------------------------------------------

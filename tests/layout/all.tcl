@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set lib  [file normalize [file join $here .. .. layout lib]]
-foreach part {rows place wire finish} {
+foreach part {rows place wire route finish} {
     source [file join $lib $part.tcl]
 }
 

@@ -40,37 +40,27 @@ test sites-5 {a row cell of half a site more fails before drawing} -body {
 } -returnCodes error -match glob -result {*not a whole number of sites*}
 
 # ------------------------------------------------------------------
-# Devices against the tap strips and the pSD windows
+# Devices against the NWell and pSD windows
 # ------------------------------------------------------------------
-test device-1 {an NMOS that reaches the VSS tap strip fails} -body {
+test device-1 {an NMOS 0.01 um past the NW.d bound fails} -body {
     fresh test_device_1 4
-    bo::place_device n 1.30 1.0
-} -returnCodes error -match glob -result {*overlaps the VSS tap strip*}
+    bo::place_device n 0.61 1.0
+} -returnCodes error -match glob -result {*reaches above 1.440*}
 
-test device-2 {a PMOS that reaches the VDD tap strip fails} -body {
+test device-2 {an NMOS that reaches the NW.d bound is placed} -body {
     fresh test_device_2 4
-    bo::place_device p 1.50 1.0
-} -returnCodes error -match glob -result {*overlaps the VDD tap strip*}
+    bo::place_device n 0.60 1.0
+} -result {0.840 1.440}
 
-test device-3 {an NMOS 0.01 um past the pSD.j window fails} -body {
+test device-3 {a PMOS 0.01 um past the pSD.i window fails} -body {
     fresh test_device_3 4
-    bo::place_device n 0.93 1.0
-} -returnCodes error -match glob -result {*reaches below 0.480*}
+    bo::place_device p 1.01 1.0
+} -returnCodes error -match glob -result {*reaches below 2.060*}
 
-test device-4 {an NMOS that fills the pSD.j window is placed} -body {
+test device-4 {a PMOS that fills the pSD.i window is placed} -body {
     fresh test_device_4 4
-    bo::place_device n 0.92 1.0
-} -result {0.480 1.400}
-
-test device-5 {a PMOS 0.01 um past the pSD.i window fails} -body {
-    fresh test_device_5 4
-    bo::place_device p 1.11 1.0
-} -returnCodes error -match glob -result {*reaches above 3.300*}
-
-test device-6 {a PMOS that fills the pSD.i window is placed} -body {
-    fresh test_device_6 4
-    bo::place_device p 1.10 1.0
-} -result {2.200 3.300}
+    bo::place_device p 1.00 1.0
+} -result {2.060 3.060}
 
 # ------------------------------------------------------------------
 # Widths

@@ -28,55 +28,106 @@ test rails-3 {contacts one column away from the drops pass} -body {
     bo::rails
 } -result {}
 
-test link-1 {a join of two different nets fails} -body {
-    small_row test_link_1
-    bo::link n <1 3>
-} -returnCodes error -match glob -result {*links a to y*}
-
-test link-2 {a join of one net passes} -body {
-    small_row test_link_2
-    bo::link n <1 2>
-} -result {}
-
 test node-1 {a node reference that cannot be read fails} -body {
     small_row test_node_1
     bo::xnode 2
 } -returnCodes error -match glob -result {*cannot read node reference 2*}
 
-test bridge-1 {a bridge over a column fails} -body {
-    small_row test_bridge_1
-    bo::bridge 1 3
-} -returnCodes error -match glob -result {*neighbouring columns*}
-
-test pin-1 {a pin contact that has no room to grow fails} -body {
-    bo::widths {MN1 0.64 MP1 0.66 MN2 0.64 MP2 0.66 MN3 0.64 MP3 0.66 MN4 0.64 MP4 0.66}
-    bo::cell test_pin_1 6 0.5 {
-        {a/a {MN1 MP1 A} VSS/VDD {MN2 MP2 B} a/a {MN3 MP3 C} y/y {MN4 MP4 D} VSS/VDD}
+# ------------------------------------------------------------------
+# Jumpers against the plan's tracks
+# ------------------------------------------------------------------
+test jumper-1 {a PMOS row 0.01 um too high under a JU jumper fails} -body {
+    set saved $bo::plan(pmos_top)
+    set bo::plan(pmos_top) 3.080
+    try {
+        small_row test_jumper_1
+        bo::jumper JU {1 3}
+    } finally {
+        set bo::plan(pmos_top) $saved
     }
-    bo::pin_pad R1 2
-} -returnCodes error -match glob -result {*pin contact of column 2*VSS drop*}
-
-test pin-2 {a pin contact with room grows sideways to the minimum area} -body {
-    bo::widths {MN1 0.64 MP1 0.66 MN2 0.64 MP2 0.66 MN3 0.64 MP3 0.66 MN4 0.64 MP4 0.66}
-    bo::cell test_pin_2 6 0.5 {
-        {a/a {MN1 MP1 A} VSS/VDD {MN2 MP2 B} a/a {MN3 MP3 C} y/y {MN4 MP4 D} VSS/VDD}
-    }
-    lassign [bo::pin_pad R1 3] x1 y1 x2 y2
-    expr {($x2 - $x1) * ($y2 - $y1) >= 0.09}
-} -result 1
-
-test jumper-1 {a PMOS 0.02 um too wide under a JU jumper fails} -body {
-    bo::widths {MN1 0.46 MP1 0.66 MN2 0.46 MP2 0.88 MN3 0.46 MP3 0.66}
-    bo::cell test_jumper_1 6 0.5 {
-        {a/a {MN1 MP1 A} VSS/VDD {MN2 MP2 B} a/a {MN3 MP3 A} y/y}
-    }
-    bo::jumper JU {1 3}
 } -returnCodes error -match glob -result {*column 2 ends within 0.18 um of the JU jumper*}
 
-test jumper-2 {the widest PMOS under a JU jumper passes} -body {
-    bo::widths {MN1 0.46 MP1 0.66 MN2 0.46 MP2 0.86 MN3 0.46 MP3 0.66}
-    bo::cell test_jumper_2 6 0.5 {
-        {a/a {MN1 MP1 A} VSS/VDD {MN2 MP2 B} a/a {MN3 MP3 A} y/y}
+test jumper-2 {a PMOS row at the limit under a JU jumper passes} -body {
+    set saved $bo::plan(pmos_top)
+    set bo::plan(pmos_top) 3.070
+    try {
+        small_row test_jumper_2
+        bo::jumper JU {1 3}
+    } finally {
+        set bo::plan(pmos_top) $saved
     }
-    bo::jumper JU {1 3}
 } -result {}
+
+# ------------------------------------------------------------------
+# Contact modes
+# ------------------------------------------------------------------
+proc mode_row {name modes} {
+    bo::widths {MN1 0.46 MP1 0.66 MN2 0.46 MP2 0.66 MN3 0.46 MP3 0.66}
+    bo::cell $name 6 0.5 {
+        {a/a {MN1 MP1 A} VSS/VDD {MN2 MP2 B} a/a {MN3 MP3 C} y/y}
+    } $modes
+}
+
+test contact-1 {a mode that is not known fails} -body {
+    mode_row test_contact_1 {1> n middle}
+} -returnCodes error -match glob -result {*mode middle is not full, low, high or none*}
+
+test contact-2 {a side that is neither n nor p fails} -body {
+    mode_row test_contact_2 {1> q low}
+} -returnCodes error -match glob -result {*side q is neither n nor p*}
+
+test contact-3 {modes that are not triples fail} -body {
+    mode_row test_contact_3 {1> n}
+} -returnCodes error -match glob -result {*read as node, side and mode*}
+
+test contact-4 {kept cuts lie at the rail side, the channel side or nowhere} -body {
+    mode_row test_contact_4 {1> n low 1> p high 2> n high 2> p low <1 n none}
+    set result {}
+    foreach {i side} {2 n 2 p 3 n 3 p 1 n 4 n} {
+        set range {}
+        foreach value [bo::contact_range $i $side] {
+            lappend range [bo::fmt $value]
+        }
+        lappend result $range
+    }
+    set result
+} -result {{0.910 1.070} {2.830 2.990} {1.070 1.230} {2.470 2.630} {} {0.910 1.230}}
+
+test contact-5 {a VSS node that keeps only its channel-side cut fails} -body {
+    mode_row test_contact_5 {1> n high}
+    bo::rails
+} -returnCodes error -match glob -result {*VSS node*keeps no cut beside its rail*}
+
+test contact-6 {a VDD node that keeps its rail-side cut passes} -body {
+    mode_row test_contact_6 {1> p high}
+    bo::rails
+} -result {}
+
+# ------------------------------------------------------------------
+# Gate contacts and Metal2 jumpers
+# ------------------------------------------------------------------
+test gate-1 {a gate contact 0.01 um into the poly space of the NMOS row fails} -body {
+    small_row test_gate_1
+    bo::gate_pad 2 1.43
+} -returnCodes error -match glob -result {*lies outside the channel*}
+
+test gate-2 {a gate contact at the edge of the channel passes} -body {
+    small_row test_gate_2
+    bo::gate_pad 2 1.44
+} -result {1.135 1.440 1.395 1.600}
+
+test gate-3 {a gate contact 0.01 um into the poly space of the PMOS row fails} -body {
+    small_row test_gate_3
+    bo::gate_pad 2 2.23
+} -returnCodes error -match glob -result {*lies outside the channel*}
+
+test m2-1 {a Metal2 jumper shorter than one via pitch fails} -body {
+    small_row test_m2_1
+    bo::m2_jumper a 1.0 1.0 1.40
+} -returnCodes error -match glob -result {*shorter than one via pitch*}
+
+test m2-2 {a Metal2 jumper is recorded with its net} -body {
+    small_row test_m2_2
+    bo::m2_jumper a 1.0 1.0 1.41
+    set bo::jumpers
+} -result {{a 1.000 1.000 1.410}}
