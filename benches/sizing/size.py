@@ -568,6 +568,90 @@ def final(folder, cell, kit_leak):
     return timing, leak, below, kit
 
 
+# ----------------------------------------------------------------------
+# Carry figures on extracted netlists
+# ----------------------------------------------------------------------
+
+# CI to CO is timed with A and B unequal, so the carry propagates. CO
+# drives the table point, or the next adder's CI with 2 fF of wire, in
+# which case the next adder propagates too. S is left open.
+WIRE = 2e-15
+PROPAGATE = [(1, 0), (0, 1)]
+KIT_CELLS = ['sg13g2_xor2_1', 'sg13g2_nand2_1']
+
+KIT_ADDER_EXTRACTED = KIT_ADDER.replace('kit_fa', 'kit_fa_x')
+
+
+def extracted(names):
+    """Netlists of signoff extract, which is run for the kit cells."""
+    config = ROOT / 'signoff' / 'bo_stdcell.toml'
+    done = subprocess.run(['signoff', 'extract', str(config), *KIT_CELLS], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise SizingError(f'signoff extract failed: {done.stdout[-400:]}{done.stderr[-400:]}')
+    paths = [ROOT / 'build' / 'extracted' / f'{name}.spice' for name in names + KIT_CELLS]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SizingError(f'no extracted netlist {", ".join(missing)}; run make extract')
+    return paths
+
+
+def carry_figures(folder):
+    """CI to CO delays (s) of bo_fa_1 and the kit-gate adder, extracted."""
+    paths = extracted(['bo_fa_1'])
+    adders = [('bo_fa_1', 'bo_fa_1'), ('kit', 'kit_fa_x')]
+    figures = {}
+    for corner in CORNERS:
+        lines, vdd = header(f'carry figures, {corner}', corner)
+        lines += [f'.include {path}' for path in paths]
+        lines.append(KIT_ADDER_EXTRACTED)
+        lines.append(f'Vhigh high 0 {vdd:g}')
+        measures = []
+        for adder, sub in adders:
+            for a, b in PROPAGATE:
+                for load in ('table', 'chain'):
+                    for edge in ('rise', 'fall'):
+                        tag = f'{adder[0]}{a}{b}{load[0]}{edge[0]}'
+                        start, end = (0, vdd) if edge == 'rise' else (vdd, 0)
+                        static = {1: 'high', 0: '0'}
+                        lines.append(f'Vci_{tag} ci_{tag} 0 PWL(0 {start:g} {EDGE_AT:g} {start:g} '
+                                     f'{EDGE_AT + RAMP:g} {end:g})')
+                        lines.append(f'X{tag} co_{tag} s_{tag} {static[a]} {static[b]} ci_{tag} '
+                                     f'vdd 0 {sub}')
+                        if load == 'table':
+                            lines.append(f'C{tag} co_{tag} 0 {LOAD:g}')
+                        else:
+                            lines.append(f'Xn{tag} con_{tag} sn_{tag} {static[a]} {static[b]} '
+                                         f'co_{tag} vdd 0 {sub}')
+                            lines.append(f'C{tag} co_{tag} 0 {WIRE:g}')
+                        measures.append((adder, (a, b), load, edge, tag))
+                        lines.append('')
+        body = [f'tran {TRAN_STEP / 10:g} {TRAN_STOP:g}']
+        body += [f'meas tran {tag} trig v(ci_{tag}) val={vdd / 2:g} {edge}=1 '
+                 f'targ v(co_{tag}) val={vdd / 2:g} {edge}=1'
+                 for _, _, _, edge, tag in measures]
+        lines.extend(control(body))
+        results = run_deck(folder, f'carry_{corner}', lines)
+        values = require(results, [m[4] for m in measures], f'carry_{corner}')
+        for (adder, state, load, edge, _), value in zip(measures, values):
+            if value <= 0:
+                raise SizingError(f'carry_{corner}: delay {value} for {adder} {state} {load} {edge}')
+            figures[(corner, adder, load, edge, state)] = value
+    return figures
+
+
+def print_carry(figures):
+    print('carry CI to CO (ps), slowest of A B = 10 and 01; table = 0.0966 ns, 0.0234 pF, '
+          'chain = next adder\'s CI + 2 fF')
+    print(f'{"corner":6s} {"load":6s} {"edge":5s} {"bo_fa_1":>8s} {"kit":>8s}')
+    for corner in CORNERS:
+        for load in ('table', 'chain'):
+            for edge in ('rise', 'fall'):
+                row = [max(figures[(corner, adder, load, edge, state)] for state in PROPAGATE)
+                       for adder in ('bo_fa_1', 'kit')]
+                print(f'{corner:6s} {load:6s} {edge:5s} {row[0] * 1e12:8.1f} {row[1] * 1e12:8.1f}')
+
+
 def main():
     parser = argparse.ArgumentParser(description='Per-segment width sweep')
     parser.add_argument('--out', default=str(ROOT / 'build' / 'sizing'))
@@ -575,6 +659,8 @@ def main():
                         help='skip the sweep and check the CDL as written')
     parser.add_argument('--cell', action='append', choices=sorted(CELLS),
                         help='size only this cell (repeatable)')
+    parser.add_argument('--carry-only', action='store_true',
+                        help='print only the carry figures on the extracted netlists')
     args = parser.parse_args()
     if 'PDK_ROOT' not in os.environ or shutil.which('ngspice') is None:
         raise SizingError('PDK_ROOT and ngspice are both needed')
@@ -584,6 +670,10 @@ def main():
         shutil.rmtree(folder)
     failed = False
     kit_leak = None
+    if args.carry_only:
+        print_carry(carry_figures(folder))
+        print(f'elapsed {time.time() - started:.0f} s')
+        return 0
     for name in args.cell or CELLS:
         cell = load_cell(name)
         print(f'== {name}')
@@ -623,6 +713,7 @@ def main():
                 line += f' | kit {kits} | below kit {below[corner]}/8'
                 failed |= below[corner] < STATES_NEEDED
             print(line)
+    print_carry(carry_figures(folder))
     print(f'elapsed {time.time() - started:.0f} s')
     return 1 if failed else 0
 
