@@ -13,7 +13,8 @@ bo_fa_1 and bo_maj3_1 through layout, LVS, LEF, abutment and signoff in CI,
 with the fault cut_carry_fa. Step 2 adds the characteriser, Liberty at both
 corners, Verilog with specify blocks and the leakage check. Step 3 adds the
 routed block bo_sub4, the kit-only and adder-mapped references and the Yosys
-adder map. Where a finding is
+adder map. Step 4 redraws bo_fa_1 and bo_maj3_1 for the router and answers
+the second round of the review (Section 6). Where a finding is
 covered by a later step, that step is named and the part is listed in
 signoff/pending with a key that begins with ``plan:``. Figures from runs are
 given as the name of the run that prints them.
@@ -475,3 +476,119 @@ in doc/blocks.rst, which names the run that made them.
      - All three blocks use one floorplan, a 70.08 um by 68.04 um core in a
        106.56 um by 105.84 um die, with the platform's grid unchanged.
      - ``make block`` in every CI run.
+
+
+6 Findings of the second round
+------------------------------
+
+The second round of the review (Design review of the architecture,
+Section 3) raised five findings against the plan change that followed the
+first cells. Their cover after step 4 is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The routing rules had no check: bo_fa_1 had horizontal Metal2 over
+       most of its width, single-Via1 pins and no Via1 in its LEF, and
+       still passed lef, drc, abutment and lvs. A routed block at low
+       utilisation does not show a breach.
+     - Costs a day
+     - checks/routing_rules.py runs in ``make layout`` on every cell. It
+       fails on Metal2 wider than one track, on a pin with fewer than two
+       Via1 places, and on a LEF whose Via1 obstructions differ from the
+       layout's cuts. layout/lef_cuts.py writes the Via1 obstructions.
+     - tests/test_routing_rules.py: a horizontal Metal2 strip, a pin with one
+       place, a LEF with one cut missing and one extra, and missing or
+       garbled input all fail; ``make layout`` prints each pin's places
+       (doc/layout.rst, Section 5).
+   * - DR-14
+     - A one-finger carry fast enough for 23.4 fF leaves no room to wire
+       the carry.
+     - Costs a day
+     - bo_fa_1 keeps its one-finger sizing. The sizing run prints CI to CO
+       beside the NAND-NAND kit-gate adder, both extracted, at both corners.
+     - ``python3 benches/sizing/size.py`` (its carry table, or
+       ``--carry-only``), quoted in doc/sizing.rst.
+   * - DR-15
+     - No width reaches the kit-gate adder's carry at the chain's own load.
+     - Costs a day
+     - The chain-load figure (CO driving the next adder's CI and 2 fF) is
+       printed beside the kit-gate adder's, not targeted.
+     - The same carry table, and the block comparison in doc/blocks.rst.
+   * - DR-16
+     - The 0.36 um pin spacing held under one reading only.
+     - Minor
+     - A jumper's centre keeps 0.41 um from the centre of every Via1 place,
+       and places need not lie on a track.
+     - tests/test_routing_rules.py: a place 0.40 um from a jumper's centre
+       fails and 0.41 um passes.
+   * - DR-17
+     - cut_carry_fa edited the Metal2 run that the redraw removes.
+     - Minor
+     - The patch now deletes the Metal1 run that carries cn over the sum
+       stage, so the gates of MN9 and MP9 float; its header says so.
+     - signoff's faults check, where lvs must fail.
+
+
+7 Changes made while redrawing step 4
+-------------------------------------
+
+Redrawing the two cells changed the row plan and the characteriser at the
+points listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C4-1
+     - With NMOS Activ top-aligned and PMOS Activ bottom-aligned, the sum
+       stage's narrow devices (0.46 and 0.58 um) left 0.34 um of channel
+       over the z1 joins, one track, and every column order with both
+       outputs at the cell sides needed two nets across one of the joins.
+       The carry stage's joins left 0.48 um, 0.02 um short of two tracks.
+     - Blocks the redraw
+     - NMOS Activ is bottom-aligned at 0.84 um and PMOS Activ top-aligned
+       at 3.06 um, inside the NW.d and pSD.i bounds. Every join leaves two
+       channel tracks.
+     - The tcltest cases device-1 to device-4 and jumper-1 and jumper-2
+       (tests/layout), and signoff's drc and lvs on both cells.
+   * - C4-2
+     - The generator contacts every source and drain over the device width,
+       so no Metal1 can pass over a node.
+     - Blocks the redraw
+     - Each node keeps its full stripe of cuts, the cut beside its rail or
+       the channel, or none; the rest is painted back as diffusion before
+       wiring.
+     - The tcltest cases contact-1 to contact-6, and signoff's lvs and pex.
+   * - C4-3
+     - Decks name the extracted netlist by path, so ``make liberty`` after a
+       new layout found every deck unchanged and kept the old results.
+     - Costs a day (stale Liberty outside CI)
+     - Every ngspice run in the job files depends on its netlist as well as
+       its deck.
+     - The tcltest cases jobs-1 and jobs-2 (tests/char/decks.test).
+   * - C4-4
+     - Magic writes a Via1 cut only into a via1 area of 0.20 um or more, so
+       the first jumpers' 0.19 um vias were left out of the GDS and lvs
+       found cn open.
+     - Minor
+     - Via1 areas are drawn 0.20 um square.
+     - signoff's lvs and tests/test_routing_rules.py's cut comparison.
+   * - C4-5
+     - After the redraw the kit-scaled input capacitance estimate misses on
+       bo_fa_1 B (30.1 % high) and passes on CI (21 %).
+     - Minor
+     - The listed miss moved to B; the pending row says so.
+     - tests/test_built_figures.py and ``plan:miss:input_capacitance_estimate``.

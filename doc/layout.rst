@@ -8,118 +8,152 @@ Cell layouts
 1 Design
 --------
 
-Each cell is drawn by Tcl in batch Magic. The procedures in layout/lib place
-sg13_lv_nmos and sg13_lv_pmos devices from the kit's generator
+Each cell is drawn by Tcl in batch Magic. The procedures in layout/lib
+place sg13_lv_nmos and sg13_lv_pmos devices from the kit's generator
 (magic::gencell_makecell, without gate contacts or vias), wire them in
-GatPoly, Metal1 and Metal2, and draw the row frame of the kit's
-sg13g2_stdcell cells. The frame numbers are measured from the kit's GDS by
-tech/measure_template.py and held once in tech/template.tcl. Each cell's
-file in layout/ lists its device widths, its columns and its wiring, and
-``make layout`` flattens it and writes the GDS, the .mag and the LEF
-abstract.
+GatPoly and Metal1, and draw the row frame of the kit's sg13g2_stdcell
+cells. The frame numbers are measured from the kit's GDS by
+tech/measure_template.py and held once in tech/template.tcl. Each cell's file
+in layout/ lists its device widths, its columns, the diffusion cuts that each
+node keeps and its wiring. ``make layout`` writes the GDS, the .mag and the
+LEF abstract, adds the Via1 cuts to the LEF's obstructions
+(layout/lef_cuts.py, because Magic's ``lef write`` writes no cut
+obstructions) and runs the routing rule check of Section 4
+(checks/routing_rules.py).
 
-Neighbouring devices of one diffusion segment share a source or drain
-contact, so the gate pitch is 0.51 um and a break between segments costs one
-pitch. Because a narrower gate's end cap would pass 0.04 um from a wider
-neighbour's Activ (Gat.d asks 0.07 um), every device of a segment has the
-same width.
+Neighbouring devices of one diffusion segment share a source or drain, so
+the gate pitch is 0.51 um and a break between segments costs one pitch.
+Every device of a segment has the same width, because a narrower gate's end
+cap would pass 0.04 um from a wider neighbour's Activ (Gat.d asks 0.07 um).
 
 2 Row plan
 ----------
 
-NMOS Activ is top-aligned and PMOS Activ bottom-aligned, so each gate
-column crosses the channel as one straight poly line and the widths move
-only the outer edges. The rows and tracks are listed below (y in um, from
-the VSS rail centre).
+NMOS Activ is bottom-aligned at 0.84 um and PMOS Activ top-aligned at
+3.06 um, so each gate column crosses the channel as one straight poly line
+and narrower devices leave the channel taller. NW.d bounds the NMOS Activ
+at 1.44 um and pSD.i the PMOS gates at 2.06 um. The rows and tracks are
+listed below (y in um, from the VSS rail centre).
 
 ==========  ===============  ================================================
 Name        y (um)           Use
 ==========  ===============  ================================================
 VSS rail    -0.22 to 0.22    Metal1 rail over the p-tap strip
 JL          0.22 to 0.35     poly jumper under the column feet
-R1          0.45 to 0.61     poly contacts at column feet, Metal1 track
-NMOS        top at 1.40      Activ from 1.40 - W; W from 0.44 to 0.64
-T1          1.54 to 1.70     poly contacts in the channel, Metal1 track
-T2          1.93 to 2.09     Metal1 track, reached by a jog from T1
-PMOS        bottom at 2.20   Activ to 2.20 + W; W from 0.44 to 0.86
-R5          3.22 to 3.38     poly contacts at column heads, Metal1 track
+R1          0.44 to 0.65     poly contacts at column feet, Metal1 pin bar
+NMOS        0.84 to 0.84+W   W from 0.46 to 0.54
+x joins     1.25 to 1.41     Metal1 join of a node over a VSS node
+Channel     1.59 to 2.31     gate contacts and two Metal1 tracks
+p joins     2.29 to 2.65     Metal1 join of a node under a VDD node
+PMOS        3.06-W to 3.06   W from 0.58 to 0.86
+R5          3.17 to 3.38     poly contacts at column heads, Metal1 pin bar
 JU          3.43 to 3.56     poly jumper over the column heads
 VDD rail    3.56 to 4.00     Metal1 rail over the n-tap strip
 ==========  ===============  ================================================
 
-The limits on W follow from these tracks. An R1 contact keeps 0.14 um from
-the NMOS Activ (Cnt.e), a column that a JU jumper passes ends 0.18 um short
-of it (Gat.b), and a Via1 on a contact stripe needs the stripe 0.29 um tall,
-so W is at least 0.44 um. pSD.j and NW.d bound the NMOS window at 0.48 um and
-1.44 um, and pSD.i bounds the PMOS window at 3.30 um.
+The generator contacts every source and drain over the device width. After
+the devices are placed, each node keeps its whole stripe of cuts, only the
+cut beside the rail (low for NMOS, high for PMOS), only the cut beside the
+channel, or none. The cuts given up are painted back as diffusion before any
+wire is drawn. Rail nodes keep the cut beside their rail, so Metal1 can pass
+over the rest of their diffusion. Series nodes (x1, z2, z3 and their PMOS
+twins) keep no cut, because nothing connects to them.
 
-Every VSS diffusion contact drops straight to the VSS rail and every VDD
-contact rises to the VDD rail. A drop passes 0.005 um from an R1 contact on
-the neighbouring column, so no R1 or R5 contact is placed beside a rail
-contact.
+3 Routing
+---------
 
-3 Metal2
---------
+Inner wiring is GatPoly and Metal1. Input A runs in the JL poly jumper and
+input B in the JU jumper. The third input (C or CI) runs in the channel on
+its lower track. A node that the diffusion visits twice (x2 and z1, and
+their PMOS twins p2 and q1) is joined over the VSS or VDD node between its
+two visits: the NMOS join at 1.25 to 1.41 um, just above the VSS node's
+cut, and the PMOS join just under the VDD node's cut. Both joins stay out of
+the channel, so two Metal1 tracks cross every join. The carry node cn runs
+on the upper track to the gates of the CO inverter and of MN9, and sn runs
+over the PMOS row to the S inverter's gate.
 
-The channel holds one row of poly contacts, so Metal1 there is one track
-plus T2. Metal2 carries the nets that Metal1 and poly could not close in
-these tracks: the inner nodes cn and sn, which cross from the NMOS to the
-PMOS contact and run in the channel to their gate contacts, and the joins
-of a node that the diffusion visits twice (x2 and p2, z1 and q1). Vias sit
-on the contact stripes at y = 1.185 um (NMOS) and 2.415 um (PMOS) and on
-the channel contacts at 1.645 um. The LEF lists this Metal2 as an
-obstruction. The input pins lie on R1 or R5, away from it.
+The nets that take a vertical Metal2 jumper are listed below. Each is one
+track wide, has a Via1 at each end beside the diffusion cut it lands on, and
+keeps its centre at least 0.41 um from every pin's Via1 place.
 
-The choice of Metal2 rests on a search over the device orders of the mirror
-adder with a simplified model of these tracks, made while the cells were
-drawn. It found no order that Metal1 and poly alone close, and the search
-itself is not part of the project.
+=========  =====  ===========================================================
+Cell       Net    Reason
+=========  =====  ===========================================================
+bo_fa_1    cn     CI's gate contact sits in the channel at the next column,
+                  0.255 um from cn's node, so a Metal1 crossing of the
+                  channel at cn would come within 0.05 um of it.
+bo_fa_1    sn     CI's lower track passes under sn to MN12, so sn cannot
+                  cross the channel in Metal1.
+bo_maj3_1  cn     C's gate contact sits at the next column, as in bo_fa_1.
+=========  =====  ===========================================================
 
-4 Cells
+No cell has horizontal Metal2. Every Metal2 shape and every Via1 cut is an
+obstruction in the LEF.
+
+4 Routing rule check
+--------------------
+
+checks/routing_rules.py reads a cell's GDS and LEF. It fails on Metal2
+wider than one track (0.21 um), on a LEF whose Via1 obstructions differ from
+the layout's Via1 cuts in either direction, on Metal2 outside the LEF's
+obstructions, and on a signal pin with fewer than two Via1 places. A Via1
+place is a cut centre on the pin's Metal1 where the kit's enclosures fit
+(0.01 um, with 0.05 um end caps on two opposite sides), from which a 0.20 um
+Metal2 path runs straight up or down out of the cell at least 0.21 um from
+the cell's Metal2, and which is at least 0.41 um from every jumper's centre
+line. Places count as two when their centres are one Via1 pitch (0.41 um)
+apart. A flip of the cell about either axis maps vertical paths onto
+vertical paths, so the count holds in both orientations.
+
+5 Cells
 -------
 
-The cells of this landing are listed below. Widths and areas are those of
-the cell boundary, from ``make layout`` and the area figures of
+The cells are listed below. Widths and areas are those of the cell boundary,
+from ``make layout`` and the area figures of
 ``signoff run signoff/bo_stdcell.toml``. The full adder built from kit
 gates (two sg13g2_xor2_1 and three sg13g2_nand2_1) is given for
 comparison.
 
-=====================  ======  ==========  ===========  =========
-Cell                   Sites   Width (um)  Area (um2)   Devices
-=====================  ======  ==========  ===========  =========
-bo_fa_1                18      8.64        32.66        28
-bo_maj3_1              8       3.84        14.52        12
-kit-gate full adder    28      13.44       50.80        32
-=====================  ======  ==========  ===========  =========
+=====================  ======  ==========  ===========  =========  ==========
+Cell                   Sites   Width (um)  Area (um2)   Devices    Jumpers
+=====================  ======  ==========  ===========  =========  ==========
+bo_fa_1                18      8.64        32.66        28         2
+bo_maj3_1              8       3.84        14.52        12         1
+kit-gate full adder    28      13.44       50.80        32         0
+=====================  ======  ==========  ===========  =========  ==========
 
-The pins of bo_fa_1 are listed below. All are Metal1.
+The redraw kept both widths, so no site was added against the limits of 20
+and 9.
 
-======  =========  ===============================================
-Pin     Direction  Shape
-======  =========  ===============================================
-A       input      R1 contact under column 3
-B       input      R5 contact over column 12
-CI      input      R5 contact over column 4
-CO      output     riser at the left side, with both CO stripes
-S       output     riser at the right side, with both S stripes
+The pins of bo_fa_1 are listed below, with the Via1 places that
+``make layout`` prints. All are Metal1.
+
+======  =========  ====================================================  ======
+Pin     Direction  Shape                                                 Places
+======  =========  ====================================================  ======
+A       input      R1 bar between the carry stage's VSS drops            2
+B       input      R5 bar over z2 and z3                                 2
+CI      input      lower channel track, widened over the sum stage       4
+CO      output     riser at the left side, with both CO cuts             2
+S       output     riser at the right side, with both S cuts             2
 VDD     inout      VDD rail
 VSS     inout      VSS rail
-======  =========  ===============================================
+======  =========  ====================================================  ======
 
 The pins of bo_maj3_1 are listed below.
 
-======  =========  ===============================================
-Pin     Direction  Shape
-======  =========  ===============================================
-A       input      R1 contact under column 3
-B       input      T1 track from column 2 to column 6
-C       input      R5 contact over column 4
-X       output     riser at the left side, with both X stripes
+======  =========  ====================================================  ======
+Pin     Direction  Shape                                                 Places
+======  =========  ====================================================  ======
+A       input      R1 bar between the two VSS drops                      3
+B       input      channel bar left of cn                                2
+C       input      channel bar over the x2 joins                         3
+X       output     riser at the left side, with both X cuts              2
 VDD     inout      VDD rail
 VSS     inout      VSS rail
-======  =========  ===============================================
+======  =========  ====================================================  ======
 
-5 Column order of bo_fa_1
+6 Column order of bo_fa_1
 -------------------------
 
 The carry stage and the CO inverter form the first diffusion segment and the
@@ -133,10 +167,10 @@ Column   Gate   NMOS   PMOS   Node to its right (N / P)
 2        B      MN1    MP1    x1 / p1
 3        A      MN2    MP2    cn / cn
 4        CI     MN5    MP5    x2 / p2
-5        B      MN4    MP4    VSS / VDD
-6        A      MN3    MP3    x2 / p2 (segment end)
-7        A      MN6    MP6    z1 / q1
-8        CI     MN8    MP8    VSS / VDD
+5        A      MN3    MP3    VSS / VDD
+6        B      MN4    MP4    x2 / p2 (segment end)
+7        CI     MN8    MP8    z1 / q1
+8        A      MN6    MP6    VSS / VDD
 9        B      MN7    MP7    z1 / q1
 10       cn     MN9    MP9    sn / sn
 11       CI     MN12   MP12   z2 / q2
@@ -146,13 +180,15 @@ Column   Gate   NMOS   PMOS   Node to its right (N / P)
 =======  =====  =====  =====  ===========================
 
 CO is the node left of column 1 and the second segment starts with a VSS
-node left of column 7. A runs in JL under columns 3 to 13, B in T1 from
-column 2 to 9 and in T2 from 9 to 12, and CI in JU over columns 4 to 11.
+node left of column 7. A runs in JL under columns 3 to 13 and B in JU over
+columns 2 to 12. The x2 joins cross columns 5 and 6, and the z1 joins
+columns 8 and 9, which carry only A and B, so their gates need no contact in
+the channel.
 
-6 Limitations
+7 Limitations
 -------------
 
-The pins have not yet been reached by a router; the routed block of the
-next step is the first test of their access past the Metal2 obstructions.
 Every device of a segment has one width, so the output inverters are as
-wide as the stacks they follow.
+wide as the stacks they follow. Rail nodes and joined nodes keep one cut
+each, which adds contact resistance that the extracted netlists and the
+Liberty include.

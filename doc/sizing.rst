@@ -203,7 +203,40 @@ so the tolerance alone cannot tell a swapped edge. A separate test requires
 the measured rise to be slower than the measured fall, as in the Liberty
 file, and it holds.
 
-7 Reproduction
+7 Carry figures
+---------------
+
+A ripple chain's delay is mostly CI to CO, so the sizing run times that arc
+on the extracted netlists of ``make extract`` and on the NAND-NAND kit-gate
+adder built from sg13g2_xor2_1 and sg13g2_nand2_1 as extracted by
+``signoff extract``. CI is driven with a 0.0966 ns slew and A and B are
+unequal, so the carry propagates. CO drives either the table point
+(0.0234 pF) or the next adder's CI and 2 fF of wire, with the next adder
+propagating too. The figures are printed, not targeted (design review DR-14
+and DR-15). The slower of the two propagating states is listed below, in ps,
+from ``python3 benches/sizing/size.py --carry-only`` on the redrawn cells of
+step 4.
+
+======  ======  =====  =========  ===============
+Corner  Load    Edge   bo_fa_1    kit-gate adder
+======  ======  =====  =========  ===============
+typ     table   rise   220.4      160.6
+typ     table   fall   238.1      186.8
+typ     chain   rise   157.8      117.2
+typ     chain   fall   176.1      124.7
+slow    table   rise   334.9      235.9
+slow    table   fall   364.7      286.0
+slow    chain   rise   235.7      167.1
+slow    chain   fall   262.3      181.5
+======  ======  =====  =========  ===============
+
+At the table point the Liberty of the same landing gives 220.7 and 238.4 ps
+at typ and 335.2 and 365.1 ps at slow for CI to CO, within 0.2 % of these
+runs. bo_fa_1's carry is 35 % to 45 % slower than the kit-gate adder's in the
+chain, as the review expected of a one-finger cell whose cn also drives the
+sum stage.
+
+8 Reproduction
 --------------
 
 Sections 2 to 5 come from one run of the command below on the committed CDL
@@ -229,7 +262,7 @@ the Makefile runs these tests and the driver's unit tests
 
    $PYTHON_EXE -m pytest -q -rA tests/test_sizing_reference.py
 
-8 Limitations
+9 Limitations
 -------------
 
 The figures are from the schematic, without wiring parasitics, and the

@@ -63,11 +63,11 @@ The library is built and tested from the repository root with two commands.
 | `make`      | builds every view                                                                                |
 | `make test` | runs the unit tests, the build, the own checks and `signoff run signoff/bo_stdcell.toml`, and prints each step's CPU time |
 
-A single cell can be rebuilt with `make layout CELLS=bo_fa_1`. The layout step runs one Magic process per cell, and `make liberty` one ngspice process per input pin and run, so both can be run with `make -j`. `make liberty` simulates again only the runs whose decks changed. `make leakage` checks every Liberty leakage state against an operating point of its own. `make block` places and routes the three blocks in build/block/NAME, one ORFS run each (so `make -j3 block` runs them side by side), times each at both corners with block/sta.tcl and writes build/block/report.rst. The committed LEF, Liberty and Verilog files and doc/blocks.rst are replaced by the built ones with `make views`, which CI never runs.
+A single cell can be rebuilt with `make layout CELLS=bo_fa_1`. The layout step runs one Magic process per cell, and `make liberty` one ngspice process per input pin and run, so both can be run with `make -j`. `make liberty` simulates again only the runs whose decks or netlists changed. Each layout run also adds the cell's Via1 cuts to its LEF obstructions (layout/lef_cuts.py) and checks the routing rules: no Metal2 wider than one track, at least two Via1 places on every signal pin, and LEF cuts equal to the layout's (checks/routing_rules.py). `make leakage` checks every Liberty leakage state against an operating point of its own. `make block` places and routes the three blocks in build/block/NAME, one ORFS run each (so `make -j3 block` runs them side by side), times each at both corners with block/sta.tcl and writes build/block/report.rst. The committed LEF, Liberty and Verilog files and doc/blocks.rst are replaced by the built ones with `make views`, which CI never runs.
 
 CI calls .ci/run, which installs the Debian and Python packages the project uses, checks for the tools above and then runs `make test`.
 
-The device widths come from the sizing run `python3 benches/sizing/size.py`, which takes about 90 s on one core and is not part of `make test`. Its results and method are in doc/sizing.rst, and the cell layouts are described in doc/layout.rst.
+The device widths come from the sizing run `python3 benches/sizing/size.py`, which takes about 90 s on one core and is not part of `make test`. It also prints the carry figures of bo_fa_1 and the kit-gate adder on extracted netlists (`--carry-only` prints only those). Its results and method are in doc/sizing.rst, and the cell layouts are described in doc/layout.rst.
 
 ## 5 Sign-off
 
@@ -80,7 +80,7 @@ The folders of the repository are listed below.
 | Folder          | Contents                                                                 |
 |-----------------|--------------------------------------------------------------------------|
 | tech/           | row template numbers and the script that measures them from the kit     |
-| layout/         | one Tcl layout file per cell                                             |
+| layout/         | one Tcl layout file per cell, and the LEF post-step that adds Via1 obstructions |
 | layout/lib/     | placing and wiring procedures, and the Magic build script                |
 | cdl/            | hand-written schematics                                                  |
 | models/         | cell functions and the Verilog generator                                 |
@@ -88,7 +88,7 @@ The folders of the repository are listed below.
 | lef/            | committed LEF abstracts                                                  |
 | char/           | characteriser and its deck writer                                        |
 | lib/            | committed Liberty files, generated                                       |
-| checks/         | own checks on the built views (leakage in every state, bo_fa_1 arcs in the block's timing) |
+| checks/         | own checks on the built views (routing rules of each cell, leakage in every state, bo_fa_1 arcs in the block's timing) |
 | block/          | bo_sub4's netlist, the reference RTL, ORFS configurations, constraints, timing script and report generator |
 | yosys/          | the adder map                                                            |
 | benches/sizing/ | ngspice sizing sweep on the schematics                                   |
