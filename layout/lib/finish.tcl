@@ -49,14 +49,7 @@ proc bo::finish {build order} {
         }
     }
 
-    # Flatten the generator devices into the cell
-    set flat ${cell}_flat
-    load $cell
-    select top cell
-    flatten -nolabels $flat
-    load $flat
-    cellname delete $cell
-    cellname rename $flat $cell
+    # The generator devices were flattened into the cell by bo::contacts.
     load $cell
     select top cell
     edit
