@@ -3,10 +3,7 @@
 # Liberty text of a library and its cells
 # ==========================================================================
 
-namespace eval liberty {
-    variable max_transition  1.263
-    variable max_capacitance 0.18
-}
+namespace eval liberty {}
 
 # ------------------------------------------------------------------
 # Numbers
@@ -29,6 +26,24 @@ proc liberty::row {values} {
         lappend parts [liberty::number $value]
     }
     return [join $parts ", "]
+}
+
+# Pin limits are the last points of the table indices, so a pin is never
+# used past its own tables.
+proc liberty::last {values} {
+    if {[llength $values] == 0} {
+        error "liberty: an index has no points"
+    }
+    return [liberty::number [lindex $values end]]
+}
+
+# The footprint is the cell name without library prefix and drive, as the
+# kit writes it (sg13g2_inv_1 is "inv"), so the resizer can swap drives.
+proc liberty::footprint {name} {
+    if {![regexp {^bo_([a-z0-9]+(?:_[a-z0-9]+)*)_([1-9][0-9]*)$} $name -> function]} {
+        error "liberty: cell name $name is not of the form bo_FUNCTION_DRIVE"
+    }
+    return $function
 }
 
 proc liberty::table {indent name template rows slews loads} {
@@ -83,8 +98,8 @@ proc liberty::header {name corner slews loads} {
     lappend lines "  default_inout_pin_cap : 0.006;"
     lappend lines "  default_input_pin_cap : 0.006;"
     lappend lines "  default_leakage_power_density : 0;"
-    lappend lines "  default_max_capacitance : $liberty::max_capacitance;"
-    lappend lines "  default_max_transition : $liberty::max_transition;"
+    lappend lines "  default_max_capacitance : [liberty::last $loads];"
+    lappend lines "  default_max_transition : [liberty::last $slews];"
     lappend lines "  default_output_pin_cap : 0;"
     lappend lines "  input_threshold_pct_fall : 50;"
     lappend lines "  input_threshold_pct_rise : 50;"
@@ -139,6 +154,7 @@ proc liberty::cell {data slews loads} {
     }
     lappend lines "  cell ([dict get $data name]) \{"
     lappend lines "    area : [liberty::number [dict get $data area]];"
+    lappend lines "    cell_footprint : \"[liberty::footprint [dict get $data name]]\";"
     lappend lines "    cell_leakage_power : [liberty::number [expr {$total / [llength $leakage]}]];"
     foreach item $leakage {
         lassign $item when value
@@ -165,7 +181,7 @@ proc liberty::cell {data slews loads} {
         lappend lines "      capacitance : [liberty::number [expr {($rise + $fall) / 2.0}]];"
         lappend lines "      rise_capacitance : [liberty::number $rise];"
         lappend lines "      fall_capacitance : [liberty::number $fall];"
-        lappend lines "      max_transition : $liberty::max_transition;"
+        lappend lines "      max_transition : [liberty::last $slews];"
         foreach item [dict get $pin hidden] {
             lassign $item when rise_energy fall_energy
             lappend lines "      internal_power () \{"
@@ -188,7 +204,7 @@ proc liberty::cell {data slews loads} {
         lappend lines "      related_power_pin : VDD;"
         lappend lines "      related_ground_pin : VSS;"
         lappend lines "      function : \"[dict get $pin function]\";"
-        lappend lines "      max_capacitance : $liberty::max_capacitance;"
+        lappend lines "      max_capacitance : [liberty::last $loads];"
         foreach group [dict get $pin groups] {
             lappend lines "      timing () \{"
             lappend lines "        related_pin : \"[dict get $group pin]\";"

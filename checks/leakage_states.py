@@ -6,15 +6,19 @@
 import argparse
 import concurrent.futures
 import itertools
-import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import liberty as reader  # noqa: E402
+import project  # noqa: E402
+from liberty import LibertyError  # noqa: E402
+from project import ProjectError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -44,139 +48,7 @@ class CheckError(Exception):
     """The check could not run."""
 
 
-class LibertyError(CheckError):
-    pass
-
-
-# ----------------------------------------------------------------------
-# Liberty syntax
-# ----------------------------------------------------------------------
-
-TOKEN = re.compile(r'''
-      (?P<space>   [ \t\r\f]+ | \\\r?\n )
-    | (?P<newline> \n )
-    | (?P<comment> /\*.*?\*/ | //[^\n]* )
-    | (?P<string>  "(?:[^"\\\n]|\\.)*" )
-    | (?P<punct>   [(){}:;,] )
-    | (?P<word>    [^\s(){}:;,"\\]+ )
-''', re.S | re.X)
-
-
-@dataclass
-class Group:
-    kind: str
-    args: list
-    line: int
-    attributes: list = field(default_factory=list)
-    groups: list = field(default_factory=list)
-
-    def values(self, name):
-        return [(value, line) for key, value, line in self.attributes if key == name]
-
-    def children(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-
-def tokens(text, path):
-    line = 1
-    position = 0
-    found = []
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            raise LibertyError(f'{path}, line {line}: cannot read {text[position:position + 20]!r}')
-        kind = match.lastgroup
-        if kind in ('string', 'punct', 'word'):
-            found.append((kind, match.group(), line))
-        line += match.group().count('\n')
-        position = match.end()
-    found.append(('end', '', line))
-    return found
-
-
-class Parser:
-    def __init__(self, text, path):
-        self.path = path
-        self.items = tokens(text, path)
-        self.index = 0
-
-    def peek(self):
-        return self.items[self.index]
-
-    def take(self):
-        item = self.items[self.index]
-        self.index += 1
-        return item
-
-    def fail(self, line, message):
-        raise LibertyError(f'{self.path}, line {line}: {message}')
-
-    def expect(self, text):
-        kind, value, line = self.take()
-        if value != text or kind != 'punct':
-            self.fail(line, f'expected {text!r}, found {value or "end of file"!r}')
-
-    def body(self, group, closing):
-        while True:
-            kind, value, line = self.peek()
-            if kind == 'end' and not closing:
-                return
-            if kind == 'punct' and value == '}' and closing:
-                self.take()
-                return
-            if kind != 'word':
-                self.fail(line, f'expected a name, found {value or "end of file"!r}')
-            self.statement(group)
-
-    def statement(self, group):
-        _, name, line = self.take()
-        _, mark, mark_line = self.peek()
-        if mark == ':':
-            self.take()
-            parts = []
-            while self.peek()[1] != ';':
-                kind, value, value_line = self.take()
-                if kind not in ('word', 'string'):
-                    self.fail(value_line, f'{name}: unexpected {value or "end of file"!r}')
-                parts.append(unquote(value))
-            self.take()
-            if not parts:
-                self.fail(line, f'{name} has no value')
-            group.attributes.append((name, ' '.join(parts), line))
-        elif mark == '(':
-            self.take()
-            args = []
-            while self.peek()[1] != ')':
-                kind, value, arg_line = self.take()
-                if kind == 'punct' and value == ',':
-                    continue
-                if kind not in ('word', 'string'):
-                    self.fail(arg_line, f'{name}: unexpected {value or "end of file"!r}')
-                args.append(unquote(value))
-            self.take()
-            if self.peek()[1] == '{':
-                self.take()
-                child = Group(name, args, line)
-                self.body(child, closing=True)
-                group.groups.append(child)
-            else:
-                group.attributes.append((name, args, line))
-            if self.peek()[1] == ';':
-                self.take()
-        else:
-            self.fail(mark_line, f'{name}: expected ":" or "(", found {mark or "end of file"!r}')
-
-
-def unquote(value):
-    if value.startswith('"') and value.endswith('"'):
-        return value[1:-1]
-    return value
-
-
-def parse_liberty(text, path):
-    top = Group('file', [], 1)
-    Parser(text, path).body(top, closing=False)
-    return top
+NOT_RUN = (CheckError, LibertyError, ProjectError)
 
 
 # ----------------------------------------------------------------------
@@ -199,30 +71,6 @@ class Library:
     nom_voltage: float
     nom_temperature: float
     cells: list
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise LibertyError(f'{where}: {text!r} is not a number') from None
-    if not math.isfinite(value):
-        raise LibertyError(f'{where}: {text!r} is not a number')
-    return value
-
-
-def single(group, name, where, required=True):
-    found = group.values(name)
-    if len(found) > 1:
-        raise LibertyError(f'{where}, line {found[1][1]}: {name} is given twice')
-    if not found:
-        if required:
-            raise LibertyError(f'{where}, line {group.line}: no {name}')
-        return None, group.line
-    value, line = found[0]
-    if isinstance(value, list):
-        raise LibertyError(f'{where}, line {line}: {name} must be a simple attribute')
-    return value, line
 
 
 def state_label(inputs, state):
@@ -251,118 +99,73 @@ def when_states(when, inputs, where):
             if all(state[inputs.index(pin)] == bit for pin, bit in fixed.items())]
 
 
-def read_cell(group, path):
-    if len(group.args) != 1:
-        raise LibertyError(f'{path}, line {group.line}: cell needs exactly one name')
-    name = group.args[0]
-    where = f'{path}, cell {name}'
+def read_cell(group):
+    if len(group.arguments) != 1:
+        raise LibertyError(f'{group.where()}: cell needs exactly one name')
 
     # Input pins
-    if group.children('bus') or group.children('bundle'):
-        raise LibertyError(f'{where}, line {group.line}: bus and bundle pins are not read')
+    if reader.children(group, 'bus') or reader.children(group, 'bundle'):
+        raise LibertyError(f'{group.where()}: bus and bundle pins are not read')
     inputs = []
-    for pin in group.children('pin'):
-        direction, _ = single(pin, 'direction', where, required=False)
-        if direction == 'input':
-            inputs.extend(pin.args)
+    for pin in reader.children(group, 'pin'):
+        if 'direction' in pin.attributes and reader.text(pin, 'direction') == 'input':
+            inputs.extend(pin.arguments)
     if not inputs:
-        raise LibertyError(f'{where}, line {group.line}: no input pins')
+        raise LibertyError(f'{group.where()}: no input pins')
     if len(set(inputs)) != len(inputs):
-        raise LibertyError(f'{where}, line {group.line}: an input pin is given twice')
+        raise LibertyError(f'{group.where()}: an input pin is given twice')
 
     # Leakage per state
     leakage = {}
-    for power in group.children('leakage_power'):
-        value, value_line = single(power, 'value', where)
-        when, when_line = single(power, 'when', where)
-        value = number(value, f'{where}, line {value_line}')
-        for state in when_states(when, inputs, f'{where}, line {when_line}'):
+    for power in reader.children(group, 'leakage_power'):
+        value = reader.number(power, 'value')
+        when = reader.text(power, 'when')
+        where = f'{power.path}, line {power.attributes["when"][1]}: {power.label()}'
+        for state in when_states(when, inputs, where):
             if state in leakage:
-                raise LibertyError(f'{where}, line {power.line}: state {state_label(inputs, state)} '
+                raise LibertyError(f'{power.where()}: state {state_label(inputs, state)} '
                                    f'is covered again, first at line {leakage[state][1]}')
             leakage[state] = (value, power.line)
 
-    total, total_line = single(group, 'cell_leakage_power', where, required=False)
-    if total is not None:
-        total = number(total, f'{where}, line {total_line}')
-    return Cell(name, group.line, inputs, leakage, total)
+    total = None
+    if 'cell_leakage_power' in group.attributes:
+        total = reader.number(group, 'cell_leakage_power')
+    return Cell(group.name, group.line, inputs, leakage, total)
 
 
 def read_liberty(path):
     """Library name, conditions and leakage per cell, in picowatts."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f'Liberty file {path} is missing')
-    top = parse_liberty(path.read_text(errors='replace'), path)
-    libraries = top.children('library')
-    if len(libraries) != 1 or len(libraries[0].args) != 1:
-        raise LibertyError(f'{path}: expected exactly one named library group')
-    library = libraries[0]
-    where = f'{path}, library {library.args[0]}'
+    library = reader.read_liberty(path)
+    if len(library.arguments) != 1:
+        raise LibertyError(f'{library.where()}: the library needs exactly one name')
 
-    unit, unit_line = single(library, 'leakage_power_unit', where)
+    unit = reader.text(library, 'leakage_power_unit')
     form = UNIT_FORM.match(unit.replace(' ', ''))
     if form is None:
-        raise LibertyError(f'{where}, line {unit_line}: leakage_power_unit "{unit}" is not '
+        raise LibertyError(f'{library.path}, line {library.attributes["leakage_power_unit"][1]}: '
+                           f'leakage_power_unit "{unit}" is not '
                            f'1, 10 or 100 of W, mW, uW, nW, pW or fW')
     scale = int(form.group(1)) * UNIT_SCALE[form.group(2)]
 
-    voltage, voltage_line = single(library, 'nom_voltage', where)
-    temperature, temperature_line = single(library, 'nom_temperature', where)
-    cells = [read_cell(group, path) for group in library.children('cell')]
+    voltage = reader.number(library, 'nom_voltage')
+    temperature = reader.number(library, 'nom_temperature')
+    cells = [read_cell(group) for group in reader.children(library, 'cell')]
     if not cells:
-        raise LibertyError(f'{where}: no cells')
+        raise LibertyError(f'{library.where()}: no cells')
     names = [cell.name for cell in cells]
     for name in names:
         if names.count(name) > 1:
-            raise LibertyError(f'{where}: cell {name} is given twice')
+            raise LibertyError(f'{library.where()}: cell {name} is given twice')
     for cell in cells:
         cell.leakage = {state: (value * scale, line) for state, (value, line) in cell.leakage.items()}
         if cell.cell_leakage is not None:
             cell.cell_leakage *= scale
-    return Library(path, library.args[0],
-                   number(voltage, f'{where}, line {voltage_line}'),
-                   number(temperature, f'{where}, line {temperature_line}'),
-                   cells)
+    return Library(Path(path), library.name, voltage, temperature, cells)
 
 
 # ----------------------------------------------------------------------
-# Corners
+# Corners and cells
 # ----------------------------------------------------------------------
-
-@dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-    hbt: str
-
-
-def read_limits(path):
-    """Kit name and corners of the limits file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f'limits file {path} is missing')
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f'limits file {path}: {error}') from None
-    corners = {}
-    for entry in limits.get('corner', []):
-        try:
-            corner = Corner(entry['name'], entry['process'], float(entry['vdd']),
-                            float(entry['temp']), entry.get('res', 'typ'),
-                            entry.get('cap', 'typ'), entry.get('hbt', 'typ'))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CheckError(f'limits file {path}: corner {entry} is incomplete ({error})') from None
-        corners[corner.name] = corner
-    if 'kit' not in limits or not corners:
-        raise CheckError(f'limits file {path} holds no kit or no [[corner]]')
-    return limits['kit'], corners
-
 
 def corner_of(library, corners):
     if not library.name.startswith(LIBRARY_PREFIX):
@@ -372,6 +175,16 @@ def corner_of(library, corners):
         raise CheckError(f'{library.path}: corner {name} is not a [[corner]] of the limits file '
                          f'(known: {", ".join(corners)})')
     return corners[name]
+
+
+def cell_findings(library, listed, config):
+    """A listed cell missing from a library, or a cell that is not listed."""
+    names = [cell.name for cell in library.cells]
+    findings = [f'{library.path}: cell {name} of {config} is missing'
+                for name in listed if name not in names]
+    findings += [f'{library.path}: cell {name} is not among the cells of {config}'
+                 for name in names if name not in listed]
+    return findings
 
 
 def condition_findings(library, corner):
@@ -607,7 +420,8 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description='Liberty leakage per input state against ngspice')
     parser.add_argument('liberty', nargs='+', type=Path)
     parser.add_argument('--netlists', type=Path, default=ROOT / 'build' / 'extracted')
-    parser.add_argument('--limits', type=Path, default=ROOT / 'signoff' / 'bo_stdcell.limits.toml')
+    parser.add_argument('--limits', type=Path, default=project.LIMITS)
+    parser.add_argument('--config', type=Path, default=project.CONFIG)
     parser.add_argument('--run', type=Path, default=ROOT / 'build' / 'checks' / 'leakage')
     parser.add_argument('--jobs', type=int, default=1)
     options = parser.parse_args(argv)
@@ -632,15 +446,20 @@ def main(argv=None):
         problems.append('ngspice was not found on PATH')
     kit = corners = None
     try:
-        kit, corners = read_limits(options.limits)
+        kit, corners = project.read_limits(options.limits)
         kit_paths(kit)
-    except CheckError as error:
+    except NOT_RUN as error:
+        problems.append(str(error))
+    listed = []
+    try:
+        listed = project.cell_names(options.config)
+    except ProjectError as error:
         problems.append(str(error))
     libraries = []
     for path in options.liberty:
         try:
             libraries.append(read_liberty(path))
-        except CheckError as error:
+        except NOT_RUN as error:
             problems.append(str(error))
 
     # Corners and netlists
@@ -650,7 +469,7 @@ def main(argv=None):
     for library in libraries if corners else []:
         try:
             corner = corner_of(library, corners)
-        except CheckError as error:
+        except NOT_RUN as error:
             problems.append(str(error))
             continue
         if corner.name in seen:
@@ -658,12 +477,21 @@ def main(argv=None):
             continue
         seen[corner.name] = library.path
         findings += condition_findings(library, corner)
+        findings += cell_findings(library, listed, options.config)
+
+        # A cell the configuration does not list fails above and is not
+        # simulated, because it may have no extracted netlist.
         for cell in library.cells:
+            if cell.name not in listed:
+                continue
             netlist = options.netlists / f'{cell.name}.spice'
             if not netlist.is_file():
                 problems.append(f'extracted netlist {netlist} is missing')
             findings += coverage_findings(cell, corner) + mean_finding(cell, corner)
             jobs.append((cell, corner, netlist))
+    for name in corners or []:
+        if name not in seen:
+            problems.append(f'no Liberty file given for corner {name} of {options.limits}')
     if problems:
         return not_run(problems)
 

@@ -2,7 +2,6 @@
 # test_built_figures.py  Liberty figures against independent estimates
 # ======================================================================
 
-import importlib.util
 import math
 import os
 import re
@@ -20,14 +19,14 @@ RUNS = ROOT / 'build' / 'checks' / 'cross'
 EXTRACTED = ROOT / 'build' / 'extracted'
 LIMITS = ROOT / 'signoff' / 'bo_stdcell.limits.toml'
 REVIEW_DECK = ROOT / 'tests' / 'cases' / 'review' / 'shared_event.sp'
-BUILT = {corner: ROOT / 'build' / 'lib' / f'bo_stdcell_{corner}.lib'
-         for corner in ('typ_1p20V_25C', 'slow_1p08V_125C')}
 
-SPEC = importlib.util.spec_from_file_location('liberty_reader', ROOT / 'tests' / 'liberty_reader.py')
-reader = importlib.util.module_from_spec(SPEC)
-sys.modules['liberty_reader'] = reader
-SPEC.loader.exec_module(reader)
+sys.path.insert(0, str(ROOT / 'checks'))
+import liberty as reader  # noqa: E402
+import project  # noqa: E402
 LibertyError = reader.LibertyError
+
+BUILT = {corner: ROOT / 'build' / 'lib' / f'bo_stdcell_{corner}.lib'
+         for corner in project.corner_names(LIMITS)}
 
 # Shared point of the tables, ns and pF
 SLEW = 0.0966
@@ -150,6 +149,11 @@ def echoed(output, name, count):
     pytest.fail(f'ngspice printed no {name}')
 
 
+# Supply and inner energy in fJ of case SR-2 as quoted in the Design review,
+# Section 2
+REVIEW_FIGURES = ('41.2', '7.5')
+
+
 @pytest.mark.built
 def test_shared_event_energy_against_own_integration():
     """Case SR-2: bo_fa_1 at typ, B = 0, CI = 1, A rising, so S falls and CO rises.
@@ -160,11 +164,10 @@ def test_shared_event_energy_against_own_integration():
     draws nothing from the supply. fall_power of S plus rise_power of CO must
     agree with it within 5 %, and neither group may hold the whole event.
 
-    The review's figures (doc/design_review.rst, section 2: 43.3 fJ supply,
-    33.7 fJ CO load, 9.7 fJ inside the cell) came from
-    tests/cases/review/shared_event.sp, whose A ramp is 0.1276 ns full (slew
-    0.0766 ns) and whose window ends at 4 ns, so its inner energy is only
-    compared within 25 %.
+    tests/cases/review/shared_event.sp, the deck of the Design review,
+    Section 2, is run again on the same netlist. Its supply and inner
+    energies must round to the figures quoted there, and the charge into its
+    CO load must come to the load's C V^2.
     """
     library = liberty(BUILT['typ_1p20V_25C'])
     s_fall, co_rise = shared_event_in_liberty(library)
@@ -199,13 +202,21 @@ def test_shared_event_energy_against_own_integration():
     assert abs(s_fall + co_rise - inner) <= 0.05 * inner
     assert s_fall < 0.75 * inner and co_rise < 0.75 * inner
 
-    # Review figures, loosely
-    ramp = re.search(r'^Va a 0 pwl\(0 0 1n 0 ([\d.]+)n', REVIEW_DECK.read_text(), re.M)
-    assert ramp and math.isclose(float(ramp.group(1)) - 1.0, 0.1276), 'review deck ramp changed'
-    review_supply, review_load, review_inner = 43.3, 33.7, 9.7
-    print(f'review: supply {review_supply} fJ, CO load {review_load} fJ, inner {review_inner} fJ')
-    assert abs(load - review_load) <= 0.05
-    assert abs(inner - review_inner) <= 0.25 * review_inner
+    # Review deck on the same netlist
+    review = run_deck(REVIEW_DECK, RUNS / 'shared_event', {
+        '@MODELS@': model_lines(kit_folder(kit) / 'models', entry),
+        '@TEMP@': entry['temp'], '@NETLIST@': netlist, '@VDD@': vdd, '@LOAD@': LOAD}, kit)
+    s_end = echoed(review, 's_end', 1)[0]
+    co_end = echoed(review, 'co_end', 1)[0]
+    assert s_end < 0.02 * vdd and co_end > 0.98 * vdd, (s_end, co_end)
+    review_supply = -echoed(review, 'q_supply', 1)[0] * vdd * 1e15
+    review_load = echoed(review, 'q_co_load', 1)[0] * vdd * 1e15
+    review_inner = review_supply - load
+    print(f'review deck: supply {review_supply:.3f} fJ, CO load {review_load:.3f} fJ '
+          f'against C V^2 {load:.3f} fJ, inner {review_inner:.3f} fJ')
+
+    assert abs(review_load - load) <= 0.01 * load
+    assert (f'{review_supply:.1f}', f'{review_inner:.1f}') == REVIEW_FIGURES
 
 
 def test_shared_event_reader_fails_on_missing_pin():

@@ -15,13 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases' / 'leakage'
 SCRIPT = ROOT / 'checks' / 'leakage_states.py'
 LIMITS = ROOT / 'signoff' / 'bo_stdcell.limits.toml'
+CONFIG = ROOT / 'signoff' / 'bo_stdcell.toml'
 NETLIST = ROOT / 'build' / 'extracted' / 'bo_maj3_1.spice'
 
 SPEC = importlib.util.spec_from_file_location('leakage_states', SCRIPT)
 leakage = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(leakage)
 
-KIT, CORNERS = leakage.read_limits(LIMITS)
+KIT, CORNERS = leakage.project.read_limits(LIMITS)
+LISTED = leakage.project.cell_names(CONFIG)
 TYP = CORNERS['typ_1p20V_25C']
 
 
@@ -75,16 +77,64 @@ def test_missing_state_is_named():
 
 
 @pytest.mark.parametrize('case, message', [
-    ('garbled_value.lib', r"cell bo_maj3_1, line 28: 'abc' is not a number"),
-    ('unknown_pin.lib',   r'cell bo_maj3_1, line 45: .*names D, which is no input'),
-    ('duplicate_state.lib', r'cell bo_maj3_1, line 47: state A=0 B=1 C=0 is covered again'),
-    ('no_when.lib',       r'cell bo_maj3_1, line 43: no when'),
+    ('garbled_value.lib', r"line 28: 'abc' is not a number \(cell bo_maj3_1, leakage_power"),
+    ('unknown_pin.lib',   r'line 45: cell bo_maj3_1, leakage_power: .*names D, which is no input'),
+    ('duplicate_state.lib', r'line 47: cell bo_maj3_1, leakage_power: state A=0 B=1 C=0 '
+                            r'is covered again, first at line 23'),
+    ('no_when.lib',       r'line 43: cell bo_maj3_1, leakage_power: has no when'),
     ('wrong_unit.lib',    r'line 8: leakage_power_unit "1pA"'),
 ])
 def test_garbled_liberty_fails(case, message):
     with pytest.raises(leakage.LibertyError, match=message) as error:
         leakage.read_liberty(CASES / case)
     assert case in str(error.value)
+
+
+# ----------------------------------------------------------------------
+# Cells of the sign-off configuration
+# ----------------------------------------------------------------------
+
+def test_listed_cells_pass():
+    library = leakage.read_liberty(CASES / 'two_cells_typ.lib')
+    assert [cell.name for cell in library.cells] == ['bo_fa_1', 'bo_maj3_1']
+    assert leakage.cell_findings(library, LISTED, CONFIG) == []
+
+
+def test_listed_cell_missing_fails():
+    library = leakage.read_liberty(CASES / 'maj3_typ.lib')
+    assert leakage.cell_findings(library, LISTED, CONFIG) == \
+        [f'{library.path}: cell bo_fa_1 of {CONFIG} is missing']
+
+
+@pytest.mark.parametrize('order', [(0, 1), (1, 0)])
+def test_missing_cell_is_named_in_either_file(order):
+    files = [CASES / 'two_cells_typ.lib', CASES / 'maj3_typ.lib']
+    findings = []
+    for position in order:
+        findings += leakage.cell_findings(leakage.read_liberty(files[position]), LISTED, CONFIG)
+    assert findings == [f'{files[1]}: cell bo_fa_1 of {CONFIG} is missing']
+
+
+def test_unlisted_cell_fails():
+    config = CASES / 'maj3_cells.toml'
+    library = leakage.read_liberty(CASES / 'two_cells_typ.lib')
+    assert leakage.cell_findings(library, leakage.project.cell_names(config), config) == \
+        [f'{library.path}: cell bo_fa_1 is not among the cells of {config}']
+
+
+def test_missing_config_fails(tmp_path):
+    done = run_check(CASES / 'maj3_typ.lib', '--config', tmp_path / 'absent.toml',
+                     '--run', tmp_path / 'run')
+    assert done.returncode == 2
+    assert 'absent.toml is missing' in done.stdout
+
+
+def test_config_without_cells_fails(tmp_path):
+    config = tmp_path / 'no_cells.toml'
+    config.write_text('[library]\nlayout = "build/gds/{cell}.gds"\n')
+    done = run_check(CASES / 'maj3_typ.lib', '--config', config, '--run', tmp_path / 'run')
+    assert done.returncode == 2
+    assert '[library] cells is missing' in done.stdout
 
 
 def test_unknown_corner_fails():
@@ -188,12 +238,23 @@ def test_maj3_against_ngspice(tmp_path, capsys):
     assert NETLIST.is_file(), f'{NETLIST} is missing, run make extract'
     simulated = leakage.simulate('bo_maj3_1', ['A', 'B', 'C'], TYP, NETLIST,
                                  tmp_path / 'probe', KIT)
-    options = ['--netlists', NETLIST.parent, '--run', tmp_path / 'run']
+    options = ['--netlists', NETLIST.parent, '--run', tmp_path / 'run',
+               '--limits', CASES / 'typ_limits.toml', '--config', CASES / 'maj3_cells.toml']
 
     # Values as simulated
     case = write_case(tmp_path / 'maj3_sim.lib', simulated)
     assert leakage.main([str(case), *map(str, options)]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == 'leakage_states: PASS 8 states'
+
+    # The same library against both listed cells
+    assert leakage.main([str(case), *map(str, options[:-2])]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == \
+        f'leakage_states: FAIL {case}: cell bo_fa_1 of {CONFIG} is missing'
+
+    # The same library against the limits file's two corners
+    assert leakage.main([str(case), *map(str, options[:4]), '--config', str(CASES / 'maj3_cells.toml')]) == 2
+    assert capsys.readouterr().out.splitlines()[-1] == \
+        f'leakage_states: FAIL could not run: no Liberty file given for corner slow_1p08V_125C of {LIMITS}'
 
     # One state 2.1 % high
     simulated[(1, 0, 1)] *= 1.021
@@ -201,3 +262,89 @@ def test_maj3_against_ngspice(tmp_path, capsys):
     assert leakage.main([str(case), *map(str, options)]) == 1
     last = capsys.readouterr().out.splitlines()[-1]
     assert last.startswith('leakage_states: FAIL bo_maj3_1 at typ_1p20V_25C A=1 B=0 C=1 off by +2.1')
+
+
+# ----------------------------------------------------------------------
+# Listed cells end to end
+# ----------------------------------------------------------------------
+
+INPUTS = {'bo_fa_1': ['A', 'B', 'CI'], 'bo_maj3_1': ['A', 'B', 'C'], 'bo_nokit_1': ['A']}
+
+
+def library_text(corner, cells):
+    """Liberty of one corner holding the given leakage of each state."""
+    lines = [f'library (bo_stdcell_{corner.name}) {{',
+             '  leakage_power_unit : "1pW";',
+             f'  nom_temperature : {corner.temp:g};',
+             f'  nom_voltage : {corner.vdd:g};']
+    for name, values in cells.items():
+        inputs = INPUTS[name]
+        lines += [f'  cell ({name}) {{',
+                  f'    cell_leakage_power : {sum(values.values()) / len(values):.6f};']
+        for state, value in values.items():
+            when = '&'.join(pin if bit else f'!{pin}' for pin, bit in zip(inputs, state))
+            lines += ['    leakage_power () {', f'      value : {value:.6f};',
+                      f'      when : "{when}";', '    }']
+        lines += [f'    pin ({pin}) {{ direction : input; }}' for pin in inputs]
+        lines += ['  }']
+    return '\n'.join(lines + ['}']) + '\n'
+
+
+@pytest.fixture(scope='module')
+def simulated_cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp('leakage')
+    result = {}
+    for corner in CORNERS.values():
+        for name in LISTED:
+            netlist = NETLIST.parent / f'{name}.spice'
+            assert netlist.is_file(), f'{netlist} is missing, run make extract'
+            result[corner.name, name] = leakage.simulate(name, INPUTS[name], corner, netlist,
+                                                         folder / corner.name / name, KIT)
+    return result
+
+
+def write_corners(folder, simulated, missing=None, extra=None):
+    paths = []
+    for corner in CORNERS.values():
+        cells = {name: simulated[corner.name, name] for name in LISTED
+                 if (corner.name, name) != missing}
+        if extra == corner.name:
+            cells['bo_nokit_1'] = {(0,): 10.0, (1,): 20.0}
+        path = folder / f'bo_stdcell_{corner.name}.lib'
+        path.write_text(library_text(corner, cells))
+        paths.append(path)
+    return paths
+
+
+def run_main(paths, folder, capsys):
+    status = leakage.main([*map(str, paths), '--netlists', str(NETLIST.parent),
+                           '--run', str(folder / 'run')])
+    return status, capsys.readouterr().out.splitlines()
+
+
+@pytest.mark.built
+def test_every_listed_cell_at_every_corner_passes(tmp_path, simulated_cells, capsys):
+    paths = write_corners(tmp_path, simulated_cells)
+    status, out = run_main(paths, tmp_path, capsys)
+    assert (status, out[-1]) == (0, f'leakage_states: PASS {8 * len(LISTED) * len(CORNERS)} states')
+
+
+@pytest.mark.built
+@pytest.mark.parametrize('missing', [0, 1])
+@pytest.mark.parametrize('reverse', [False, True], ids=['typ first', 'slow first'])
+def test_cell_missing_from_one_file_fails(tmp_path, simulated_cells, capsys, missing, reverse):
+    corner = list(CORNERS)[missing]
+    paths = write_corners(tmp_path, simulated_cells, missing=(corner, 'bo_fa_1'))
+    status, out = run_main(paths[::-1] if reverse else paths, tmp_path, capsys)
+    assert status == 1
+    assert out[-1] == (f'leakage_states: FAIL {paths[missing]}: '
+                       f'cell bo_fa_1 of {CONFIG} is missing')
+
+
+@pytest.mark.built
+def test_unlisted_cell_fails_end_to_end(tmp_path, simulated_cells, capsys):
+    paths = write_corners(tmp_path, simulated_cells, extra=list(CORNERS)[-1])
+    status, out = run_main(paths, tmp_path, capsys)
+    assert status == 1
+    assert out[-1] == (f'leakage_states: FAIL {paths[-1]}: '
+                       f'cell bo_nokit_1 is not among the cells of {CONFIG}')

@@ -5,6 +5,7 @@
 import importlib.util
 import os
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,10 @@ SPEC = importlib.util.spec_from_file_location('size', ROOT / 'benches' / 'sizing
 size = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(size)
 
+sys.path.insert(0, str(ROOT / 'checks'))
+import liberty as reader  # noqa: E402
+from liberty import LibertyError  # noqa: E402
+
 LEAKAGE_TOLERANCE = 0.15
 DELAY_TOLERANCE   = 0.10
 
@@ -24,10 +29,6 @@ KIT_LOGIC = {
     'sg13g2_xor2_1':  ('X', lambda a, b: a ^ b),
     'sg13g2_nand2_1': ('Y', lambda a, b: 1 - (a & b)),
 }
-
-
-class LibertyError(Exception):
-    pass
 
 
 def kit_file(*parts):
@@ -46,108 +47,32 @@ def kit_netlist():
 # Liberty reading
 # ----------------------------------------------------------------------
 
-def read_text(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f'{path}: no such file')
-    return path.read_text()
+def liberty_cell(library, name):
+    return reader.only(library, 'cell', name)
 
 
-def group_body(text, start):
-    depth = 0
-    for position in range(start, len(text)):
-        if text[position] == '{':
-            depth += 1
-        elif text[position] == '}':
-            depth -= 1
-            if depth == 0:
-                return text[start + 1:position]
-    raise LibertyError('unbalanced braces')
-
-
-def groups(text, head):
-    return [group_body(text, match.end() - 1)
-            for match in re.finditer(r'^\s*' + head + r'\s*\{', text, re.M)]
-
-
-def liberty_cell(text, name):
-    found = groups(text, r'cell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)')
-    if len(found) != 1:
-        raise LibertyError(f'{name}: {len(found)} cell groups')
-    return found[0]
-
-
-def attribute(text, name):
-    found = re.findall(r'^\s*' + re.escape(name) + r'\s*:\s*("[^"]*"|[^;]*);', text, re.M)
-    if len(found) != 1:
-        raise LibertyError(f'{name}: {len(found)} values')
-    return found[0].strip().strip('"').strip()
-
-
-def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        raise LibertyError(f'not a number: {text}')
-
-
-def when_holds(expression, pins):
-    inner = expression.strip()
-    if inner.startswith('(') and inner.endswith(')'):
-        inner = inner[1:-1]
-    holds = True
-    for term in re.split(r'\s*[&*]\s*', inner.strip()):
-        match = re.fullmatch(r'(!?)(\w+)', term)
-        if not match or match.group(2) not in pins:
-            raise LibertyError(f'unparsed when: {expression}')
-        holds &= pins[match.group(2)] == (0 if match.group(1) else 1)
-    return holds
-
-
-def state_leakage(cell_text, pins):
+def state_leakage(cell, pins):
     """Leakage of the one leakage_power group whose when holds for pins."""
-    entries = [(number(attribute(body, 'value')), attribute(body, 'when'))
-               for body in groups(cell_text, r'leakage_power\s*\(\s*\)')]
-    if not entries:
-        raise LibertyError('no leakage_power groups')
-    matching = [value for value, when in entries if when_holds(when, pins)]
+    groups = reader.children(cell, 'leakage_power')
+    if not groups:
+        raise LibertyError(f'{cell.where()}: no leakage_power groups')
+    matching = [reader.number(group, 'value') for group in groups
+                if reader.evaluate(reader.text(group, 'when'), pins, group.where())]
     if len(matching) != 1:
-        raise LibertyError(f'{len(matching)} leakage states hold for {pins}')
+        raise LibertyError(f'{cell.where()}: {len(matching)} leakage states hold for {pins}')
     return matching[0]
 
 
-def numbers(text):
-    return [number(word) for word in text.split(',')]
-
-
-def index_point(index, value):
-    found = [position for position, point in enumerate(index) if abs(point - value) < 1e-6]
-    if len(found) != 1:
-        raise LibertyError(f'{value:g} is not an index point of {index}')
-    return found[0]
-
-
-def table_point(cell_text, kind, slew, load):
+def table_point(cell, kind, slew, load):
     """Table value at an index point, slew in ns and load in pF."""
-    found = groups(cell_text, re.escape(kind) + r'\s*\(\s*\w*\s*\)')
+    found = reader.descendants(cell, kind)
     if len(found) != 1:
-        raise LibertyError(f'{kind}: {len(found)} tables')
-    body = found[0]
-    first = re.search(r'index_1\s*\(\s*"([^"]*)"\s*\)', body)
-    second = re.search(r'index_2\s*\(\s*"([^"]*)"\s*\)', body)
-    values = re.search(r'values\s*\((.*)\)\s*;', body, re.S)
-    if not (first and second and values):
-        raise LibertyError(f'{kind}: incomplete table')
-    index_1, index_2 = numbers(first.group(1)), numbers(second.group(1))
-    rows = [numbers(row) for row in re.findall(r'"([^"]*)"', values.group(1))]
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise LibertyError(f'{kind}: table shape does not match its index')
-    return rows[index_point(index_1, slew)][index_point(index_2, load)]
+        raise LibertyError(f'{cell.where()}: {len(found)} tables {kind}')
+    return reader.at(reader.table(found[0].parent, kind), slew, load, found[0].where())
 
 
-def library_conditions(text):
+def library_conditions(library):
     """Fail unless units, thresholds and typical corner match the driver."""
-    head = text[:text.find('cell (')]
     _, vdd, temperature = size.CORNERS['typ']
     units = {'time_unit': '1ns', 'leakage_power_unit': '1pW'}
     values = {
@@ -158,10 +83,10 @@ def library_conditions(text):
         'slew_upper_threshold_pct_rise': 80, 'slew_upper_threshold_pct_fall': 80,
         'nom_voltage': vdd, 'nom_temperature': temperature,
     }
-    wrong = [name for name, unit in units.items() if attribute(head, name) != unit]
+    wrong = [name for name, unit in units.items() if reader.text(library, name) != unit]
     wrong += [name for name, value in values.items()
-              if abs(number(attribute(head, name)) - value) > 1e-9]
-    if not re.search(r'capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)', head):
+              if abs(reader.number(library, name) - value) > 1e-9]
+    if library.attributes.get('capacitive_load_unit', ([], 0))[0] != [['1', 'pf']]:
         wrong.append('capacitive_load_unit')
     if wrong:
         raise LibertyError('conditions differ: ' + ', '.join(wrong))
@@ -170,6 +95,13 @@ def library_conditions(text):
 # ----------------------------------------------------------------------
 # Kit netlist and reference adder
 # ----------------------------------------------------------------------
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f'{path}: no such file')
+    return path.read_text()
+
 
 def kit_ports(netlist, name):
     found = re.findall(r'^\.subckt\s+' + re.escape(name) + r'\s+(.*)$', netlist, re.M | re.I)
@@ -220,9 +152,9 @@ def inverter_delays(folder):
 
 
 def liberty_inverter():
-    text = read_text(kit_library())
-    library_conditions(text)
-    cell = liberty_cell(text, 'sg13g2_inv_1')
+    library = reader.read_liberty(kit_library())
+    library_conditions(library)
+    cell = liberty_cell(library, 'sg13g2_inv_1')
     slew, load = size.SLEW * 1e9, size.LOAD * 1e12
     return {'rise': table_point(cell, 'cell_rise', slew, load) * 1e-9,
             'fall': table_point(cell, 'cell_fall', slew, load) * 1e-9}
@@ -239,7 +171,7 @@ def test_reference_adder_leakage_matches_liberty(tmp_path):
     table = size.leakage(tmp_path, 'kit_fa_leak', cell, [('kit_fa', size.KIT_ADDER)], 'typ')
     measured = table['kit_fa'][size.STATES.index(state)]
 
-    library = read_text(kit_library())
+    library = reader.read_liberty(kit_library())
     library_conditions(library)
     pins = reference_pins(read_text(kit_netlist()), state)
     assert len(pins) == 5
@@ -293,13 +225,13 @@ def test_inverter_edges_keep_their_order(tmp_path):
 # ----------------------------------------------------------------------
 
 def small(tmp_path, old=None, new=None):
-    text = read_text(CASES / 'small.lib')
+    text = (CASES / 'small.lib').read_text()
     if old is not None:
         assert old in text
         text = text.replace(old, new, 1)
     path = tmp_path / 'small.lib'
     path.write_text(text)
-    return read_text(path)
+    return reader.read_liberty(path)
 
 
 @pytest.mark.parametrize('a, b, value', [(0, 0, 10), (0, 1, 20), (1, 0, 30), (1, 1, 40)])
@@ -318,8 +250,8 @@ def test_leakage_state_is_picked_by_when(tmp_path, a, b, value):
     ('when : "(A*B)";', 'when : "(A*B)";\n      when : "A";'),
 ])
 def test_garbled_leakage_fails(tmp_path, old, new):
-    cell = liberty_cell(small(tmp_path, old, new), 'demo_nand2')
     with pytest.raises(LibertyError):
+        cell = liberty_cell(small(tmp_path, old, new), 'demo_nand2')
         for a in (0, 1):
             for b in (0, 1):
                 state_leakage(cell, {'A': a, 'B': b, 'Y': 1 - (a & b)})
@@ -328,17 +260,17 @@ def test_garbled_leakage_fails(tmp_path, old, new):
 def test_missing_cell_or_file_fails(tmp_path):
     with pytest.raises(LibertyError):
         liberty_cell(small(tmp_path), 'demo_nor2')
-    with pytest.raises(LibertyError):
-        read_text(tmp_path / 'absent.lib')
+    with pytest.raises(LibertyError, match='absent.lib is missing'):
+        reader.read_liberty(tmp_path / 'absent.lib')
     with pytest.raises(LibertyError):
         liberty_cell(small(tmp_path, 'when : "A&!Y";\n    }\n  }\n}', 'when : "A&!Y";\n    }\n'),
                      'demo_inv')
 
 
 def test_cell_without_leakage_fails(tmp_path):
-    text = small(tmp_path, 'cell (demo_inv) {', 'cell (demo_inv) {\n  }\n  cell (demo_buf) {')
-    with pytest.raises(LibertyError):
-        state_leakage(liberty_cell(text, 'demo_inv'), {'A': 1, 'Y': 0})
+    library = small(tmp_path, 'cell (demo_inv) {', 'cell (demo_inv) {\n  }\n  cell (demo_buf) {')
+    with pytest.raises(LibertyError, match='no leakage_power groups'):
+        state_leakage(liberty_cell(library, 'demo_inv'), {'A': 1, 'Y': 0})
 
 
 def test_table_point_at_every_corner(tmp_path):
@@ -352,7 +284,7 @@ def test_table_point_at_every_corner(tmp_path):
 @pytest.mark.parametrize('slew, load', [(0.05, 0.02), (0.1, 0.03), (0.1001, 0.02)])
 def test_point_off_the_index_fails(tmp_path, slew, load):
     cell = liberty_cell(small(tmp_path), 'demo_nand2')
-    with pytest.raises(LibertyError, match='index point'):
+    with pytest.raises(LibertyError, match='is not a point of index_'):
         table_point(cell, 'cell_rise', slew, load)
 
 
@@ -369,7 +301,7 @@ def test_garbled_table_fails(tmp_path, old, new):
 
 
 def test_library_conditions_pass():
-    library_conditions(read_text(CASES / 'small.lib'))
+    library_conditions(reader.read_liberty(CASES / 'small.lib'))
 
 
 @pytest.mark.parametrize('old, new', [

@@ -6,11 +6,15 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "checks"))
+import liberty as reader  # noqa: E402
+
 SCRIPT = ROOT / "models" / "make_verilog.tcl"
 CASES = ROOT / "tests" / "cases" / "verilog"
 CASE = CASES / "two_cells.lib"
@@ -27,66 +31,31 @@ def run(liberty, folder, *cells):
 
 
 # --------------------------------------------------------------------------
-# Liberty reader
+# Liberty timing groups
 # --------------------------------------------------------------------------
-TOKEN = re.compile(r'"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+')
+SENSE = {"positive_unate": "+", "negative_unate": "-"}
 
 
-def parse(tokens, position):
-    name = tokens[position]
-    if tokens[position + 1] == ":":
-        assert tokens[position + 3] == ";", f"no ';' after {name}"
-        return {"name": name, "value": tokens[position + 2].strip('"')}, position + 4
-    assert tokens[position + 1] == "(", f"unparsed Liberty text at {name}"
-    end = tokens.index(")", position)
-    args = [token.strip('"') for token in tokens[position + 2:end] if token != ","]
-    node = {"name": name, "args": args, "children": []}
-    if tokens[end + 1] == ";":
-        return node, end + 2
-    assert tokens[end + 1] == "{", f"unparsed Liberty text after {name}"
-    position = end + 2
-    while tokens[position] != "}":
-        child, position = parse(tokens, position)
-        node["children"].append(child)
-    return node, position + 1
-
-
-def children(node, name):
-    return [child for child in node.get("children", []) if child["name"] == name]
-
-
-def attribute(node, name):
-    found = children(node, name)
-    return found[0]["value"] if found else None
-
-
-def middle(table):
-    slews = children(table, "index_1")[0]["args"][0].split(",")
-    loads = children(table, "index_2")[0]["args"][0].split(",")
-    rows = [row.split(",") for row in children(table, "values")[0]["args"]]
-    assert len(rows) == len(slews) and all(len(row) == len(loads) for row in rows)
-    return float(rows[len(slews) // 2][len(loads) // 2])
+def middle(timing, kind):
+    table = reader.table(timing, kind)
+    return table.values[len(table.index_1) // 2][len(table.index_2) // 2]
 
 
 def read_liberty(path):
     """Timing groups of every cell: cell -> list of group dicts."""
-    text = re.sub(r"/\*.*?\*/", " ", Path(path).read_text(), flags=re.S)
-    tokens = TOKEN.findall(text.replace("\\\n", "\n"))
-    library, position = parse(tokens, 0)
-    assert library["name"] == "library" and position == len(tokens)
     cells = {}
-    for cell in children(library, "cell"):
-        groups = cells.setdefault(cell["args"][0], [])
-        for pin in children(cell, "pin"):
-            for timing in children(pin, "timing"):
+    for cell in reader.children(reader.read_liberty(path), "cell"):
+        groups = cells.setdefault(cell.name, [])
+        for pin in reader.children(cell, "pin"):
+            for timing in reader.children(pin, "timing"):
+                sdf_cond = timing.attributes.get("sdf_cond")
                 groups.append({
-                    "pin": attribute(timing, "related_pin"),
-                    "output": pin["args"][0],
-                    "polarity": {"positive_unate": "+", "negative_unate": "-"}[
-                        attribute(timing, "timing_sense")],
-                    "condition": attribute(timing, "sdf_cond"),
-                    "rise": middle(children(timing, "cell_rise")[0]),
-                    "fall": middle(children(timing, "cell_fall")[0]),
+                    "pin": reader.text(timing, "related_pin"),
+                    "output": pin.name,
+                    "polarity": SENSE[reader.text(timing, "timing_sense")],
+                    "condition": sdf_cond[0] if sdf_cond else None,
+                    "rise": middle(timing, "cell_rise"),
+                    "fall": middle(timing, "cell_fall"),
                 })
     return cells
 

@@ -1,8 +1,9 @@
 # ======================================================================
-# liberty_reader.py  Small Liberty reader for the figure tests
+# liberty.py  Liberty reader of the own checks and tests
 # ======================================================================
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,9 @@ class LibertyError(Exception):
     pass
 
 
+# A simple attribute is kept as (text, line). A complex attribute is kept
+# as (list of argument lists, line of the first), because it can repeat
+# (voltage_map, for one).
 @dataclass
 class Group:
     kind: str
@@ -21,10 +25,11 @@ class Group:
     parent: 'Group | None' = None
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    arguments: list = field(default_factory=list)
 
-    def where(self):
+    def label(self):
         if self.kind in ('library', 'file'):
-            return f'{self.path}, line {self.line}: {self.kind} {self.name}'.rstrip()
+            return f'{self.kind} {self.name}'.rstrip()
         names = []
         group = self
         while group is not None and group.kind != 'library':
@@ -33,7 +38,10 @@ class Group:
                 label += f' (related_pin {group.attributes["related_pin"][0]})'
             names.append(label)
             group = group.parent
-        return f'{self.path}, line {self.line}: ' + ', '.join(reversed(names))
+        return ', '.join(reversed(names))
+
+    def where(self):
+        return f'{self.path}, line {self.line}: {self.label()}'
 
 
 @dataclass
@@ -47,16 +55,27 @@ class Table:
 # Parser
 # ----------------------------------------------------------------------
 
-TOKEN = re.compile(r'/\*.*?\*/|"[^"]*"|\\\n|\n|[ \t\r]+|[(){}:;,]|[^\s(){}:;,"\\]+|.', re.S)
+PUNCTUATION = set('(){}:;,')
+COMMENT = re.compile(r'/\*.*?\*/', re.S)
+# A string can go on past a backslash line end (statetable rows), and a
+# bus subscript such as A[9:0] holds a colon.
+TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\\n]|\\.)*"|\\\n|\n|[ \t\r]+|[(){}:;,]'
+                   r'|\w+\[\d+:\d+\]|[^\s(){}:;,"\\]+|.', re.S)
 
 
-def tokens(text):
+def tokens(text, path):
     line = 1
     for match in TOKEN.finditer(text):
         token = match.group()
-        if token.startswith('/*') or token.isspace() or token == '\\\n':
+        if COMMENT.fullmatch(token) or token.isspace() or token == '\\\n':
             line += token.count('\n')
             continue
+        if token.startswith('/*'):
+            raise LibertyError(f'{path}, line {line}: comment without an end')
+        if token == '"':
+            raise LibertyError(f'{path}, line {line}: string without a closing quote')
+        if token == '\\':
+            raise LibertyError(f'{path}, line {line}: unparsed text {token!r}')
         yield token, line
         line += token.count('\n')
 
@@ -65,7 +84,10 @@ def read_liberty(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f'Liberty file {path} is missing')
-    stream = list(tokens(path.read_text()))
+    try:
+        stream = list(tokens(path.read_text(), path))
+    except UnicodeDecodeError as error:
+        raise LibertyError(f'{path}: not a text file ({error})') from None
     position = 0
 
     def expect(wanted, after):
@@ -95,10 +117,15 @@ def read_liberty(path):
         if mark == ':':
             if position >= len(stream):
                 raise LibertyError(f'{path}: file ends inside {token}')
-            value = stream[position][0].strip('"')
+            value = stream[position][0]
+            if value in PUNCTUATION:
+                raise LibertyError(f'{path}, line {line}: {token} has no value')
             position += 1
             expect((';',), token)
-            group.attributes[token] = (value, line)
+            if token in group.attributes:
+                raise LibertyError(f'{path}, line {line}: {token} is given again in {group.label()}, '
+                                   f'first at line {group.attributes[token][1]}')
+            group.attributes[token] = (value.strip('"'), line)
             continue
         arguments = []
         while True:
@@ -108,12 +135,17 @@ def read_liberty(path):
             position += 1
             if argument == ')':
                 break
+            if argument in PUNCTUATION and argument != ',':
+                raise LibertyError(f'{path}, line {stream[position - 1][1]}: '
+                                   f'{argument!r} inside the arguments of {token}')
             if argument != ',':
                 arguments.append(argument.strip('"'))
         if expect(('{', ';'), f'{token} (...)') == ';':
+            if isinstance(group.attributes.get(token, ([],))[0], str):
+                raise LibertyError(f'{path}, line {line}: {token} is given again in {group.label()}')
             group.attributes.setdefault(token, ([], line))[0].append(arguments)
             continue
-        child = Group(token, ','.join(arguments), path, line, group)
+        child = Group(token, ','.join(arguments), path, line, group, arguments=arguments)
         group.groups.append(child)
         group = child
     if group is not root:
@@ -131,6 +163,15 @@ def read_liberty(path):
 def children(group, kind, name=None):
     return [child for child in group.groups
             if child.kind == kind and (name is None or child.name == name)]
+
+
+def descendants(group, kind):
+    found = []
+    for child in group.groups:
+        if child.kind == kind:
+            found.append(child)
+        found += descendants(child, kind)
+    return found
 
 
 def only(group, kind, name=None):
@@ -154,10 +195,13 @@ def text(group, name):
 
 def to_number(word, group, line):
     try:
-        return float(word)
+        value = float(word)
     except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
         raise LibertyError(f'{group.path}, line {line}: {word!r} is not a number '
-                           f'({group.where()})') from None
+                           f'({group.label()})')
+    return value
 
 
 def number(group, name):
@@ -173,8 +217,7 @@ def number_list(group, name):
     result = []
     for row in rows:
         for item in row:
-            result.append([to_number(word.strip(), group, line)
-                           for word in item.split(',') if word.strip()])
+            result.append([to_number(word.strip(), group, line) for word in item.split(',')])
     return result
 
 
