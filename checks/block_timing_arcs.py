@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / 'block'))
+sys.path.insert(0, str(ROOT / 'checks'))
+from project import LIMITS, ProjectError, corner_names  # noqa: E402
 from sta_report import ReportError, read_sta  # noqa: E402
 
 CELL = 'bo_fa_1'
@@ -48,22 +50,50 @@ def findings_of(report):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f'Check that the worst path of a routed block '
-                                                 f'is timed through {CELL} arcs.')
+                                                 f'is timed through {CELL} arcs at every corner.')
     parser.add_argument('reports', nargs='+', help='reports of block/sta.tcl, one per corner')
+    parser.add_argument('--limits', type=Path, default=LIMITS,
+                        help='limits file whose corners must each have one report')
     options = parser.parse_args(argv)
 
     findings = []
+    try:
+        corners = corner_names(options.limits)
+    except ProjectError as error:
+        print(f'block_timing_arcs: {error}')
+        print('block_timing_arcs: FAIL')
+        return EXIT_FAIL
+
+    # One report for each corner
+    seen = {}
     for path in options.reports:
         try:
             report = read_sta(path)
+        except ReportError as error:
+            findings.append(str(error))
+            continue
+        if report.corner not in corners:
+            findings.append(f'{path}: corner {report.corner} is not a corner of {options.limits}')
+            continue
+        if report.corner in seen:
+            findings.append(f'{path} and {seen[report.corner].path} are both for {report.corner}')
+            continue
+        seen[report.corner] = report
+    for corner in corners:
+        if corner not in seen:
+            findings.append(f'no report for corner {corner}')
+
+    # Arcs of the worst path
+    for corner in [name for name in corners if name in seen]:
+        report = seen[corner]
+        try:
             found = findings_of(report)
         except ReportError as error:
             findings.append(str(error))
             continue
         findings += found
         if not found:
-            worst = report.worst()
-            for instance, pin, row in arcs_of(worst):
+            for instance, pin, row in arcs_of(report.worst()):
                 print(f'{report.corner}: {instance} {pin} to {row.pin.rpartition("/")[2]} '
                       f'{row.edge} {row.delay * 1000:.1f} ps at {row.cap * 1000:.2f} fF')
 
@@ -72,7 +102,7 @@ def main(argv=None):
     if findings:
         print('block_timing_arcs: FAIL')
         return EXIT_FAIL
-    print(f'block_timing_arcs: PASS, {len(options.reports)} reports')
+    print(f'block_timing_arcs: PASS, {len(seen)} corners')
     return EXIT_PASS
 
 

@@ -15,7 +15,7 @@ import klayout.db as db
 # ----------------------------------------------------------------------
 # Rules (um)
 # ----------------------------------------------------------------------
-METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
 METAL2 = (10, 0)
 VIA1 = (19, 0)
 
@@ -123,10 +123,14 @@ def read_layout(path):
     if len(tops) != 1:
         raise RuleError(f'{path}: {len(tops)} top cells, expected one')
     regions = {}
-    for name, spec in (('Metal1', METAL1), ('Metal2', METAL2), ('Via1', VIA1)):
+    for name, spec in (('Metal1 pin', METAL1_PIN), ('Metal2', METAL2), ('Via1', VIA1)):
         index = layout.find_layer(*spec)
         regions[name] = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
         regions[name].merge()
+
+    # A cell without jumpers has no Metal2 and no Via1, but every cell has pins.
+    if regions['Metal1 pin'].is_empty():
+        raise RuleError(f'{path}: no Metal1 pin shapes (layer {METAL1_PIN[0]}/{METAL1_PIN[1]})')
     return layout.dbu, regions
 
 
@@ -238,6 +242,8 @@ def check_cell(gds, lef_path):
         if not rects:
             findings.append(f'pin {name} has no Metal1 shape')
             continue
+        if (region_of(rects, dbu) & regions['Metal1 pin']).is_empty():
+            findings.append(f'pin {name} of the LEF covers no Metal1 pin shape of the layout')
         places = distinct(via_places(region_of(rects, dbu), regions['Metal2'], jumper_list,
                                      lef.height, dbu))
         report.append(f'{lef.macro} pin {name}: {len(places)} Via1 places')

@@ -17,21 +17,20 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases' / 'block'
 BLOCKS = ROOT / 'build' / 'block'
 CHECK = ROOT / 'checks' / 'block_timing_arcs.py'
-CORNERS = ['typ_1p20V_25C', 'slow_1p08V_125C']
 
 sys.path.insert(0, str(ROOT / 'block'))
 import sta_report  # noqa: E402
 
-SPEC = importlib.util.spec_from_file_location('liberty_reader', ROOT / 'tests' / 'liberty_reader.py')
-reader = importlib.util.module_from_spec(SPEC)
-sys.modules['liberty_reader'] = reader
-SPEC.loader.exec_module(reader)
+sys.path.insert(0, str(ROOT / 'checks'))
+import liberty as reader  # noqa: E402
+from project import corner_names  # noqa: E402
+
+CORNERS = corner_names()
 
 pytestmark = pytest.mark.built
 
 # Largest share by which an arc's delay in the block may differ from the
-# Liberty table looked up here. OpenSTA's delays on the flow's SPEF came
-# within 0.3 % in the first run.
+# Liberty table looked up here
 ARC_TOLERANCE = 0.02
 
 
@@ -83,18 +82,49 @@ def test_routed_netlist_subtracts(tmp_path, name, top, exact):
 # Timing arcs
 # ----------------------------------------------------------------------
 
+def time_sub4(folder, libraries):
+    """block/sta.tcl on the routed bo_sub4 at every corner; the report paths."""
+    reports = []
+    for corner in CORNERS:
+        report = folder / f'sta_{corner}.rpt'
+        environment = dict(os.environ, STA_RESULTS=str(results('sub4')), STA_CORNER=corner,
+                           STA_LIBS=' '.join(str(path) for path in libraries(corner)),
+                           STA_OUTPUTS='d_exact* co_exact', STA_SPARES='maj')
+        with report.open('w') as out:
+            subprocess.run(['openroad', '-no_init', '-no_splash', '-exit',
+                            str(ROOT / 'block' / 'sta.tcl')],
+                           env=environment, stdout=out, stderr=subprocess.STDOUT, timeout=300,
+                           check=True)
+        reports.append(report)
+    return reports
+
+
 def test_block_timed_without_bo_liberty_fails_the_arc_check(tmp_path):
     kit = kit_folder() / 'lib'
-    report = tmp_path / 'sta_typ_1p20V_25C.rpt'
-    environment = dict(os.environ, STA_RESULTS=str(results('sub4')), STA_CORNER='typ_1p20V_25C',
-                       STA_LIBS=str(kit / 'sg13g2_stdcell_typ_1p20V_25C.lib'),
-                       STA_OUTPUTS='d_exact* co_exact', STA_SPARES='maj')
-    with report.open('w') as out:
-        subprocess.run(['openroad', '-no_init', '-no_splash', '-exit', str(ROOT / 'block' / 'sta.tcl')],
-                       env=environment, stdout=out, stderr=subprocess.STDOUT, timeout=300, check=True)
-    run = subprocess.run([sys.executable, str(CHECK), str(report)], capture_output=True, text=True)
+    reports = time_sub4(tmp_path, lambda corner: [kit / f'sg13g2_stdcell_{corner}.lib'])
+    run = subprocess.run([sys.executable, str(CHECK), *map(str, reports)], capture_output=True, text=True)
     assert run.returncode == 1, run.stdout
     assert 'block_timing_arcs: FAIL' in run.stdout
+
+
+def test_zero_delay_arcs_fail_in_the_arc_check(tmp_path):
+    """Case: bo_fa_1 with its leakage but zero-delay arcs (tests/cases/block/unannotated_fa.lib).
+
+    The reports read whole, power rows included, so the fault can only be
+    found by the arc check itself, not by the report reader.
+    """
+    kit = kit_folder() / 'lib'
+    reports = time_sub4(tmp_path, lambda corner: [kit / f'sg13g2_stdcell_{corner}.lib',
+                                                  CASES / 'unannotated_fa.lib'])
+    for report in reports:
+        read = sta_report.read_sta(report)
+        assert read.leakage['fa_exact1'] > 0.0
+    run = subprocess.run([sys.executable, str(CHECK), *map(str, reports)], capture_output=True, text=True)
+    assert run.returncode == 1, run.stdout
+    for corner in CORNERS:
+        assert f'sta_{corner}.rpt: fa_exact1 CI to fa_exact1/CO has delay 0.0 ns' in run.stdout
+    assert 'no leakage' not in run.stdout
+    assert 'no report for corner' not in run.stdout
 
 
 def interpolate(table, slew, load):

@@ -15,7 +15,7 @@ CASES = ROOT / 'tests' / 'cases' / 'routing'
 CHECK = ROOT / 'checks' / 'routing_rules.py'
 CUTS = ROOT / 'layout' / 'lef_cuts.py'
 
-LAYERS = {'metal1': (8, 0), 'metal2': (10, 0), 'via1': (19, 0)}
+LAYERS = {'metal1': (8, 0), 'metal1pin': (8, 2), 'metal2': (10, 0), 'via1': (19, 0)}
 
 
 def load(path):
@@ -46,10 +46,12 @@ def read_case(name):
                 case['obs'].setdefault(layer, []).extend(rects)
         elif words[0] == 'cell':
             case['cell'] = (words[1], float(words[2]), float(words[3]))
-        elif words[0] == 'pin':
+        elif words[0] in ('pin', 'lefpin'):
             rect = tuple(map(float, words[2:6]))
             case['pins'].setdefault(words[1], []).append(rect)
             case['shapes'].append(('metal1', rect))
+            if words[0] == 'pin':
+                case['shapes'].append(('metal1pin', rect))
         elif words[0] == 'obs':
             case['obs'].setdefault(words[1], []).append(tuple(map(float, words[2:6])))
         else:
@@ -131,6 +133,23 @@ def test_places_are_a_via_pitch_apart():
     places = [(0.0, 0.0), (0.2, 0.0), (0.41, 0.0), (0.41, 0.3), (0.41, 0.41)]
     assert rules.distinct(places) == [(0.0, 0.0), (0.41, 0.0), (0.41, 0.41)]
     assert rules.distinct(list(reversed(places))) == [(0.0, 0.0), (0.41, 0.0), (0.41, 0.41)]
+
+
+# ----------------------------------------------------------------------
+# Pin shapes of the layout
+# ----------------------------------------------------------------------
+
+def test_layout_without_pin_shapes_fails(tmp_path):
+    run = run_check(*write_case('no_pin_shapes.txt', tmp_path))
+    assert run.returncode == 1
+    assert 'no Metal1 pin shapes (layer 8/2)' in run.stdout
+
+
+def test_lef_pin_without_a_layout_pin_shape_fails(tmp_path):
+    run = run_check(*write_case('pin_without_shape.txt', tmp_path))
+    assert run.returncode == 1
+    assert 'pin B of the LEF covers no Metal1 pin shape of the layout' in run.stdout
+    assert 'pin A of the LEF' not in run.stdout
 
 
 # ----------------------------------------------------------------------
