@@ -23,7 +23,11 @@ endif
 # without this make's flags and command-line variables.
 SIGNOFF = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff
 
-CORNERS      = typ_1p20V_25C slow_1p08V_125C
+# Corners of the limits file, in its order; the first is the typical one
+CORNERS     := $(shell $(PYTHON_EXE) checks/project.py corners)
+ifeq ($(strip $(CORNERS)),)
+$(error no corners read from signoff/bo_stdcell.limits.toml)
+endif
 LIBS         = $(foreach corner,$(CORNERS),build/lib/bo_stdcell_$(corner).lib)
 CHARACTERISE = tclsh char/characterise.tcl
 
@@ -105,16 +109,18 @@ liberty:
 
 liberty-files:
 	$(CHARACTERISE) liberty
+	$(PYTHON_EXE) doc/make_char_tables.py build/lib --out build/doc/characterisation_tables.rst
 
 verilog:
 	@rm -rf build/verilog
-	tclsh models/make_verilog.tcl build/lib/bo_stdcell_typ_1p20V_25C.lib build/verilog
+	tclsh models/make_verilog.tcl build/lib/bo_stdcell_$(firstword $(CORNERS)).lib build/verilog
 
 views:
 	@mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/doc/characterisation_tables.rst doc/
 	cp build/block/report.rst doc/blocks.rst
 
 # ----------------------------------------------------------------
@@ -131,7 +137,7 @@ $(BLOCK_RUNS): block-%:
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
 	cd build/block/$* && $(ORFS) DESIGN_CONFIG=$(abspath block/$*/config.mk) \
 	    WORK_HOME=$(abspath build/block/$*) NUM_CORES=$(BLOCK_CORES) > flow.log 2>&1 \
-	    || { tail -40 build/block/$*/flow.log; echo "block $*: ORFS failed, see build/block/$*/flow.log" >&2; exit 1; }
+	    || { tail -40 flow.log; echo "block $*: ORFS failed, see build/block/$*/flow.log" >&2; exit 1; }
 	@for view in 6_final.odb 6_final.gds 6_final.spef 6_final.v; do \
 	    test -s $(call block_results,$*)/$$view || { echo "block $*: $$view was not written" >&2; exit 1; }; \
 	done
@@ -155,7 +161,7 @@ block-report:
 # Own checks on the built views: leakage in every state, and the tests
 # that compare built figures with hand calculations and second runs.
 checks: leakage
-	$(PYTHON_EXE) checks/block_timing_arcs.py build/block/sub4/sta_*.rpt
+	$(PYTHON_EXE) checks/block_timing_arcs.py $(foreach corner,$(CORNERS),build/block/sub4/sta_$(corner).rpt)
 	$(PYTHON_EXE) -m pytest -q -m built tests
 
 leakage:

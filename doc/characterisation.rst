@@ -62,8 +62,9 @@ The corners and simulation settings are listed below.
 
 Every output must lie within 2 % of the supply of its logic value at the end
 of each window, or the characteriser stops. The trtol of 0.15 matters at the
-smallest load. With ngspice's default the output slew at 1 fF came out up to a
-third long against a run at a 2 ps step.
+smallest load, where ngspice's default takes so few steps on a fast output edge
+that the slew comes out long. The comparison that showed it against a run at a
+2 ps step was made in step 2 and is not kept in the project.
 
 3 Timing groups
 ---------------
@@ -73,10 +74,9 @@ Each output has one timing group for each input and sense, whose ``when`` and
 at the middle point (0.3294 ns, 0.0648 pF) fills the columns from 0.0234 pF
 on. The 0.001 pF column is screened in every side state and is filled point
 by point from the slowest state, because at that load the output edge follows
-the slope of the inner node, which differs from state to state. In an all-state
-run of both cells the slowest state at 0.001 pF differed from the one at the
-middle point in 89 of 1200 entries, and the output slews of the two states
-there differed by up to 22 %.
+the slope of the inner node, which differs from state to state. The all-state
+run of step 2 that showed it is not kept in the project, so its counts are not
+given here.
 
 Two states whose delays lie within 1 % can swap order with the charge left on
 the inner nodes by earlier inputs, so they share a table only where their
@@ -131,71 +131,21 @@ the rising and the falling edge. leakage_power is the supply power of VDD at
 the operating point in each input state, and cell_leakage_power is their mean.
 The current that the inputs' drivers supply to the gates is not counted. The
 sign-off prints it under all sources, and with every input high it doubles
-bo_fa_1's figure at the typical corner (157.8 pW from VDD against 311.8 pW).
+bo_fa_1's figure at the typical corner (157.8 pW from VDD against 311.8 pW in
+the arcs check of ``signoff run signoff/bo_stdcell.toml`` on the redrawn cells
+of step 4).
 
 5 Figures
 ---------
 
-The figures below are read from lib/ as committed, which ``make liberty``
-wrote from the extracted netlists of this landing. The first table gives
-bo_fa_1's delays at the comparison point (0.0966 ns, 0.0234 pF), with the
-slowest of its groups for each arc.
+The tables below are generated from the Liberty files of lib/ by
+doc/make_char_tables.py, which ``make liberty-files`` runs on build/lib. The
+sign-off compares the generated file with the one committed, as it compares
+the Liberty files, so the tables cannot fall behind lib/. The figures are
+those of the Liberty files that ``make liberty`` wrote from the extracted
+netlists of the redrawn cells of step 4.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Arc
-     - typ rise (ps)
-     - typ fall (ps)
-     - slow rise (ps)
-     - slow fall (ps)
-   * - A to S
-     - 338.6
-     - 315.8
-     - 520.6
-     - 495.8
-   * - B to S
-     - 349.3
-     - 324.8
-     - 540.8
-     - 512.0
-   * - CI to S
-     - 334.6
-     - 313.6
-     - 514.7
-     - 491.3
-   * - A to CO
-     - 225.9
-     - 240.6
-     - 343.4
-     - 367.7
-   * - B to CO
-     - 228.9
-     - 247.4
-     - 351.8
-     - 381.3
-   * - CI to CO
-     - 216.9
-     - 236.4
-     - 328.0
-     - 361.2
-
-The input capacitances and mean leakage are listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Cell
-     - Capacitance, typ (fF)
-     - Mean leakage, typ and slow (pW)
-   * - bo_fa_1
-     - A 7.29, B 8.06, CI 5.16
-     - 225.4 and 1216.0
-   * - bo_maj3_1
-     - A 3.43, B 3.69, C 1.71
-     - 100.1 and 554.6
+.. include:: characterisation_tables.rst
 
 6 Checks
 --------
@@ -205,6 +155,21 @@ in every input state of every cell at each corner and fails where a Liberty
 state is missing or differs by more than 2 % or 1 pW. The sign-off compares
 only three states, so the fault swap_leakage_when, which exchanges two states'
 ``when`` in the characteriser, is caught by this check. The tests marked
-``built`` compare one shared event's energy with a separate integration, each
-input capacitance with a hand estimate from the extracted gate and wire
-capacitance, and each pin limit with its tables' last index.
+``built`` compare one shared event's energy with a separate integration and
+each pin limit with its tables' last index. They pass.
+
+The same tests compare each input capacitance at the typical corner with two
+hand estimates, and both estimates miss. W L Cox from the PSP card's toxo,
+with the overlaps and the extracted wire capacitance added, gives 1.9 to 2.1
+times the Liberty value on all six pins. The estimate scaled from the kit's
+sg13g2_inv_1, its Liberty capacitance per um of gate width times the widths
+on the pin plus the wire, is 21 % to 30 % high, and on bo_fa_1 B it is
+30.1 % high and so past its bound of 30 %. These misses are listed in
+signoff/pending as plan:miss:input_capacitance_estimate and are kept in
+tests/test_built_figures.py as strict expected failures, seven in all, so a
+test fails once its estimate agrees. The sign-off's
+arcs check measures the charge over the swing in runs of its own and agrees
+with the Liberty value on every pin at both corners, so the simplifications
+of the estimates are the likely cause, which has not been shown. The figures
+come from ``python3 -m pytest -q -s -m built tests/test_built_figures.py``
+on the build of the redrawn cells of step 4.

@@ -26,7 +26,8 @@ segment of its stage.
 
 The widths of bo_fa_1 are listed below. The delay column is the worst 50 %
 delay among the arcs that time the segment, at the listed width, at the
-typical corner.
+typical corner. The figures of Sections 2 to 5 come from the sizing run of
+Section 8.
 
 ==========  ==============================  =========  ==========
 Segment     Devices                         Width/um   Delay/ps
@@ -66,19 +67,38 @@ Load on every output          0.0234 pF
 Input transition              0.0966 ns from 20 % to 80 %, linear ramp
 Delay                         50 % of the input to 50 % of the output
 Time step                     10 ps maximum, 1.2 ns simulated
-NMOS width limits (um)        0.44 to 0.64, grid 0.02
+NMOS width limits (um)        0.44 to 0.60, grid 0.02
 PMOS width limits (um)        0.44 to 0.86, grid 0.02
-Candidate NMOS widths (um)    0.44, 0.46, 0.50, 0.54, 0.64
+Candidate NMOS widths (um)    0.44, 0.46, 0.50, 0.54, 0.60
 Candidate PMOS widths (um)    0.44, 0.58, 0.66, 0.72, 0.86
 ============================  ================================================
 
-The limits come from the layout's tracks (doc/layout.rst). The NMOS Activ top
-is fixed at 1.40 um, and the contact row R1 under the NMOS row must stay
-0.14 um from Activ, which caps the NMOS at 0.64 um. The PMOS Activ bottom is
-at 2.20 um, and the contact row R5 and the poly jumper JU above the PMOS row
-need the PMOS Activ top at or below 3.06 um, which caps the PMOS at 0.86 um.
-A Via1 on a contact stripe needs the stripe 0.29 um tall, which sets the
-lower limit of 0.44 um for both.
+The limits follow the row plan of the layout procedures (Cell layouts,
+Section 2). NMOS Activ starts at 0.84 um and NW.d keeps its top at or below
+1.44 um, so the procedures refuse an NMOS wider than 0.60 um. A gate contact
+in the channel must keep 0.14 um from the Activ of its column (0.07 um for
+Gat.d and 0.07 um of poly pad), and the lower channel track, which carries CI
+in bo_fa_1 and B and C in bo_maj3_1, starts at 1.59 um, so it clears a
+0.60 um NMOS. PMOS Activ ends at 3.06 um, and pSD.i alone would let the
+procedures place a PMOS of up to 1.00 um. The upper channel track limits it
+further. cn's gate contact on the CO inverter of bo_fa_1 lies at 1.90 to
+2.06 um, so the carry segment's PMOS Activ must start at 2.20 um or higher,
+which caps the PMOS at 0.86 um. A Via1 landing on a contact stripe needs
+0.29 um of Metal1, and a stripe is 0.14 um shorter than its device, which
+sets the lower limit of 0.44 um for both. The procedures do not check this
+lower limit.
+
+The upper-track contacts of the other segments sit higher and hold their PMOS
+narrower with the present wiring. The cn and sn contacts of bo_fa_1's sum
+stage lie at 2.15 to 2.31 um and fit a PMOS of up to 0.60 um, and cn's contact
+in bo_maj3_1 lies at 1.95 to 2.11 um and fits up to 0.80 um. Trial runs of
+``make layout`` with the widths of the cell files edited, which are not kept in
+the project, stop at the gate contact check with the PMOS of bo_fa_1's carry segment at 0.88 um, of
+its sum segment at 0.62 um and of bo_maj3_1 at 0.82 um, and complete at
+0.60 um and 0.80 um. A bo_fa_1 with every NMOS at 0.60 um completes too. The
+sign-off's drc was not run on these layouts. The sweep keeps 0.86 um as the
+PMOS limit of every segment, so a pick above the narrower bounds needs the
+contacts moved down first.
 
 Each segment is swept on its own while every other segment keeps its width
 from the CDL. A segment is timed by the union of the arcs of its stacks and of
@@ -89,10 +109,10 @@ output. The worst arc of each candidate is listed below for bo_fa_1, in ps.
 Width/um   carry_n    sum_n      Width/um   carry_p    sum_p
 =========  =========  =========  =========  =========  =========
 0.44       256.5      354.1      0.44       310.1      379.6
-0.46       253.7      352.5      0.58       277.2      352.4
+0.46       253.7      352.4      0.58       277.2      352.4
 0.50       248.9      349.6      0.66       265.2      344.5
 0.54       245.1      347.3      0.72       258.0      340.9
-0.64       238.9      343.0      0.86       245.1      337.3
+0.60       240.9      344.5      0.86       245.1      337.3
 =========  =========  =========  =========  =========  =========
 
 The same sweep of bo_maj3_1 is listed below, in ps.
@@ -104,7 +124,7 @@ Width/um   carry_n    Width/um   carry_p
 0.46       232.8      0.58       243.0
 0.50       229.1      0.66       236.6
 0.54       226.4      0.72       232.8
-0.64       222.8      0.86       226.2
+0.60       223.8      0.86       226.2
 =========  =========  =========  =========
 
 A candidate is usable when bo_fa_1 with that candidate leaks less than the
@@ -114,8 +134,9 @@ fastest candidate. Otherwise the smallest width within 5 % of the fastest is
 taken. Keeping the current width stops the widths from walking down the band
 from run to run, because each narrower segment slows the others and moves
 their band. The CDL widths were reached by repeating the sweep from the upper
-limits and writing its picks back, and the last run keeps every CDL width in
-both cells. Narrower candidates also lie within the band in three of the six
+limits of the earlier rows (NMOS 0.64 um) and writing its picks back. The run
+of Section 8, with the NMOS limit at 0.60 um, keeps every CDL width in both
+cells. Narrower candidates also lie within the band in three of the six
 segments (carry_n of bo_fa_1 down to 0.50 um, sum_n down to 0.44 um, and
 carry_p of bo_maj3_1 down to 0.66 um), so the widths depend on the path
 taken to them.
@@ -241,7 +262,9 @@ sum stage.
 
 Sections 2 to 5 come from one run of the command below on the committed CDL
 files, both cells with the sweep, run from the top of the repository with
-PDK_ROOT set and ngspice on the path. It took 87 s on one core.
+PDK_ROOT set and ngspice on the path, after the NMOS limit was lowered to
+0.60 um. It took 166 s on one core of a machine shared with other jobs, the
+carry figures of Section 7 included, which it printed unchanged.
 
 .. code-block:: sh
 

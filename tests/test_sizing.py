@@ -16,7 +16,7 @@ SPEC.loader.exec_module(size)
 MAJ = (ROOT / 'tests' / 'cases' / 'sizing' / 'maj3_widths.cdl').read_text()
 
 
-def write_cell(tmp_path, n='640.00', p='0.860', text=None):
+def write_cell(tmp_path, n='600.00', p='0.860', text=None):
     path = tmp_path / 'bo_maj3_1.cdl'
     path.write_text(text if text is not None else MAJ.format(n=n, p=p))
     return path
@@ -33,8 +33,8 @@ def checked(tmp_path, **widths):
 # ----------------------------------------------------------------------
 
 def test_widths_at_the_limits_pass(tmp_path):
-    cell = checked(tmp_path, n='640.00', p='0.860')
-    assert size.stack_widths(cell, size.MAJ_STACKS)['carry_n'] == 0.64
+    cell = checked(tmp_path, n='600.00', p='0.860')
+    assert size.stack_widths(cell, size.MAJ_STACKS)['carry_n'] == 0.60
 
 
 def test_lowest_widths_pass(tmp_path):
@@ -42,7 +42,7 @@ def test_lowest_widths_pass(tmp_path):
 
 
 @pytest.mark.parametrize('widths', [
-    {'n': '660.00'},
+    {'n': '620.00'},
     {'n': '420.00'},
     {'p': '0.880'},
     {'p': '0.420'},
