@@ -5,22 +5,30 @@
 
 import argparse
 import datetime
-import os
+import re
 import subprocess
 import sys
 import textwrap
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / 'block'))
+sys.path.insert(0, str(ROOT / 'checks'))
+from project import ProjectError, cell_names, corner_names  # noqa: E402
 from sta_report import (ReportError, read_flow_leakage, read_metric,  # noqa: E402
-                        read_netlist, read_sta)
+                        read_netlist, read_sta, read_text)
 
-CORNERS = ['typ_1p20V_25C', 'slow_1p08V_125C']
+# Run folder, design and column label
 BLOCKS = [
-    ('sub4', 'bo_sub4, exact chain', 'the four bo_fa_1, four sg13g2_inv_1 and the tie cell'),
-    ('kitref', 'kitref', 'sg13g2_stdcell alone'),
-    ('mapped', 'mapped', 'with yosys/bo_adders_map.v'),
+    ('sub4',   'bo_sub4', 'bo_sub4, exact chain'),
+    ('kitref', 'kitref',  'kitref'),
+    ('mapped', 'mapped',  'mapped'),
 ]
+KIT_ONLY = 'kitref'
+WHOLE_LIBRARY = 'sub4'
+MAPPED = 'mapped'
+ADDER_MAP = 'bo_adders_map.v'
+MAPPED_CELL = 'bo_fa_1'
 
 # The flow prints its power to three significant digits
 FLOW_ROUNDING = 0.01
@@ -30,7 +38,80 @@ class Block:
     pass
 
 
-def read_block(root, name):
+def configuration():
+    """Corners and library cells of the sign-off configuration."""
+    try:
+        return corner_names(), cell_names()
+    except ProjectError as error:
+        raise ReportError(str(error)) from None
+
+
+# ----------------------------------------------------------------------
+# Routed netlist
+# ----------------------------------------------------------------------
+
+def library_counts(path, instances, cells):
+    """Instances of each library cell; a bo_ master outside the library fails."""
+    counts = {cell: 0 for cell in cells}
+    for name, master in instances.items():
+        if not master.startswith('bo_'):
+            continue
+        if master not in counts:
+            raise ReportError(f'{path}: {name} is a {master}, which is not a cell of the library')
+        counts[master] += 1
+    return counts
+
+
+# ----------------------------------------------------------------------
+# Flow logs
+# ----------------------------------------------------------------------
+
+OPENROAD = re.compile(r'^OpenROAD (\S+)')
+THREADS = re.compile(r'^\[INFO ORD-0030\] Using (\d+) thread')
+LIBERTY = re.compile(r'^read_liberty (\S+)\s*$')
+YOSYS = re.compile(r'^Yosys (\S+)')
+ABC_LIBERTY = re.compile(r'-liberty (\S+)')
+MAP_READ = re.compile(r'Executing Verilog-2005 frontend: (\S+)\s*$')
+
+
+def first_match(lines, pattern, path, what):
+    for line in lines:
+        match = pattern.match(line)
+        if match:
+            return match.group(1)
+    raise ReportError(f'{path}: no {what}')
+
+
+def read_flow_logs(block, logs, first_corner):
+    """Tool versions, threads and views of one block's run."""
+    report_log = logs / '6_report.log'
+    lines = read_text(report_log).splitlines()
+    block.openroad = first_match(lines, OPENROAD, report_log, 'OpenROAD version line')
+    block.threads = int(first_match(lines, THREADS, report_log, 'thread count'))
+    block.report_libs = [match.group(1) for match in map(LIBERTY.match, lines) if match]
+    if not block.report_libs:
+        raise ReportError(f'{report_log}: the final report reads no Liberty')
+    for lib in block.report_libs:
+        if first_corner not in Path(lib).name:
+            raise ReportError(f'{report_log}: the final report reads {lib}, '
+                              f'which is not at {first_corner}')
+
+    yosys_log = logs / '1_2_yosys.log'
+    lines = read_text(yosys_log).splitlines()
+    block.yosys = first_match(lines, YOSYS, yosys_log, 'Yosys version line')
+    block.synthesis_libs = [lib for line in lines if line.startswith('abc ')
+                            for lib in ABC_LIBERTY.findall(line)]
+    block.adder_map = any(Path(match.group(1)).name == ADDER_MAP
+                          for match in map(MAP_READ.search, lines) if match)
+    block.finished = datetime.datetime.fromtimestamp((logs / '6_report.json').stat().st_mtime,
+                                                     datetime.timezone.utc)
+
+
+# ----------------------------------------------------------------------
+# One block
+# ----------------------------------------------------------------------
+
+def read_block(root, name, corners, cells):
     """Figures of one block's run in ROOT/NAME."""
     folder = Path(root) / name
     results = folder / 'results' / 'ihp-sg13g2' / name / 'base'
@@ -39,40 +120,79 @@ def read_block(root, name):
 
     block = Block()
     block.name = name
-    netlist = read_netlist(results / '6_final.v')
-    sta = {corner: read_sta(folder / f'sta_{corner}.rpt') for corner in CORNERS}
+    netlist_path = results / '6_final.v'
+    netlist = read_netlist(netlist_path)
+    block.library = library_counts(netlist_path, netlist, cells)
+    sta = {corner: read_sta(folder / f'sta_{corner}.rpt') for corner in corners}
 
-    # The chain must be the same at both corners and in the netlist
-    chain = sta[CORNERS[0]].chain
-    for corner in CORNERS[1:]:
+    # The chain must be the same at every corner and in the netlist
+    chain = sta[corners[0]].chain
+    for corner in corners[1:]:
         if sta[corner].chain != chain:
             raise ReportError(f'{folder}: the chain differs between corners')
     for instance, master in chain.items():
         if netlist.get(instance) != master:
-            raise ReportError(f'{results / "6_final.v"}: no {master} {instance} of the chain')
+            raise ReportError(f'{netlist_path}: no {master} {instance} of the chain')
 
     block.instances = len(chain)
     block.cells = {}
     for master in chain.values():
         block.cells[master] = block.cells.get(master, 0) + 1
-    block.cell_area = sta[CORNERS[0]].cell_area
+    block.spares = {instance: master for instance, master in netlist.items() if instance not in chain}
+    block.cell_area = sta[corners[0]].cell_area
     block.core_area = read_metric(logs / '6_report.json', 'finish__design__core__area')
-    block.delay = {corner: sta[corner].worst().arrival * 1000.0 for corner in CORNERS}
-    block.worst = {corner: sta[corner].worst() for corner in CORNERS}
+    block.delay = {corner: sta[corner].worst().arrival * 1000.0 for corner in corners}
+    block.worst = {corner: sta[corner].worst() for corner in corners}
     block.leakage = {corner: sum(sta[corner].leakage[instance] for instance in chain) * 1e12
-                     for corner in CORNERS}
+                     for corner in corners}
     block.flow_leakage = read_flow_leakage(reports / '6_finish.rpt') * 1e12
+    read_flow_logs(block, logs, corners[0])
 
     # Second reading of the typical leakage
-    whole = len(chain) == len(netlist)
-    typical = block.leakage[CORNERS[0]]
-    if whole and abs(block.flow_leakage - typical) > FLOW_ROUNDING * typical:
+    typical = block.leakage[corners[0]]
+    if not block.spares and abs(block.flow_leakage - typical) > FLOW_ROUNDING * typical:
         raise ReportError(f'{folder}: chain leakage {typical:.1f} pW and the flow\'s '
                           f'{block.flow_leakage:.1f} pW differ')
-    if not whole and block.flow_leakage < typical * (1.0 - FLOW_ROUNDING):
+    if block.spares and block.flow_leakage < typical * (1.0 - FLOW_ROUNDING):
         raise ReportError(f'{folder}: the flow\'s leakage {block.flow_leakage:.1f} pW is '
                           f'below the chain\'s {typical:.1f} pW')
     return block
+
+
+def check_blocks(blocks, cells):
+    """Library cells and adder map where each block is meant to have them."""
+    for block in blocks:
+        where = f'block {block.name}'
+        if block.name == KIT_ONLY:
+            held = [f'{count} {cell}' for cell, count in block.library.items() if count]
+            if held:
+                raise ReportError(f'{where}: the kit-only reference holds {", ".join(held)}')
+            own = [lib for lib in block.synthesis_libs + block.report_libs
+                   if Path(lib).name.startswith('bo_')]
+            if not block.synthesis_libs:
+                raise ReportError(f'{where}: synthesis read no Liberty')
+            if own:
+                raise ReportError(f'{where}: the kit-only reference reads {", ".join(own)}')
+            if block.adder_map:
+                raise ReportError(f'{where}: the kit-only reference reads {ADDER_MAP}')
+        if block.name == WHOLE_LIBRARY:
+            missing = [cell for cell, count in block.library.items() if not count]
+            if missing:
+                raise ReportError(f'{where}: no instance of {", ".join(missing)}')
+        if block.name == MAPPED:
+            if not block.library.get(MAPPED_CELL):
+                raise ReportError(f'{where}: the adder map placed no {MAPPED_CELL}')
+            if not any(Path(lib).name.startswith('bo_') for lib in block.synthesis_libs):
+                raise ReportError(f'{where}: synthesis read no Liberty of the library')
+            if not block.adder_map:
+                raise ReportError(f'{where}: synthesis did not read {ADDER_MAP}')
+
+
+def read_blocks(root):
+    corners, cells = configuration()
+    blocks = [read_block(root, name, corners, cells) for name, _, _ in BLOCKS]
+    check_blocks(blocks, cells)
+    return blocks, corners, cells
 
 
 # ----------------------------------------------------------------------
@@ -83,40 +203,45 @@ def wrap(text):
     return textwrap.wrap(text, 78, break_on_hyphens=False)
 
 
-def tool_version(command):
-    try:
-        run = subprocess.run(command, capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ReportError(f'{command[0]}: {error}') from None
-    words = (run.stdout + run.stderr).split()
-    if run.returncode != 0 or not words:
-        raise ReportError(f'{command[0]}: no version')
-    return ' '.join(words[:2]) if words[0] == 'Yosys' else words[0]
+def listed(words):
+    return words[0] if len(words) == 1 else ', '.join(words[:-1]) + ' and ' + words[-1]
 
 
-def run_name(root):
+def composition(cells):
+    return listed([f'{count} {master}' for master, count in sorted(cells.items())])
+
+
+def single(values, what):
+    values = sorted(set(values))
+    return values[0] if len(values) == 1 else listed(values) + f' ({what} differ between blocks)'
+
+
+def run_name(root, blocks):
     commit = subprocess.run(['git', 'describe', '--always', '--dirty'], cwd=Path(root).resolve(),
                             capture_output=True, text=True)
     revision = commit.stdout.strip() if commit.returncode == 0 else 'outside git'
-    date = datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d')
-    return (f'``make block`` at commit {revision} on {date}, {os.cpu_count()} cores, '
-            f'OpenROAD {tool_version(["openroad", "-version"])}, '
-            f'{tool_version(["yosys", "-V"])}')
+    date = max(block.finished for block in blocks).strftime('%Y-%m-%d')
+    threads = single([str(block.threads) for block in blocks], 'thread counts')
+    return (f'``make block`` at commit {revision}, finished on {date}, '
+            f'{threads} OpenROAD threads per block, '
+            f'OpenROAD {single([block.openroad for block in blocks], "versions")}, '
+            f'Yosys {single([block.yosys for block in blocks], "versions")}')
 
 
-def table(blocks):
-    header = ['Figure'] + [label for _, label, _ in BLOCKS]
-    rows = [
-        ['Instances'] + [str(block.instances) for block in blocks],
-        ['bo_fa_1 instances'] + [str(block.cells.get('bo_fa_1', 0)) for block in blocks],
+def table(blocks, corners, cells):
+    header = ['Figure'] + [label for _, _, label in BLOCKS]
+    rows = [['Instances'] + [str(block.instances) for block in blocks]]
+    for cell in cells:
+        rows.append([f'{cell} in the netlist'] + [str(block.library[cell]) for block in blocks])
+    rows += [
         ['Cell area (um2)'] + [f'{block.cell_area:.2f}' for block in blocks],
         ['Core area (um2)'] + [f'{block.core_area:.2f}' for block in blocks],
     ]
-    for corner in CORNERS:
+    for corner in corners:
         rows.append([f'Worst delay, {corner} (ps)'] + [f'{block.delay[corner]:.1f}' for block in blocks])
-    for corner in CORNERS:
+    for corner in corners:
         rows.append([f'Leakage, {corner} (pW)'] + [f'{block.leakage[corner]:.1f}' for block in blocks])
-    rows.append(['Block leakage in the flow\'s report, typ (pW)']
+    rows.append([f'Block leakage in the flow\'s report, {corners[0]} (pW)']
                 + [f'{block.flow_leakage:.0f}' for block in blocks])
 
     lines = ['.. list-table::', '   :header-rows: 1', '']
@@ -126,7 +251,20 @@ def table(blocks):
     return lines
 
 
-def write_report(blocks, run):
+def spare_text(blocks):
+    sentences = []
+    for block, (_, design, _) in zip(blocks, BLOCKS):
+        if not block.spares:
+            continue
+        spares = listed([f'{instance} ({master})' for instance, master in sorted(block.spares.items())])
+        noun = 'spare' if len(block.spares) == 1 else 'spares'
+        sentences.append(f'{design} is counted without the {noun} {spares}, '
+                         f'so its column is the chain alone: '
+                         f'{composition(block.cells)}.')
+    return ' '.join(sentences)
+
+
+def write_report(blocks, corners, cells, run):
     lines = [
         '.. ======================================================================',
         '.. blocks.rst  Routed subtractor blocks against the kit',
@@ -140,24 +278,29 @@ def write_report(blocks, run):
         '---------',
         '',
         *wrap(
-            'The three blocks compute the same 4-bit a - b, each placed and routed by '
-            'ORFS on ihp-sg13g2 with block/constraint.sdc. bo_sub4 is counted without its '
-            f'spare bo_maj3_1, so its column is the exact chain alone: {BLOCKS[0][2]}. '
-            f'kitref is synthesised onto {BLOCKS[1][2]} and mapped {BLOCKS[2][2]}. '
+            'The three blocks compute the same 4-bit a - b, which tests/test_blocks_built.py '
+            'simulates over all 256 vectors of each routed netlist. Each is placed and routed '
+            'by ORFS on ihp-sg13g2 with block/constraint.sdc. '
+            f'{spare_text(blocks)} '
+            "kitref reads the platform's views alone and is synthesised with the kit's "
+            'Liberty only. mapped reads the library\'s views as well and is synthesised '
+            f'with yosys/{ADDER_MAP}. '
+            f"The rows of {listed(cells)} count every instance in each block's routed "
+            'netlist, spares included. The other rows count the timed chain. '
             "Delays are OpenSTA's worst input-to-output arrival on the flow's SPEF, and "
-            "leakage is OpenSTA's report_power summed over the counted instances, both "
+            "leakage is OpenSTA's report_power summed over the chain, both "
             "from block/sta.tcl with one corner's Liberty per run. The last row is the "
-            "whole block's leakage in the flow's own final report, typical corner only. "
-            'The figures are listed below.'),
+            "whole block's leakage in the flow's own final report, which reads the "
+            f'Liberty of {corners[0]} only. The figures are listed below.'),
         '',
     ]
-    lines += table(blocks)
+    lines += table(blocks, corners, cells)
     lines += [
         '',
         '2 Worst paths',
         '-------------',
         '',
-        'The worst path of each block at the typical corner is listed below.',
+        f'The worst path of each block at {corners[0]} is listed below.',
         '',
         '.. list-table::',
         '   :header-rows: 1',
@@ -167,11 +310,11 @@ def write_report(blocks, run):
         '     - Endpoint',
         '     - Cells on the path',
     ]
-    for block, (_, label, _) in zip(blocks, BLOCKS):
-        worst = block.worst[CORNERS[0]]
-        cells = [row.cell for row in worst.rows if row.cap is not None and row.cell not in ('in', 'out')]
+    for block, (_, _, label) in zip(blocks, BLOCKS):
+        worst = block.worst[corners[0]]
+        path_cells = [row.cell for row in worst.rows if row.cap is not None and row.cell not in ('in', 'out')]
         lines += [f'   * - {label}', f'     - {worst.startpoint}', f'     - {worst.endpoint}',
-                  f'     - {", ".join(cells)}']
+                  f'     - {", ".join(path_cells)}']
     lines += [
         '',
         '3 Run',
@@ -189,8 +332,8 @@ def main(arguments=None):
     parser.add_argument('--out', required=True, help='reStructuredText file to write')
     options = parser.parse_args(arguments)
     try:
-        blocks = [read_block(options.root, name) for name, _, _ in BLOCKS]
-        text = write_report(blocks, run_name(options.root))
+        blocks, corners, cells = read_blocks(options.root)
+        text = write_report(blocks, corners, cells, run_name(options.root, blocks))
     except ReportError as error:
         print(f'block report: FAIL: {error}', file=sys.stderr)
         return 1

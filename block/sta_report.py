@@ -187,26 +187,70 @@ def worst_path(paths, where='report'):
 # ORFS results and reports
 # ----------------------------------------------------------------------
 
-INSTANCE = re.compile(r'^\s*(\w+)\s+(\\\S+|\w+)\s*\(')
+MODULE = re.compile(r'module\s+(\w+)\s*\((.*)$')
+PORT = re.compile(r'\s*(\\\S+\s|\w+)\s*(,|\);)\s*$')
+DECLARATION = re.compile(r'\s*(input|output|inout|wire)\b[^;]*;\s*$')
+ASSIGN = re.compile(r'\s*assign\s+[^;]+;\s*$')
+INSTANCE = re.compile(r'\s*(\w+)\s+(\\\S+\s|\w+)\s*\((.*)$')
+CONNECTION = re.compile(r'\s*\.\w+\([^()]*\)\s*(,|\);)\s*$')
 
 
 def read_netlist(path):
-    """Instances of a written netlist as {name: master}."""
+    """Instances of a routed netlist as {name: master}; any other line fails."""
     text = read_text(path)
     instances = {}
     module = None
-    for line in text.splitlines():
-        if line.startswith('module '):
-            module = line.split()[1]
+    state = 'outside'
+    for number, line in enumerate(text.splitlines(), 1):
+        where = f'{path}:{number}'
+        if not line.strip():
+            continue
+        if state == 'outside':
+            match = MODULE.match(line)
+            if not match:
+                break
+            module = match.group(1)
+            rest = match.group(2).strip()
+            state = 'body' if rest.endswith(');') else 'ports'
+            if rest and rest != ');' and not PORT.match(rest):
+                break
+            continue
+        if state == 'ports':
+            if not PORT.match(line):
+                break
+            if line.rstrip().endswith(');'):
+                state = 'body'
+            continue
+        if state == 'pins':
+            if not CONNECTION.match(line):
+                break
+            if line.rstrip().endswith(');'):
+                state = 'body'
+            continue
+        if state == 'done':
+            break
+        if line.strip() == 'endmodule':
+            state = 'done'
+            continue
+        if DECLARATION.match(line) or ASSIGN.match(line):
             continue
         match = INSTANCE.match(line)
-        if match and module is not None and match.group(1) not in ('module', 'input', 'output', 'wire'):
-            instances[match.group(2)] = match.group(1)
-    if module is None:
-        raise ReportError(f'{path}: no module')
-    if not instances:
-        raise ReportError(f'{path}: no instance in module {module}')
-    return instances
+        if not match:
+            break
+        master, name, rest = match.group(1), match.group(2).strip(), match.group(3).strip()
+        if rest and rest != ');' and not CONNECTION.match(rest):
+            break
+        if name in instances:
+            raise ReportError(f'{where}: instance {name} is written twice')
+        instances[name] = master
+        state = 'body' if rest.endswith(');') else 'pins'
+    else:
+        if state != 'done':
+            raise ReportError(f'{path}: no endmodule, the netlist is cut short')
+        if not instances:
+            raise ReportError(f'{path}: no instance in module {module}')
+        return instances
+    raise ReportError(f'{where}: unread line {line!r}')
 
 
 def read_metric(path, key):

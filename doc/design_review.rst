@@ -1,3 +1,7 @@
+.. ======================================================================
+.. design_review.rst  Review findings, their fixes and their cover
+.. ======================================================================
+
 =============
 Design review
 =============
@@ -14,16 +18,19 @@ with the fault cut_carry_fa. Step 2 adds the characteriser, Liberty at both
 corners, Verilog with specify blocks and the leakage check. Step 3 adds the
 routed block bo_sub4, the kit-only and adder-mapped references and the Yosys
 adder map. Step 4 redraws bo_fa_1 and bo_maj3_1 for the router and answers
-the second round of the review (Section 6). Where a finding is
-covered by a later step, that step is named and the part is listed in
-signoff/pending with a key that begins with ``plan:``. Figures from runs are
-given as the name of the run that prints them.
+the second round of the review (Section 6). Step 5 brings the published
+tables, the error figures, bo_fa_ama1_1 and bo_ha_1 with swap_b_ci_ama1 and
+the approximate chain, and step 6 the standby and kit comparisons, the
+datasheets, the README and release 1. Where a finding is covered by a later
+step, that step is named and the part is listed in signoff/pending with a
+key that begins with ``plan:``. Every figure from a run names the run that
+printed it, and a figure whose run is not kept in the project is not given.
 
 
 1 Findings of the first review
 ------------------------------
 
-The twelve findings and the state of their cover after step 1 are listed
+The twelve findings and the state of their cover after step 4 are listed
 below. Section numbers refer to the borrow-chain architecture.
 
 .. list-table::
@@ -59,29 +66,34 @@ below. Section numbers refer to the borrow-chain architecture.
      - The budget is kept in core-minutes, at most 100 in all, and CI prints
        the CPU time of each step (Section 10).
      - Started in step 1. .ci/run runs ``make test`` and prints the CPU time
-       of each step. The CPU time printed by .ci/run is compared with the
-       budget table at each release. A run of .ci/run in step 2, from a fresh
-       clone with an empty HOME on an 8-core machine, printed 6.2 s for the
-       install step, 15.5 s for the unit tests, 0.3 s for the template, 1.5 s
-       for the layout, 3.4 s for the extraction, 271.7 s for the
+       of each step, which is compared with the budget table at each
+       release. The CI run of commit af5f6be printed 6.7 s for the install
+       step, 28.4 s for the unit tests, 0.3 s for the template, 12.7 s for
+       the layout, 3.8 s for the extraction, 211.5 s for the
        characterisation of both cells at both corners (its budget is
-       6 core-minutes), 0.1 s for the Verilog models, 11.6 s for the own
-       checks and 132.1 s for the whole signoff run with its two faults,
-       about 7.4 core-minutes in all.
+       6 core-minutes), 0.1 s for the Verilog models, 229.4 s for the three
+       blocks, 9.5 s for the own checks and 152.3 s for the whole signoff run
+       with its two faults, about 10.9 core-minutes in all.
    * - DR-3
      - The ORFS platform ihp-sg13g2 ignores ADDITIONAL_LIBS, so synthesis of
        bo_sub4 stops on bo_fa_1 as an unknown module and timing has no arcs
        for the library's cells.
      - Costs a day
-     - The block sets ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
-       ADDITIONAL_FAST_LIBS (Section 7).
+     - block/views.mk sets ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS
+       (Section 7). ADDITIONAL_FAST_LIBS waits for the fast corner
+       (``plan:later:fast_corner``) and is not set.
      - ``make block`` in every CI run places and routes bo_sub4 and the
-       mapped block with the library's Liberty at both corners (ADDITIONAL_FAST_LIBS
-       waits for the fast corner, which is later work). checks/block_timing_arcs.py
-       (``make checks``) fails unless the worst path of bo_sub4 at each corner
-       passes bo_fa_1 arcs with a delay, and tests/test_blocks_built.py holds
-       its case with the library's Liberty left out, which must fail, and a
-       lookup of each arc's delay in the Liberty within 2 %.
+       mapped block with the library's Liberty at both corners.
+       checks/block_timing_arcs.py (``make checks``) takes one report for
+       each corner of the limits file, fails on a missing, repeated or
+       unknown corner, and fails unless the worst path of bo_sub4 at each
+       corner passes bo_fa_1 arcs with a delay (tests/test_block_timing_arcs.py).
+       tests/test_blocks_built.py times the routed block with the library's
+       Liberty left out, which must fail, and with
+       tests/cases/block/unannotated_fa.lib, whose bo_fa_1 keeps its leakage
+       but has arcs of zero delay, so the reports read whole and the arc
+       check itself must fail. It also looks up each arc's delay in the
+       Liberty within 2 %.
    * - DR-4
      - Row cells landed before the block that uses them, so signoff's routed
        check failed over several landings, and cut_carry_fa landed two steps
@@ -102,10 +114,10 @@ below. Section numbers refer to the borrow-chain architecture.
        ``build = "make layout CELLS=bo_fa_1"`` and ``fails = "lvs"``
        (Section 8).
      - signoff's faults check on every CI run, from step 1. In the CI run
-       above, cut_carry_fa turned bo_fa_1's lvs item from pass to fail (20
-       nets in the layout against 19 in the schematic). swap_b_ci_ama1
-       follows the same rule when it lands with bo_fa_ama1_1 in step 4, not
-       built yet.
+       of commit af5f6be, cut_carry_fa turned bo_fa_1's lvs item from pass
+       to fail (20 nets in the layout against 19 in the schematic).
+       swap_b_ci_ama1 follows the same rule when it lands with bo_fa_ama1_1
+       in step 5, not built yet.
    * - DR-6
      - The planned grid did not span the kit's tables, so the middle grid
        point was a different operating point in each library, and the whole
@@ -117,10 +129,10 @@ below. Section numbers refer to the borrow-chain architecture.
        exact chain alone (Sections 6.1 and 7).
      - The comparison report's test against a hand calculation at the
        shared point. The grid and limits come with the characteriser in
-       step 2 and the report in step 5. Since step 2 both Liberty files hold
-       the grid and the pin limits, and the built test of
-       tests/test_built_figures.py holds each pin limit to its tables' last
-       index. The report is not built yet.
+       step 2 and the report in step 6 (``plan:study:kit_comparison``).
+       Since step 2 both Liberty files hold the grid and the pin limits, and
+       the built test of tests/test_built_figures.py holds each pin limit
+       to its tables' last index. The report is not built yet.
    * - DR-7
      - The compressor paper's Table 1 has X4 to X1 in and Carry and Sum out,
        and its rows 9 to 16 repeat rows 1 to 8, so X4 reaches no device. The
@@ -129,9 +141,9 @@ below. Section numbers refer to the borrow-chain architecture.
      - bo_cmp42a_1 has X1 to X4 in and S and CO out. Release 2's own review
        settles whether X4 stays, and error figures are taken against the
        exact compressor with X4 = CI (Section 3).
-     - The table reader's unit test on the compressor table (step 4) and
-       release 2's review. Neither is built yet. Case SR-1 in Section 2
-       corrects the error distance for this cell.
+     - The table reader's unit test on the compressor table (step 5,
+       ``plan:model:tables``) and release 2's review. Neither is built yet.
+       Case SR-1 in Section 2 corrects the error distance for this cell.
    * - DR-8
      - In the comparative analysis, Table 4, the error-count rows hold nine
        values under ten columns, so which design lacks a count depends on an
@@ -141,7 +153,8 @@ below. Section numbers refer to the borrow-chain architecture.
        fails on any row that does not fit it, and every design with a
        published table is recounted (Section 9.2).
      - The reader's tests: the stated reading passes, a shifted row fails and
-       a missing table fails. Step 4, not built yet.
+       a missing table fails. Step 5 (``plan:model:table4_reading``), not
+       built yet.
    * - DR-9
      - With a signed R, the relative error is negative for the 120 vectors
        with a < b, so a study and a model written apart can disagree on
@@ -171,11 +184,10 @@ below. Section numbers refer to the borrow-chain architecture.
      - Started in step 1 by the sizing run of doc/sizing.rst
        (``python3 benches/sizing/size.py``), which sizes each diffusion
        segment on its own and holds the leakage of bo_fa_1 in each input
-       state against the NAND-NAND carry kit-gate adder. At the chosen
-       widths it printed 8 of 8 states at both corners, the closest at 51 %
-       of the reference, on the schematic. The standby bench (spec row
-       standby_states) on extracted netlists at both corners comes in step
-       5, not built yet.
+       state against the NAND-NAND carry kit-gate adder. doc/sizing.rst
+       gives the count of states at both corners from that run. The standby
+       bench (spec row standby_states) on extracted netlists at both corners
+       comes in step 6 (``plan:bench:standby``), not built yet.
    * - DR-12
      - Generator devices placed apart at a 1.02 um pitch make a 14-device
        row wider than the kit-gate adder, and an NMOS and a PMOS that each
@@ -191,16 +203,17 @@ below. Section numbers refer to the borrow-chain architecture.
        the kit-gate adder (two sg13g2_xor2_1 and three sg13g2_nand2_1, 28
        sites in the kit's LEF). ``make layout`` gives bo_fa_1 18 sites
        (8.64 um, 32.66 um2) and bo_maj3_1 8 sites (doc/layout.rst). The
-       datasheet records it in step 5.
+       datasheet records it in step 6 (``plan:view:datasheets``).
 
 
 2 Cases of the second review
 ----------------------------
 
 Three further cases were raised against the plan after the first review.
-Each holds for the plan as written. All three concern parts that are not
-built yet, so each row gives the rule that the part must follow when built
-and the unit case it must pass, and each is a row of signoff/pending.
+Each holds for the plan as written. Each row gives the rule that the part
+must follow when built and the unit case it must pass. SR-1 and SR-3 concern
+parts that are not built yet and are rows of signoff/pending. SR-2 is
+covered since step 2.
 
 .. list-table::
    :header-rows: 1
@@ -222,16 +235,18 @@ and the unit case it must pass, and each is a row of signoff/pending.
      - For the approximate compressor the exact value is S + 2 (C + CO) of
        the exact 4:2 compressor with X4 = CI, compared with S' + 2 CO' of
        the cell. Full adders keep the distance of Section 9.2. The error
-       figures land in step 4.
+       figures land in step 5.
      - Distance 2 in each of the eight rows with X4 = 1 and 0 in the other
        eight, 16 in total.
-     - Recomputed by a short Python enumeration, kept outside the
-       repository, of the 16 rows of the compressor paper's Table 1 as
-       printed. Carry and Sum equal maj(X1, X2, X3) and X1 ^ X2 ^ X3 in
-       every row. The exact compressor, built as two full adders, meets
-       X1 + X2 + X3 + X4 + CI = S + 2 (C + CO) in every row. The plan's
-       distance totals 0 and the corrected one 16, with 2 in the eight rows
-       with X4 = 1.
+     - tests/test_review_cases.py enumerates the exact 4:2 compressor built
+       as two full adders, which meets X1 + X2 + X3 + X4 + CI =
+       S + 2 (C + CO) in all 32 input rows. With X4 = CI and the cell giving
+       S' = X1 ^ X2 ^ X3 and CO' = maj(X1, X2, X3), the plan's distance
+       totals 0 and the corrected one 16, with 2 in the eight rows with
+       X4 = 1, and the row above gives 2 against 0. That the compressor
+       paper's Table 1 as printed gives this S' and CO' in all 16 rows has
+       no run in the project yet. It needs the published table, which comes
+       with ``plan:model:tables`` in step 5.
      - ``plan:case:cmp42a_error_distance``
    * - SR-2
      - Internal power (Section 6.2). In bo_fa_1 with B = 0 and CI = 1, a
@@ -248,25 +263,26 @@ and the unit case it must pass, and each is a row of signoff/pending.
      - bo_fa_1, B = 0, CI = 1, A rising. At one grid point the internal
        energies of the A-to-S and A-to-CO groups sum to the supply energy of
        that transient less the CV\ :sup:`2` of both loads.
-     - Simulated with tests/cases/review/shared_event.sp on the extracted
-       bo_fa_1 at the typical corner (``ngspice -b shared_event.sp`` after
-       ``make extract``, both outputs loaded with 0.0234 pF). The event
-       draws 43.3 fJ from the supply, 33.7 fJ of which charge the CO load.
-       Taking the load's CV\ :sup:`2` off the group whose output rises, the
-       A-to-S group holds 43.3 fJ and the A-to-CO group 9.7 fJ, 53.0 fJ
-       together against 9.7 fJ of energy spent inside the cell.
+     - test_shared_event_energy_against_own_integration in
+       tests/test_built_figures.py runs tests/cases/review/shared_event.sp
+       on the extracted bo_fa_1 at typ_1p20V_25C, both outputs loaded with
+       0.0234 pF. It holds the supply and inner energies below to their last
+       digit and the charge into the CO load to its CV\ :sup:`2` within
+       1 %. In its run on the build of commit af5f6be the event drew
+       41.2 fJ from the supply, 33.7 fJ of which charged the CO load. Taking
+       the load's CV\ :sup:`2` off the group whose output rises, the A-to-S
+       group holds 41.2 fJ and the A-to-CO group 7.5 fJ, 48.7 fJ together
+       against 7.5 fJ of energy spent inside the cell.
      - Covered in step 2 by the tcltest cases of tests/char/shared.test,
-       which divide the figures above and find shares that sum to the energy
-       inside the cell once, and by the built test of
-       tests/test_built_figures.py, which integrates the supply energy of the
-       same event at 0.0966 ns and 0.0234 pF in a deck of its own and compares
-       it with the sum of the two groups in lib/bo_stdcell_typ_1p20V_25C.lib.
-       The sign-off's arcs check adds the groups of every switching output
-       too. The pending row is removed. The figures above were simulated on
-       the netlist of an earlier layout. The same deck run again on the
-       extracted netlist of this landing gives 41.4 fJ from the supply and
-       7.7 fJ inside the cell, and the test's own integration at the grid
-       point gives 7.66 fJ against 7.60 fJ in the Liberty.
+       which divide an event of 43.3 fJ with 33.7 fJ into the CO load and
+       find shares that sum to the energy inside the cell once, and by the
+       same built test, which integrates the supply energy of the event at
+       0.0966 ns and 0.0234 pF in a deck of its own
+       (tests/cases/char/event_energy.sp) and holds the sum of the two
+       groups in lib/bo_stdcell_typ_1p20V_25C.lib to it within 5 %. On the
+       build of commit af5f6be it printed 7.45 fJ inside the cell against
+       7.40 fJ in the Liberty. The sign-off's arcs check adds the groups of
+       every switching output too. The pending row is removed.
    * - SR-3
      - Standby comparison (Section 9.3). The reference is the candidate with
        the least mean leakage, but a mean does not order state counts. In
@@ -278,15 +294,15 @@ and the unit case it must pass, and each is a row of signoff/pending.
      - At each corner benches/standby counts the states in which bo_fa_1
        leaks less than each candidate separately, prints the least count as
        standby.fa_states_below_kit, and lists the missed states against the
-       candidate that gave it. The bench lands in step 5.
+       candidate that gave it. The bench lands in step 6.
      - The example above prints 4 with the candidates given in either
        order, and a candidate with a missing state fails the bench.
-     - Recomputed by a short Python enumeration kept outside the repository.
-       The means are 7.75 and 14, the counts 6 against P and 4 against the
-       xor2, xnor2 and a21oi adder, so the least-mean rule prints 6 and the
-       least count is 4. The sizing run of step 1 compares bo_fa_1 with the
-       NAND-NAND carry adder alone, so its count is an upper bound on what
-       this rule will print.
+     - tests/test_review_cases.py enumerates the example. The means are 7.75
+       and 14, the counts 6 against P and 4 against the xor2, xnor2 and
+       a21oi adder, so the least-mean rule prints 6 and the least count is
+       4, with the candidates given in either order. The sizing run of
+       step 1 compares bo_fa_1 with the NAND-NAND carry adder alone, so its
+       count is an upper bound on what this rule will print.
      - ``plan:case:standby_least_count``
 
 
@@ -320,26 +336,38 @@ below in the same form as the findings, with the run that shows it.
      - The channel between the rows holds one row of poly contacts, so
        Metal1 and poly cannot carry cn, sn and the joins of x2 and z1 as
        well as the inputs. A search over the device orders with a simplified
-       model of the tracks, made while the cells were drawn and not kept,
-       found no order that closes with Metal1 and poly alone.
+       model of the tracks found no order that closes with Metal1 and poly
+       alone. That search has no run in the project.
      - Costs a day
-     - Metal2 carries cn, sn and the joins, as the plan allows where
-       Metal1 cannot close a net, and the LEF lists it as an obstruction.
-       The input pins lie on the tracks next to the rails, away from it
-       (doc/layout.rst).
-     - signoff's lef and lvs checks. Pin access past the obstructions is
-       first tried by the routed block of step 3, not built yet.
+     - In step 1, Metal2 carried cn, sn and the joins, as the plan allows
+       where Metal1 cannot close a net, and the LEF listed it as an
+       obstruction. The redraw of step 4 (Section 7) moved the joins into
+       Metal1 outside the channel. Metal2 now carries only vertical jumpers
+       (cn and sn in bo_fa_1, cn in bo_maj3_1), and no cell has horizontal
+       Metal2 (doc/layout.rst).
+     - checks/routing_rules.py in ``make layout`` on both cells, with its
+       cases in tests/test_routing_rules.py, signoff's lef and lvs checks,
+       and signoff's routed check on bo_sub4, the routed block of step 3,
+       which places and routes both cells in every CI run.
    * - S1-3
      - The tracks above and below the device rows and the Metal2 vias on
        the contact stripes bound the device widths. A PMOS wider than
        0.86 um ends within 0.18 um of a JU jumper, and a stripe of a device
        narrower than 0.44 um has no room for a Via1.
      - Costs a day
-     - NMOS widths lie within 0.44 to 0.64 um and PMOS widths within 0.44
-       to 0.86 um. The sizing run uses these limits.
-     - The tcltest cases jumper-1 and jumper-2 (tests/layout/wire.test), the
-       layout procedures' own checks, and the width limits of the sizing
-       driver with their tests.
+     - In step 1, NMOS widths lay within 0.44 to 0.64 um and PMOS widths
+       within 0.44 to 0.86 um, and the sizing run used these limits. Since
+       the redraw of step 4 (C4-1), NMOS Activ is bottom-aligned at 0.84 um
+       and must stay below the NW.d bound at 1.44 um, so the placing
+       procedures refuse an NMOS wider than 0.60 um. PMOS Activ is
+       top-aligned at 3.06 um and must stay above the pSD.i bound at
+       2.06 um. The sizing driver keeps NMOS widths within 0.44 to 0.60 um
+       and PMOS widths within 0.44 to 0.86 um.
+     - The tcltest cases device-1 to device-4 (tests/layout/place.test), in
+       which an NMOS of 0.61 um and a PMOS of 1.01 um fail and 0.60 um and
+       1.00 um are placed, jumper-1 and jumper-2 (tests/layout/wire.test),
+       the layout procedures' own checks, and the width limits of the
+       sizing driver with their tests (tests/test_sizing.py).
 
 
 4 Changes made while characterising step 2
@@ -347,8 +375,10 @@ below in the same form as the findings, with the run that shows it.
 
 Characterising the two cells changed the method of Section 6 of the plan at
 five points. Each is held below in the same form as the findings, with the
-run or test that shows it. The screening, the splitting of groups and the
-sharing of energy are described in doc/characterisation.rst.
+test or check that covers it. The runs that first showed these cases are not
+kept in the project, so their figures are not given. The screening, the
+splitting of groups and the sharing of energy are described in
+doc/characterisation.rst.
 
 .. list-table::
    :header-rows: 1
@@ -362,51 +392,44 @@ sharing of energy are described in doc/characterisation.rst.
    * - C2-1
      - With every table filled from the state slowest at the middle point,
        the 0.001 pF column held another state's slew wherever the slowest
-       state changed. In a run of every side state over the whole grid at
-       both corners, this happened in 89 of 1,200 entries, and 23 slews were
-       off by more than the arcs check's 5 % or 2 ps (bo_fa_1 CI to CO
-       falling, 70.7 ps against 58.6 ps at 1.263 ns and 0.001 pF, typical).
-       The sign-off's arcs check failed on such entries.
+       state changed, and the sign-off's arcs check failed on such entries.
      - Blocks sign-off
      - The 0.001 pF column is screened in every side state together with
        the middle point, and is filled point by point from the slowest
        state. The rest of the table still comes from the state slowest at
-       the middle point. Replayed on the same all-state run, this left no
-       entry outside the tolerance.
+       the middle point.
      - The tcltest case of tests/char/merged.test on the first column, and
-       the sign-off's arcs check in every CI run.
+       the sign-off's arcs check in every CI run (149 of 149 items passed
+       in the CI run of commit af5f6be).
    * - C2-2
      - Two states of one group can lie within 1 % in delay and differ in
-       slew. bo_fa_1's negative A-to-S group at 0.001 pF and 0.0186 ns,
-       slow corner: 301.6 ps and 302.0 ps, slews 41.8 ps and 47.6 ps. Which
-       state is slower depends on the charge that earlier inputs left on
-       the inner nodes, so no single slew satisfies the arcs check for both.
+       slew, as bo_fa_1's negative A-to-S group did at 0.001 pF and
+       0.0186 ns at the slow corner. Which state is slower depends on the
+       charge that earlier inputs left on the inner nodes, so no single
+       slew satisfies the arcs check for both.
      - Blocks sign-off
      - Such a group is split into one group for each state, at both
        corners, so both Liberty files hold the same groups for multi-corner
        timing. bo_fa_1 has 11 timing groups instead of 9 (the negative
-       groups of S from A and from B are split). The energy of a split
-       group's events is then written per state for every output that shares
-       them.
+       groups of S from A and from B are split), as in the Liberty of the
+       CI run of commit af5f6be. The energy of a split group's events is
+       then written per state for every output that shares them.
      - The tcltest cases of tests/char/choose.test on the tie rule, just
        inside and just past each limit, and the sign-off's arcs and liberty
        checks.
    * - C2-3
      - At the default trtol, ngspice took so few steps on a fast output edge
-       after a slow input that the slew at 0.001 pF came out up to a third
-       long against a run at a 2 ps step (bo_fa_1, S falling at 1.263 ns,
-       66.2 ps against 49.7 ps).
+       after a slow input that the slew at 0.001 pF came out long against a
+       run at a 2 ps step (bo_fa_1, S falling at 1.263 ns).
      - Blocks sign-off
-     - Every run uses trtol 0.15, chgtol 1e-16 and abstol 1e-9. The worst
-       error against the 2 ps run fell to a fifth of the arcs tolerance.
-       Sources and loads are altered in place between points, because a
-       reset parses the netlist and the models again and took half the time
-       of each point.
+     - Every run uses trtol 0.15, chgtol 1e-16 and abstol 1e-9. Sources and
+       loads are altered in place between points, because a reset parses
+       the netlist and the models again.
      - The sign-off's arcs check and the CPU time of ``cpu liberty``.
    * - C2-4
      - A falling edge that followed a rising one in the same transient
        started from inner nodes that had not settled, and its delay differed
-       by 1.3 % from the same edge started from the operating point.
+       from that of the same edge started from the operating point.
      - Minor
      - Every transient holds one input edge and starts from the operating
        point.
@@ -415,13 +438,15 @@ sharing of energy are described in doc/characterisation.rst.
    * - C2-5
      - The plan's figure for screening (one grid point) and the
        characterisation budget assumed one table per group. bo_fa_1 needs
-       nearly every state anyway (its groups' slowest states and the split
-       groups cover 20 of its 24 state and edge pairs per corner), so the
-       screening saves little on this cell.
+       most of its states anyway, because its groups' slowest states and its
+       split groups differ from group to group, so the screening saves
+       little on this cell. build/char/CORNER/bo_fa_1/plan.txt lists the
+       state that fills each table.
      - Costs time in release 2
      - The screening keeps its role for wider cells, where most states are
        never the slowest. The step's CPU time is printed by CI and compared
-       with the budget of 6 core-minutes for both cells at both corners.
+       with the budget of 6 core-minutes for both cells at both corners
+       (211.5 s in the CI run of commit af5f6be).
      - ``cpu liberty`` in every CI run.
 
 
@@ -453,13 +478,21 @@ in doc/blocks.rst, which names the run that made them.
        the inline complement, and the exhaustive simulation of all three
        routed netlists in tests/test_blocks_built.py.
    * - C3-2
-     - With the library's Liberty in the flow, ABC maps part of the kit-only
-       reference onto bo_maj3_1 (two instances in the first run), so kitref
-       was not on sg13g2_stdcell alone.
+     - With the library's Liberty in the flow, ABC mapped part of the
+       kit-only reference onto bo_maj3_1, so kitref was not on
+       sg13g2_stdcell alone. The run that showed it is not kept.
      - Costs a day (wrong comparison)
      - Only bo_sub4 and mapped include block/views.mk, which adds the
        library's LEF, GDS and Liberty. kitref reads the platform alone.
-     - The report's instance table in doc/blocks.rst.
+     - block/report.py counts each cell of the library in every block's
+       routed netlist and prints the counts in doc/blocks.rst. It fails when
+       kitref holds one, when kitref's synthesis or final report reads the
+       library's Liberty or the adder map, when bo_sub4 lacks a cell of the
+       library, and on a master named ``bo_*`` that is not in the library.
+       It also fails when mapped holds no bo_fa_1.
+       tests/test_block_report.py holds kitref with one bo_maj3_1, bo_sub4
+       without bo_maj3_1 and mapped without bo_fa_1, each of which must
+       fail.
    * - C3-3
      - With two corners defined in one OpenSTA run, report_power gives zero
        for every instance at the second corner, in the flow's final report
@@ -471,7 +504,7 @@ in doc/blocks.rst, which names the run that made them.
      - tests/test_block_report.py, on a report whose bo_fa_1 has no leakage.
    * - C3-4
      - A core of 55.68 um by 52.92 um still failed the platform's TopMetal2
-       stripes (PDN-0185).
+       stripes (PDN-0185). The run that failed is not kept.
      - Minor
      - All three blocks use one floorplan, a 70.08 um by 68.04 um core in a
        106.56 um by 105.84 um die, with the platform's grid unchanged.
@@ -502,12 +535,13 @@ first cells. Their cover after step 4 is listed below.
      - Costs a day
      - checks/routing_rules.py runs in ``make layout`` on every cell. It
        fails on Metal2 wider than one track, on a pin with fewer than two
-       Via1 places, and on a LEF whose Via1 obstructions differ from the
-       layout's cuts. layout/lef_cuts.py writes the Via1 obstructions.
+       Via1 places, on a LEF whose Via1 obstructions differ from the
+       layout's cuts, on a layout with no Metal1 pin shapes and on a LEF pin
+       that covers none. layout/lef_cuts.py writes the Via1 obstructions.
      - tests/test_routing_rules.py: a horizontal Metal2 strip, a pin with one
-       place, a LEF with one cut missing and one extra, and missing or
-       garbled input all fail; ``make layout`` prints each pin's places
-       (doc/layout.rst, Section 5).
+       place, a LEF with one cut missing and one extra, a layout without pin
+       shapes, a LEF pin without one, and missing or garbled input all fail;
+       ``make layout`` prints each pin's places (doc/layout.rst, Section 5).
    * - DR-14
      - A one-finger carry fast enough for 23.4 fF leaves no room to wire
        the carry.
@@ -588,7 +622,9 @@ points listed below.
      - signoff's lvs and tests/test_routing_rules.py's cut comparison.
    * - C4-5
      - After the redraw the kit-scaled input capacitance estimate misses on
-       bo_fa_1 B (30.1 % high) and passes on CI (21 %).
+       bo_fa_1 B (30.1 % high) and passes on CI (21 %), as printed by
+       tests/test_built_figures.py on the build of commit af5f6be.
      - Minor
-     - The listed miss moved to B; the pending row says so.
-     - tests/test_built_figures.py and ``plan:miss:input_capacitance_estimate``.
+     - The listed miss moved to B, and the pending row says so.
+     - tests/test_built_figures.py and
+       ``plan:miss:input_capacitance_estimate``.

@@ -1,11 +1,11 @@
 # ======================================================================
-# test_block_report.py  Tests of the block report and timing arc check
+# test_block_report.py  Tests of the block report and its readers
 # ======================================================================
 
+import datetime
 import importlib.util
 import json
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +13,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases' / 'block'
-CHECK = ROOT / 'checks' / 'block_timing_arcs.py'
 
 sys.path.insert(0, str(ROOT / 'block'))
 import sta_report  # noqa: E402
@@ -22,11 +21,10 @@ from sta_report import ReportError  # noqa: E402
 SPEC = importlib.util.spec_from_file_location('block_report', ROOT / 'block' / 'report.py')
 report = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(report)
+import project  # noqa: E402
 
 # The cases were copied from a run of make block
 TYP = CASES / 'sub4_sta_typ_1p20V_25C.rpt'
-SLOW = CASES / 'sub4_sta_slow_1p08V_125C.rpt'
-KITREF = CASES / 'kitref_sta_typ_1p20V_25C.rpt'
 
 
 def edited(tmp_path, source, old, new, count=1):
@@ -35,11 +33,6 @@ def edited(tmp_path, source, old, new, count=1):
     path = tmp_path / source.name
     path.write_text(text.replace(old, new, count))
     return path
-
-
-def run_check(*reports):
-    return subprocess.run([sys.executable, str(CHECK), *map(str, reports)],
-                          capture_output=True, text=True)
 
 
 # ----------------------------------------------------------------------
@@ -182,6 +175,9 @@ def test_bad_flow_power_fails(tmp_path, old, new, message):
 # Report of a block folder
 # ----------------------------------------------------------------------
 
+CORNERS, CELLS = report.configuration()
+
+
 def block_folder(root, name='sub4'):
     folder = root / name
     results = folder / 'results' / 'ihp-sg13g2' / name / 'base'
@@ -189,42 +185,91 @@ def block_folder(root, name='sub4'):
     reports = folder / 'reports' / 'ihp-sg13g2' / name / 'base'
     for path in (results, logs, reports):
         path.mkdir(parents=True)
-    shutil.copy(CASES / 'sub4_6_final.v', results / '6_final.v')
-    shutil.copy(CASES / 'sub4_6_report.json', logs / '6_report.json')
-    shutil.copy(CASES / 'sub4_6_finish.rpt', reports / '6_finish.rpt')
-    shutil.copy(TYP, folder / 'sta_typ_1p20V_25C.rpt')
-    shutil.copy(SLOW, folder / 'sta_slow_1p08V_125C.rpt')
+    shutil.copy(CASES / f'{name}_6_final.v', results / '6_final.v')
+    shutil.copy(CASES / f'{name}_6_report.json', logs / '6_report.json')
+    # The flow logs are kept as _log.txt because git ignores *.log
+    shutil.copy(CASES / f'{name}_6_report_log.txt', logs / '6_report.log')
+    shutil.copy(CASES / f'{name}_1_2_yosys_log.txt', logs / '1_2_yosys.log')
+    shutil.copy(CASES / f'{name}_6_finish.rpt', reports / '6_finish.rpt')
+    for corner in CORNERS:
+        shutil.copy(CASES / f'{name}_sta_{corner}.rpt', folder / f'sta_{corner}.rpt')
     return folder
+
+
+def all_blocks(root):
+    return {name: block_folder(root, name) for name in ('sub4', 'kitref', 'mapped')}
+
+
+def edit(path, old, new, count=1):
+    text = path.read_text()
+    assert old in text, f'{old!r} not in {path}'
+    path.write_text(text.replace(old, new, count))
+
+
+def netlist_of(folder):
+    return folder / 'results' / 'ihp-sg13g2' / folder.name / 'base' / '6_final.v'
+
+
+def log_of(folder, name):
+    return folder / 'logs' / 'ihp-sg13g2' / folder.name / 'base' / name
+
+
+def add_spares(folder, master, count):
+    pins = {'bo_fa_1': ['CO', 'S', 'A', 'B', 'CI'], 'bo_maj3_1': ['X', 'A', 'B', 'C']}[master]
+    lines = []
+    for number in range(count):
+        connections = [f'.{pin}(spare_{master}_{number}_{pin})' for pin in pins]
+        joined = ',\n    '.join(connections)
+        lines.append(f' {master} spare_{master}_{number} ({joined});')
+    edit(netlist_of(folder), 'endmodule', '\n'.join(lines) + '\nendmodule')
+
+
+def report_rows(text):
+    rows = {}
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith('   * - '):
+            cells = []
+            for following in lines[number + 1:]:
+                if not following.startswith('     - '):
+                    break
+                cells.append(following[len('     - '):])
+            rows[line[len('   * - '):]] = cells
+    return rows
 
 
 def test_block_figures(tmp_path):
     block_folder(tmp_path)
-    block = report.read_block(tmp_path, 'sub4')
+    block = report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
     assert block.instances == 9
     assert block.cells == {'bo_fa_1': 4, 'sg13g2_inv_1': 4, 'sg13g2_tiehi': 1}
+    assert block.library == {'bo_fa_1': 4, 'bo_maj3_1': 1}
+    assert block.spares == {'maj': 'bo_maj3_1'}
     assert block.delay['typ_1p20V_25C'] == pytest.approx(792.6)
     assert block.delay['slow_1p08V_125C'] == pytest.approx(1248.2)
     assert block.leakage['typ_1p20V_25C'] == pytest.approx(1211.638)
     assert block.core_area == pytest.approx(4768.24)
+    assert (block.openroad, block.threads, block.yosys) == ('26Q2', 2, '0.69+post')
 
 
 @pytest.mark.parametrize('missing', ['sta_slow_1p08V_125C.rpt',
                                      'results/ihp-sg13g2/sub4/base/6_final.v',
                                      'logs/ihp-sg13g2/sub4/base/6_report.json',
+                                     'logs/ihp-sg13g2/sub4/base/6_report.log',
+                                     'logs/ihp-sg13g2/sub4/base/1_2_yosys.log',
                                      'reports/ihp-sg13g2/sub4/base/6_finish.rpt'])
 def test_block_with_a_missing_report_fails(tmp_path, missing):
     folder = block_folder(tmp_path)
     (folder / missing).unlink()
     with pytest.raises(ReportError, match='missing'):
-        report.read_block(tmp_path, 'sub4')
+        report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
 def test_chain_instance_missing_from_netlist_fails(tmp_path):
     folder = block_folder(tmp_path)
-    netlist = folder / 'results/ihp-sg13g2/sub4/base/6_final.v'
-    netlist.write_text(netlist.read_text().replace('bo_fa_1 fa_exact2', 'bo_maj3_1 fa_exact2'))
+    edit(netlist_of(folder), 'bo_fa_1 fa_exact2', 'bo_maj3_1 fa_exact2')
     with pytest.raises(ReportError, match='no bo_fa_1 fa_exact2'):
-        report.read_block(tmp_path, 'sub4')
+        report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
 @pytest.mark.parametrize('flow, fails', [('1.19e-09', True), ('1.21e-09', False)])
@@ -232,47 +277,188 @@ def test_flow_leakage_just_past_and_inside_the_chain(tmp_path, flow, fails):
     # sub4 has a spare, so the flow's whole-block figure may only be larger
     folder = block_folder(tmp_path)
     finish = folder / 'reports/ihp-sg13g2/sub4/base/6_finish.rpt'
-    finish.write_text(finish.read_text().replace('1.31e-09   7.25e-06 100.0%\n                          42.3%',
-                                                 f'{flow}   7.25e-06 100.0%\n                          42.3%'))
+    edit(finish, '1.31e-09   7.25e-06 100.0%\n                          42.3%',
+         f'{flow}   7.25e-06 100.0%\n                          42.3%')
     if fails:
         with pytest.raises(ReportError, match='below the chain'):
-            report.read_block(tmp_path, 'sub4')
+            report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
     else:
-        report.read_block(tmp_path, 'sub4')
+        report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
 # ----------------------------------------------------------------------
-# Timing arc check
+# Routed netlist
 # ----------------------------------------------------------------------
 
-def test_chain_reports_pass():
-    run = run_check(TYP, SLOW)
-    assert run.returncode == 0, run.stdout
-    assert 'fa_exact1 CI to CO v 149.0 ps' in run.stdout
+def test_routed_netlist_is_read_whole():
+    instances = sta_report.read_netlist(CASES / 'kitref_6_final.v')
+    assert len(instances) == 23
+    assert instances['_40_'] == 'sg13g2_xor2_1'
+    assert sta_report.read_netlist(CASES / 'sub4_6_final.v')['maj'] == 'bo_maj3_1'
 
 
-def test_worst_path_without_bo_fa_1_fails():
-    run = run_check(KITREF)
-    assert run.returncode == 1
-    assert 'passes no bo_fa_1' in run.stdout
+@pytest.mark.parametrize('old, new, message', [
+    ('endmodule', '', 'no endmodule'),
+    (' bo_maj3_1 maj (.X(maj_x),', ' bo_maj3_1maj (.X(maj_x),', 'unread line'),
+    ('    .B(maj_b),', '    .B(maj_b)', 'unread line'),
+    (' wire net;', ' wire net', 'unread line'),
+    ('    maj_b,\n', '    maj_b\n', 'unread line'),
+    ('endmodule', 'endmodule\nmodule second ();\nendmodule', 'unread line'),
+    (' sg13g2_inv_1 inv_b3 (', ' sg13g2_inv_1 inv_b2 (', 'inv_b2 is written twice'),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, CASES / 'sub4_6_final.v', old, new)
+    with pytest.raises(ReportError, match=message):
+        sta_report.read_netlist(path)
 
 
-def test_zero_delay_arc_fails(tmp_path):
-    path = edited(tmp_path, TYP, '0.0074    0.0540    0.1490    0.3753 v fa_exact1/CO',
-                  '0.0074    0.0540    0.0000    0.3753 v fa_exact1/CO')
-    run = run_check(path)
-    assert run.returncode == 1
-    assert 'fa_exact1 CI to fa_exact1/CO has delay 0.0' in run.stdout
+def test_netlist_without_instances_fails(tmp_path):
+    path = tmp_path / '6_final.v'
+    path.write_text('module sub4_behav (a);\n input a;\nendmodule\n')
+    with pytest.raises(ReportError, match='no instance'):
+        sta_report.read_netlist(path)
 
 
-def test_arc_without_its_input_pin_fails(tmp_path):
-    path = edited(tmp_path, TYP, '             0.0458    0.0002    0.2262 v fa_exact1/CI (bo_fa_1)\n', '')
-    run = run_check(path)
-    assert run.returncode == 1
-    assert 'has no input pin of fa_exact1' in run.stdout
+def test_bo_cell_outside_the_library_fails(tmp_path):
+    folder = block_folder(tmp_path)
+    edit(netlist_of(folder), 'bo_maj3_1 maj', 'bo_ha_1 maj')
+    with pytest.raises(ReportError, match='maj is a bo_ha_1, which is not a cell of the library'):
+        report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
-def test_one_failing_corner_fails_the_check(tmp_path):
-    run = run_check(TYP, tmp_path / 'sta_slow_1p08V_125C.rpt')
-    assert run.returncode == 1
-    assert 'missing' in run.stdout
+# ----------------------------------------------------------------------
+# Library cells in each block
+# ----------------------------------------------------------------------
+
+def test_library_cells_are_counted_in_every_block(tmp_path):
+    all_blocks(tmp_path)
+    blocks, corners, cells = report.read_blocks(tmp_path)
+    assert [block.library for block in blocks] == [{'bo_fa_1': 4, 'bo_maj3_1': 1},
+                                                  {'bo_fa_1': 0, 'bo_maj3_1': 0},
+                                                  {'bo_fa_1': 3, 'bo_maj3_1': 0}]
+    rows = report_rows(report.write_report(blocks, corners, cells, 'a test'))
+    assert rows['bo_fa_1 in the netlist'] == ['4', '0', '3']
+    assert rows['bo_maj3_1 in the netlist'] == ['1', '0', '0']
+    assert rows['Instances'] == ['9', '23', '12']
+
+
+def test_counts_stay_with_their_block_in_both_orders(tmp_path):
+    # mapped goes from fewer library cells than bo_sub4 to more
+    folders = all_blocks(tmp_path)
+    add_spares(folders['mapped'], 'bo_fa_1', 2)
+    add_spares(folders['mapped'], 'bo_maj3_1', 2)
+    blocks, corners, cells = report.read_blocks(tmp_path)
+    rows = report_rows(report.write_report(blocks, corners, cells, 'a test'))
+    assert rows['bo_fa_1 in the netlist'] == ['4', '0', '5']
+    assert rows['bo_maj3_1 in the netlist'] == ['1', '0', '2']
+    assert rows['Instances'] == ['9', '23', '12']
+
+
+def test_kitref_with_one_bo_maj3_1_fails(tmp_path):
+    # As in the run that put ABC's bo_maj3_1 into kitref
+    folders = all_blocks(tmp_path)
+    edit(netlist_of(folders['kitref']), 'endmodule',
+         ' bo_maj3_1 _41_ (.X(_42_),\n    .A(a[1]),\n    .B(b[1]),\n    .C(a[0]));\nendmodule')
+    with pytest.raises(ReportError, match='block kitref: the kit-only reference holds 1 bo_maj3_1'):
+        report.read_blocks(tmp_path)
+    out = tmp_path / 'report.rst'
+    assert report.main([str(tmp_path), '--out', str(out)]) == 1
+    assert not out.exists()
+
+
+def test_sub4_without_bo_maj3_1_fails(tmp_path):
+    folders = all_blocks(tmp_path)
+    edit(netlist_of(folders['sub4']), ' bo_maj3_1 maj (.X(maj_x),\n    .A(maj_a),\n'
+         '    .B(maj_b),\n    .C(maj_c));\n', '')
+    # Without the spare the flow's figure must match the chain's
+    edit(folders['sub4'] / 'reports/ihp-sg13g2/sub4/base/6_finish.rpt',
+         'Total                  3.07e-06   4.18e-06   1.31e-09',
+         'Total                  3.07e-06   4.18e-06   1.21e-09')
+    with pytest.raises(ReportError, match='block sub4: no instance of bo_maj3_1'):
+        report.read_blocks(tmp_path)
+
+
+@pytest.mark.parametrize('name, old, new, message', [
+    ('kitref', '-liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib',
+     '-liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib '
+     '-liberty /work/build/lib/bo_stdcell_typ_1p20V_25C.lib', 'reads /work/build/lib/bo_stdcell'),
+    ('kitref', 'abc -script', 'abc_skipped -script', 'synthesis read no Liberty'),
+    ('kitref', 'Executing Verilog-2005 frontend: /usr/local/bin/../share/yosys/techmap.v',
+     'Executing Verilog-2005 frontend: /work/yosys/bo_adders_map.v', 'reads bo_adders_map.v'),
+    ('mapped', 'Executing Verilog-2005 frontend: /work/ci0/yosys/bo_adders_map.v',
+     'Executing Verilog-2005 frontend: /work/ci0/yosys/other_map.v', 'did not read bo_adders_map.v'),
+    ('mapped', ' -liberty /work/ci0/build/lib/bo_stdcell_typ_1p20V_25C.lib', '',
+     'read no Liberty of the library'),
+])
+def test_synthesis_of_the_wrong_views_fails(tmp_path, name, old, new, message):
+    folders = all_blocks(tmp_path)
+    edit(log_of(folders[name], '1_2_yosys.log'), old, new)
+    with pytest.raises(ReportError, match=message):
+        report.read_blocks(tmp_path)
+
+
+def test_mapped_without_bo_fa_1_fails(tmp_path):
+    all_blocks(tmp_path)
+    blocks, _, cells = report.read_blocks(tmp_path)
+    mapped = next(block for block in blocks if block.name == 'mapped')
+    mapped.library['bo_fa_1'] = 0
+    with pytest.raises(ReportError, match='block mapped: the adder map placed no bo_fa_1'):
+        report.check_blocks(blocks, cells)
+
+
+def test_kitref_final_report_with_the_library_fails(tmp_path):
+    folders = all_blocks(tmp_path)
+    edit(log_of(folders['kitref'], '6_report.log'),
+         'read_liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib',
+         'read_liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib\n'
+         'read_liberty /work/build/lib/bo_stdcell_typ_1p20V_25C.lib')
+    with pytest.raises(ReportError, match='the kit-only reference reads /work/build/lib/bo_stdcell'):
+        report.read_blocks(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Flow logs and run
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize('log, old, new, message', [
+    ('6_report.log', 'OpenROAD 26Q2', 'OpenRoad 26Q2', 'no OpenROAD version line'),
+    ('6_report.log', 'Using 2 thread(s)', 'Using two thread(s)', 'no thread count'),
+    ('6_report.log', 'lib/sg13g2_stdcell_typ_1p20V_25C.lib', 'lib/sg13g2_stdcell_slow_1p08V_125C.lib',
+     'which is not at typ_1p20V_25C'),
+    ('6_report.log', 'read_liberty', 'read_lib', 'reads no Liberty'),
+    ('1_2_yosys.log', 'Yosys 0.69', 'yosys 0.69', 'no Yosys version line'),
+])
+def test_garbled_flow_log_fails(tmp_path, log, old, new, message):
+    folder = block_folder(tmp_path)
+    edit(log_of(folder, log), old, new, -1)
+    with pytest.raises(ReportError, match=message):
+        report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
+
+
+@pytest.mark.parametrize('order', [(0, 1), (1, 0)])
+def test_run_is_dated_by_the_last_block_in_both_orders(tmp_path, order):
+    blocks = []
+    for day in (20, 21):
+        block = report.Block()
+        block.finished = datetime.datetime(2026, 12, day, tzinfo=datetime.timezone.utc)
+        block.threads, block.openroad, block.yosys = 2, '26Q2', '0.69+post'
+        blocks.append(block)
+    run = report.run_name(tmp_path, [blocks[index] for index in order])
+    assert 'finished on 2026-12-21, 2 OpenROAD threads per block' in run
+
+
+def test_report_is_written(tmp_path):
+    all_blocks(tmp_path / 'runs')
+    out = tmp_path / 'report.rst'
+    assert report.main([str(tmp_path / 'runs'), '--out', str(out)]) == 0
+    text = out.read_text()
+    assert 'kitref reads the platform\'s views alone' in text
+    assert 'bo_sub4 is counted without the spare maj (bo_maj3_1)' in text
+    assert report_rows(text)['bo_sub4, exact chain'] == ['b[0]', 'd_exact[3]',
+                                                        'sg13g2_inv_1, bo_fa_1, bo_fa_1, bo_fa_1, bo_fa_1']
+
+
+def test_missing_configuration_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, 'corner_names', lambda: project.corner_names(tmp_path / 'nokit.toml'))
+    with pytest.raises(ReportError, match='nokit.toml is missing'):
+        report.configuration()

@@ -3,8 +3,9 @@
 # Energy of an event that switches two outputs
 # ==========================================================================
 
-# SR-2 figures of tests/cases/review/shared_event.sp, in J: the supply
-# gives 43.3 fJ, 33.7 fJ of it into the CO load, and S falls.
+# Event of case SR-2 in J, as first simulated on an earlier layout of
+# bo_fa_1: the supply gives 43.3 fJ, 33.7 fJ of it into the CO load, and
+# S falls. The figures are inputs of the sharing arithmetic only.
 set sr2_supply 43.3e-15
 set sr2_loads  {S 0.0 CO 33.7e-15}
 
