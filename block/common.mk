@@ -24,7 +24,12 @@ export DONT_BUFFER_PORTS = 1
 # ------------------------------------------------------------------
 # Place and route
 # ------------------------------------------------------------------
-# Decap cells break M1.b next to the rails, so only fillers are used.
+# Fill cells are placed after detailed routing, and the Metal1 of the
+# kit's decap cells lands on Metal1 wires. bo_sub4 routed with the
+# platform's fill (make block-sub4 without this line, 365 decap cells)
+# failed signoff's routed check with two M1.b violations and three
+# supply shorts (vdd to a[2] and maj_x, vss to d_exact[1]). The same fill
+# passed with Metal2 as the lowest routing layer.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export MIN_ROUTING_LAYER = Metal1
