@@ -132,7 +132,9 @@ below. Section numbers refer to the borrow-chain architecture.
        step 2 and the report in step 6 (``plan:study:kit_comparison``).
        Since step 2 both Liberty files hold the grid and the pin limits, and
        the built test of tests/test_built_figures.py holds each pin limit
-       to its tables' last index. The report is not built yet.
+       to its tables' last index. The characteriser writes each limit from
+       the last entry of its index, with tcltest cases in
+       tests/char/liberty.test. The report is not built yet.
    * - DR-7
      - The compressor paper's Table 1 has X4 to X1 in and Carry and Sum out,
        and its rows 9 to 16 repeat rows 1 to 8, so X4 reaches no device. The
@@ -362,7 +364,10 @@ below in the same form as the findings, with the run that shows it.
        procedures refuse an NMOS wider than 0.60 um. PMOS Activ is
        top-aligned at 3.06 um and must stay above the pSD.i bound at
        2.06 um. The sizing driver keeps NMOS widths within 0.44 to 0.60 um
-       and PMOS widths within 0.44 to 0.86 um.
+       and PMOS widths within 0.44 to 0.86 um. The gate contacts on the
+       upper channel track bound the PMOS of some segments further, to
+       0.60 um in bo_fa_1's sum stage and 0.80 um in bo_maj3_1, which the
+       driver does not know (Sizing of bo_fa_1 and bo_maj3_1, Section 3).
      - The tcltest cases device-1 to device-4 (tests/layout/place.test), in
        which an NMOS of 0.61 um and a PMOS of 1.01 um fail and 0.60 um and
        1.00 um are placed, jumper-1 and jumper-2 (tests/layout/wire.test),
@@ -628,3 +633,66 @@ points listed below.
      - The listed miss moved to B, and the pending row says so.
      - tests/test_built_figures.py and
        ``plan:miss:input_capacitance_estimate``.
+
+
+8 Changes made in the repair after step 4
+-----------------------------------------
+
+The repair that brought the documents in line with the redrawn cells found
+the points below. Each is held in the same form as the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Change
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - Own checks passed on partial input. checks/block_timing_arcs.py
+       passed on whatever reports it was given, one included.
+       checks/leakage_states.py took its cells from each Liberty file, so a
+       cell missing from one file was never reported. checks/routing_rules.py
+       read an absent layer as empty, so a layout without Metal1 pin shapes
+       passed.
+     - Costs a day (a check that passes what it never saw)
+     - The arc check takes one report for each corner of the limits file.
+       The leakage check takes its cells from signoff/bo_stdcell.toml and one
+       Liberty file for each corner of the limits file, and fails on a
+       listed cell missing from any file or an unlisted cell in one. The
+       routing check fails on a layout with no Metal1 pin shapes and on a
+       LEF pin that covers none.
+     - tests/test_block_timing_arcs.py (one corner missing, in both orders,
+       a corner given twice, a corner outside the limits file),
+       tests/test_leakage_states.py (a Liberty with one cell missing, given
+       first and second, and a limits corner without a file) and
+       tests/test_routing_rules.py (no_pin_shapes and pin_without_shape).
+   * - R-2
+     - bo_sub4 routed with the platform's fill cells, which add
+       sg13g2_decap_4 and sg13g2_decap_8, and Metal1 as the lowest routing
+       layer failed signoff's routed check with two M1.b violations inside
+       decap_8 cells and three supply shorts (vdd to a[2] and to maj_x, vss
+       to d_exact[1]). ORFS places fill after detailed routing, so the
+       decap cells' Metal1 lands on Metal1 wires. The same fill passed with
+       Metal2 as the lowest layer. The runs were ``make block-sub4`` with
+       the FILL_CELLS line of block/common.mk removed (and, for the second,
+       MIN_ROUTING_LAYER set to Metal2), then ``signoff run
+       signoff/bo_stdcell.toml --only routed``, on the build of commit
+       af5f6be. They are not kept in the project.
+     - Minor
+     - The blocks keep FILL_CELLS at sg13g2_fill_1 and sg13g2_fill_2, and
+       the comment in block/common.mk gives the reason. The README tells a
+       user who routes from Metal1 to do the same.
+     - signoff's routed check on bo_sub4 in every CI run.
+   * - R-3
+     - The sizing driver still allowed and swept an NMOS of 0.64 um, which
+       the placing procedures refuse since the redraw (S1-3).
+     - Minor
+     - The NMOS limit and candidate are 0.60 um. The PMOS bound of 0.86 um
+       holds for bo_fa_1's carry segment only, and the driver does not know
+       the narrower bounds of the other segments (S1-3).
+     - tests/test_sizing.py, where 0.60 um passes and 0.62 um fails, and the
+       sizing run of Sizing of bo_fa_1 and bo_maj3_1, Section 8, which keeps
+       every CDL width.
