@@ -3,10 +3,8 @@
 # ======================================================================
 
 import bisect
-import importlib.util
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
