@@ -4,7 +4,6 @@
 
 # Settings
 PYTHON_EXE ?= python3
-CELLS      ?= bo_fa_1 bo_maj3_1
 MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC       = magic -dnull -noconsole -rcfile $(MAGICRC)
 BUILD       = $(abspath build)
@@ -29,7 +28,19 @@ ifeq ($(strip $(CORNERS)),)
 $(error no corners read from signoff/bo_stdcell.limits.toml)
 endif
 LIBS         = $(foreach corner,$(CORNERS),build/lib/bo_stdcell_$(corner).lib)
-CHARACTERISE = tclsh char/characterise.tcl
+
+# Cells of the sign-off configuration; CELLS narrows the layout step
+LIBRARY_CELLS := $(shell $(PYTHON_EXE) checks/project.py cells)
+ifeq ($(strip $(LIBRARY_CELLS)),)
+$(error no cells read from signoff/bo_stdcell.toml)
+endif
+CELLS       ?= $(LIBRARY_CELLS)
+characterise = tclsh char/characterise.tcl $(1) -cells "$(LIBRARY_CELLS)"
+
+# Cell functions derived from the published tables
+MODELS        = build/models/cell_functions.tcl
+MODEL_SOURCES = models/tables.tcl models/table4_reading.csv models/text_reading.csv \
+                $(wildcard tests/fixtures/published/*.txt)
 
 LAYOUT_CELLS = $(addprefix layout-,$(CELLS))
 
@@ -57,19 +68,27 @@ cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 script_check = test -f $(1) || { echo "$(1) is missing" >&2; exit 1; }
 log_check    = ! grep -q '^Error parsing' $(1) || { echo "Tcl error, see $(1)" >&2; exit 1; }
 
-.PHONY: all template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views \
+.PHONY: all models template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views \
         block $(BLOCK_RUNS) $(STA_RUNS) block-report checks leakage signoff unit test clean
 
 # ----------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------
 all:
+	$(MAKE) models
 	$(MAKE) template
 	$(MAKE) layout
 	$(MAKE) extract
 	$(MAKE) liberty
 	$(MAKE) verilog
 	$(MAKE) block
+
+models:
+	@rm -rf build/models build/doc/error_figures.rst
+	tclsh models/tables.tcl
+
+$(MODELS): $(MODEL_SOURCES)
+	$(MAKE) models
 
 template:
 	@mkdir -p build
@@ -100,27 +119,27 @@ extract:
 # of ngspice runs, one run folder each, which this make's -j spreads
 # over the cores. Decks are rewritten only when they change, so only
 # changed runs are simulated again.
-liberty:
-	$(CHARACTERISE) screen
+liberty: $(MODELS)
+	$(call characterise,screen)
 	$(MAKE) -f build/char/screen.mk
-	$(CHARACTERISE) tables
+	$(call characterise,tables)
 	$(MAKE) -f build/char/tables.mk
 	$(MAKE) liberty-files
 
-liberty-files:
-	$(CHARACTERISE) liberty
+liberty-files: $(MODELS)
+	$(call characterise,liberty)
 	$(PYTHON_EXE) doc/make_char_tables.py build/lib --out build/doc/characterisation_tables.rst
 
-verilog:
+verilog: $(MODELS)
 	@rm -rf build/verilog
-	tclsh models/make_verilog.tcl build/lib/bo_stdcell_$(firstword $(CORNERS)).lib build/verilog
+	tclsh models/make_verilog.tcl build/lib/bo_stdcell_$(firstword $(CORNERS)).lib build/verilog $(LIBRARY_CELLS)
 
 views:
 	@mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
-	cp build/doc/characterisation_tables.rst doc/
+	cp build/doc/characterisation_tables.rst build/doc/error_figures.rst doc/
 	cp build/block/report.rst doc/blocks.rst
 
 # ----------------------------------------------------------------
@@ -170,7 +189,7 @@ leakage:
 signoff:
 	$(SIGNOFF) run signoff/bo_stdcell.toml
 
-unit:
+unit: $(MODELS)
 	$(PYTHON_EXE) -m pytest -q -m "not built" tests
 	@$(call script_check,tests/char/all.tcl)
 	tclsh tests/char/all.tcl
@@ -183,6 +202,7 @@ unit:
 # its CPU time is printed. JOBS sets the parallel runs of the layout,
 # characterisation and leakage steps.
 test:
+	@scripts/cputime models $(MAKE) models
 	@scripts/cputime unit $(MAKE) unit
 	@scripts/cputime template $(MAKE) template
 	@scripts/cputime layout $(MAKE) $(if $(JOBS),-j$(JOBS) --output-sync=target) layout

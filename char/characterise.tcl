@@ -44,7 +44,7 @@ proc char::option {name} {
 proc char::cells {} {
     set cells [char::option -cells]
     if {$cells eq ""} {
-        return [functions::names]
+        error "characterise: no cells given; pass -cells with the cells of the sign-off configuration"
     }
     return $cells
 }

@@ -30,8 +30,9 @@ printed it, and a figure whose run is not kept in the project is not given.
 1 Findings of the first review
 ------------------------------
 
-The twelve findings and the state of their cover after step 4 are listed
-below. Section numbers refer to the borrow-chain architecture.
+The twelve findings and the state of their cover after the first half of
+step 5 are listed below. Section numbers refer to the borrow-chain
+architecture.
 
 .. list-table::
    :header-rows: 1
@@ -143,9 +144,13 @@ below. Section numbers refer to the borrow-chain architecture.
      - bo_cmp42a_1 has X1 to X4 in and S and CO out. Release 2's own review
        settles whether X4 stays, and error figures are taken against the
        exact compressor with X4 = CI (Section 3).
-     - The table reader's unit test on the compressor table (step 5,
-       ``plan:model:tables``) and release 2's review. Neither is built yet.
-       Case SR-1 in Section 2 corrects the error distance for this cell.
+     - tests/test_tables.py reads the compressor table (compressor paper,
+       Section 3, Table 1) into 16 rows and derives S' = X1 ^ X2 ^ X3 and
+       CO' = maj(X1, X2, X3), without X4, for bo_cmp42a_1
+       (test_derived_functions_give_the_published_rows); a value more or
+       fewer, a value other than 0 or 1 and repeated inputs fail
+       (test_garbled_compressor_fails). Release 2's review of the X4 pin is
+       not held yet.
    * - DR-8
      - In the comparative analysis, Table 4, the error-count rows hold nine
        values under ten columns, so which design lacks a count depends on an
@@ -154,9 +159,14 @@ below. Section numbers refer to the borrow-chain architecture.
      - The reading is stated once in models/table4_reading.csv, the reader
        fails on any row that does not fit it, and every design with a
        published table is recounted (Section 9.2).
-     - The reader's tests: the stated reading passes, a shifted row fails and
-       a missing table fails. Step 5 (``plan:model:table4_reading``), not
-       built yet.
+     - tests/test_tables.py: the committed reading passes; the Carry row
+       shifted by one cell either way, a number where the reading has a dash
+       and a dash where it has a number, an extra row and a garbled reading
+       fail (test_garbled_line_fails); each missing fixture fails
+       (test_missing_fixture_fails). The reading and the recount are printed
+       in Error figures of the published approximate adders, Sections 2 to 4
+       and 8, which [[rebuilt]] holds to models/tables.tcl's output in every
+       CI run.
    * - DR-9
      - With a signed R, the relative error is negative for the 120 vectors
        with a < b, so a study and a model written apart can disagree on
@@ -213,9 +223,9 @@ below. Section numbers refer to the borrow-chain architecture.
 
 Three further cases were raised against the plan after the first review.
 Each holds for the plan as written. Each row gives the rule that the part
-must follow when built and the unit case it must pass. SR-1 and SR-3 concern
-parts that are not built yet and are rows of signoff/pending. SR-2 is
-covered since step 2.
+must follow when built and the unit case it must pass. SR-3 concerns a part
+that is not built yet and is a row of signoff/pending. SR-2 is covered since
+step 2 and SR-1 since step 5.
 
 .. list-table::
    :header-rows: 1
@@ -245,11 +255,13 @@ covered since step 2.
        S + 2 (C + CO) in all 32 input rows. With X4 = CI and the cell giving
        S' = X1 ^ X2 ^ X3 and CO' = maj(X1, X2, X3), the plan's distance
        totals 0 and the corrected one 16, with 2 in the eight rows with
-       X4 = 1, and the row above gives 2 against 0. That the compressor
-       paper's Table 1 as printed gives this S' and CO' in all 16 rows has
-       no run in the project yet. It needs the published table, which comes
-       with ``plan:model:tables`` in step 5.
-     - ``plan:case:cmp42a_error_distance``
+       X4 = 1, and the row above gives 2 against 0. Since step 5,
+       models/tables.tcl applies the rule to the published table, and
+       tests/test_tables.py checks the distance of all 16 rows and the total
+       of 16 against the hand count in tests/cases/tables/expected_figures.csv
+       (test_error_figures_match_the_hand_counts,
+       test_compressor_rows_of_the_document).
+     - none since step 5
    * - SR-2
      - Internal power (Section 6.2). In bo_fa_1 with B = 0 and CI = 1, a
        rising A makes S fall and CO rise in one event. The A-to-S and
@@ -696,3 +708,66 @@ the points below. Each is held in the same form as the findings.
      - tests/test_sizing.py, where 0.60 um passes and 0.62 um fails, and the
        sizing run of Sizing of bo_fa_1 and bo_maj3_1, Section 8, which keeps
        every CDL width.
+
+
+9 Findings of the third round
+-----------------------------
+
+The third round of the review (Design review of the architecture, Section 4)
+read the two work orders of step 5. Its findings and their cover after the
+first half of step 5, which reads the published tables, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - Derived functions would have reached the Verilog generator only, while
+       the characteriser and the model test read models/functions.tcl.
+     - Costs a day
+     - models/tables.tcl writes build/models/cell_functions.tcl in the form
+       that models/functions.tcl serves, and functions.tcl reads it beside
+       the functions written for bo_maj3_1, bo_ha_1 and bo_cmp42_1, which
+       have no published table. ``make liberty`` and ``make verilog`` depend
+       on the derived file. The characteriser and the Verilog generator take
+       their cells from signoff/bo_stdcell.toml, so unbuilt cells are never
+       characterised.
+     - tests/test_tables.py simulates every derived function in iverilog
+       against the rows it came from and checks bo_fa_1 against A ^ B ^ CI
+       and maj(A, B, CI). tests/test_verilog_specify.py compares every
+       model with functions.tcl by simulating all input rows, so a model
+       written in other words passes and a changed function fails.
+   * - DR-19
+     - A half adder in 10 sites does not fit the project's rows.
+     - Minor
+     - bo_ha_1 takes at most 11 sites.
+     - The cell's LEF width, with bo_ha_1 in the second half of step 5
+       (``plan:cell:bo_ha_1``).
+   * - DR-20
+     - The adder map's test would keep half adders that nothing uses.
+     - Costs a day
+     - The map's test reads the cells before synthesis and asserts exact
+       counts.
+     - The adder map's tests with bo_ha_1 in the second half of step 5
+       (``plan:view:adder_map``).
+   * - DR-21
+     - A generated document that names its commit cannot equal its rebuild.
+     - Minor
+     - doc/error_figures.rst names its generator and ``make models`` only.
+     - tests/test_tables.py runs the generator twice and compares the bytes
+       (test_second_run_gives_equal_bytes), finds no path, date or host in
+       the outputs, and compares the committed document with the generator's
+       output; signoff's [[rebuilt]] compares it in every CI run.
+   * - DR-22
+     - A make rule for the fixture copy would make CI name ../shared.
+     - Costs a day
+     - tests/fixtures/published/copy_published.py is a developer's script,
+       run with the reference folder as its argument. No Makefile rule or CI
+       step runs it.
+     - tests/test_tables.py (test_build_and_ci_name_no_reference_folder),
+       with a planted text to show that the search finds the name.

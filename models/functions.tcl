@@ -5,19 +5,13 @@
 
 # Expressions use the Verilog operators ! & | ^ and parentheses on the
 # pin names. The port order is that of the schematic, supplies left out.
-# The approximate cells take their functions from the published tables
-# once models/tables.tcl exists; these two are exact.
+# Cells with a published truth table take their functions from
+# build/models/cell_functions.tcl, which models/tables.tcl derives from
+# the table (make models). The cells below have no published table, so
+# their functions are written here.
 
 namespace eval functions {
-    variable cells {
-        bo_fa_1 {
-            ports   {CO S A B CI}
-            inputs  {A B CI}
-            outputs {
-                S  {A ^ B ^ CI}
-                CO {(A & B) | (A & CI) | (B & CI)}
-            }
-        }
+    variable written {
         bo_maj3_1 {
             ports   {X A B C}
             inputs  {A B C}
@@ -25,6 +19,38 @@ namespace eval functions {
                 X  {(A & B) | (A & C) | (B & C)}
             }
         }
+        bo_ha_1 {
+            ports   {CO S A B}
+            inputs  {A B}
+            outputs {
+                S  {A ^ B}
+                CO {A & B}
+            }
+        }
+        bo_cmp42_1 {
+            ports   {CO C S X1 X2 X3 X4 CI}
+            inputs  {X1 X2 X3 X4 CI}
+            outputs {
+                S  {X1 ^ X2 ^ X3 ^ X4 ^ CI}
+                C  {((X1 ^ X2 ^ X3) & X4) | ((X1 ^ X2 ^ X3) & CI) | (X4 & CI)}
+                CO {(X1 & X2) | (X1 & X3) | (X2 & X3)}
+            }
+        }
+    }
+
+    variable derived_file [file join [file dirname [file dirname [file normalize [info script]]]] \
+                               build models cell_functions.tcl]
+    if {![file readable $derived_file]} {
+        error "functions: $derived_file is missing; make models writes it"
+    }
+    source $derived_file
+
+    variable cells $written
+    dict for {name cell} $derived {
+        if {[dict exists $cells $name]} {
+            error "functions: $name is both written and derived"
+        }
+        dict set cells $name $cell
     }
 }
 
@@ -39,7 +65,7 @@ proc functions::names {} {
 proc functions::cell {name} {
     variable cells
     if {![dict exists $cells $name]} {
-        error "functions: no cell $name in models/functions.tcl"
+        error "functions: no cell $name in models/functions.tcl or the derived functions"
     }
     return [dict get $cells $name]
 }

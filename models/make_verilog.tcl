@@ -378,13 +378,13 @@ proc main {arguments} {
         fail "usage: tclsh models/make_verilog.tcl LIBERTY OUTDIR \[CELL ...\]"
     }
     set cells [lassign $arguments liberty_path output_folder]
-    if {[llength $cells] == 0} {
-        set cells [functions::names]
-    }
     if {![file isfile $liberty_path]} {
         fail "Liberty file $liberty_path is missing"
     }
     set library [liberty::read $liberty_path]
+    if {[llength $cells] == 0} {
+        set cells [lmap group [liberty::children $library cell] {lindex $group 3 0}]
+    }
 
     # Every model is built before any is written, so a failure leaves no partial set.
     set models {}
