@@ -310,9 +310,16 @@ def test_recorded_delay_and_its_swapped_edges():
     assert not passes(bench.delay_rows(swapped, NAND_LIBERTY), bench.DELAY_TOLERANCE)
 
 
-def test_recorded_leakage_and_its_swapped_states():
+# The extracted nand2 reads 16.2 % and 18.6 % below the kit's Liberty in
+# states 0 0 and 1 0, past the 15 % that the leakage check holds its own
+# deck to (plan:miss:kit_pairs_nand2_leakage).
+@pytest.mark.xfail(strict=True, reason='states 0 0 and 1 0 of the extracted nand2 miss 15 %')
+def test_recorded_leakage_agrees():
     rows = [(state, NAND_LEAKAGE[state], NAND_LIBERTY_LEAKAGE[state]) for state in NAND_LEAKAGE]
     assert passes(rows, bench.LEAKAGE_TOLERANCE)
+
+
+def test_recorded_leakage_with_swapped_states_fails():
     rows = [(state, NAND_LEAKAGE[state], NAND_LIBERTY_LEAKAGE[state[::-1]])
             for state in NAND_LEAKAGE]
     assert not passes(rows, bench.LEAKAGE_TOLERANCE)
@@ -485,7 +492,8 @@ def swapped_edges(rows, tolerance):
 
 
 @pytest.mark.built
-@pytest.mark.parametrize('method', ['kit_delay', 'own_delay', 'leakage', 'energy'])
+@pytest.mark.parametrize('method', ['kit_delay', 'own_delay', pytest.param('leakage', marks=pytest.mark.xfail(
+    strict=True, reason='plan:miss:kit_pairs_nand2_leakage, two states past 15 %')), 'energy'])
 def test_second_method_agrees(measured, method):
     title, tolerance, rows = measured['methods'][method]
     for label, value, reference, error, good in rows:

@@ -51,7 +51,7 @@ SETTLED_SHARE = 0.02        # end of the window, share of the supply
 # 12 %, because shared diffusion shrinks its drain junctions.
 DELAY_TOLERANCE   = 0.10
 OWN_TOLERANCE     = 0.02
-LEAKAGE_TOLERANCE = 0.20
+LEAKAGE_TOLERANCE = 0.15
 ENERGY_TOLERANCE  = 0.15
 SECOND_CELL       = 'sg13g2_nand2_1'
 SECOND_PIN        = 'A'
