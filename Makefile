@@ -55,11 +55,11 @@ STA          = openroad -no_init -no_splash -exit
 sta_libs     = $(KIT_LIB)/sg13g2_stdcell_$(1).lib build/lib/bo_stdcell_$(1).lib
 block_results = build/block/$(1)/results/ihp-sg13g2/$(1)/base
 
-# Outputs of the timed chain, and instances left out of it
-sta_outputs_sub4   = d_exact* co_exact
-sta_spares_sub4    = maj
-sta_outputs_kitref = d* co
-sta_outputs_mapped = d* co
+# Timed chains of each block, as REPORT:OUTPUTS:INSTANCES with commas
+# between patterns. bo_sub4 holds two chains and two spares.
+sta_chains_sub4   = sta:d_exact*,co_exact:*_exact* sta_approx:d_approx*,co_approx:*_approx*
+sta_chains_kitref = sta:d*,co:*
+sta_chains_mapped = sta:d*,co:*
 cell_views   = build/mag/$(1).mag build/gds/$(1).gds build/lef/$(1).lef
 
 # Magic exits with status 0 when its script is missing or stops on an
@@ -163,16 +163,19 @@ $(BLOCK_RUNS): block-%:
 	$(MAKE) sta-$*
 
 $(STA_RUNS): sta-%:
-	for corner in $(CORNERS); do \
-	    STA_RESULTS=$(call block_results,$*) STA_CORNER=$$corner \
-	    STA_LIBS="$(call sta_libs,$$corner)" \
-	    STA_OUTPUTS="$(sta_outputs_$*)" STA_SPARES="$(sta_spares_$*)" \
-	    $(STA) block/sta.tcl > build/block/$*/sta_$$corner.rpt 2>&1 \
-	    || { cat build/block/$*/sta_$$corner.rpt; exit 1; }; \
+	set -f; for chain in $(sta_chains_$*); do \
+	    IFS=: read -r report outputs instances <<< "$$chain"; \
+	    for corner in $(CORNERS); do \
+	        STA_RESULTS=$(call block_results,$*) STA_CORNER=$$corner \
+	        STA_LIBS="$(call sta_libs,$$corner)" \
+	        STA_OUTPUTS="$${outputs//,/ }" STA_CHAIN="$${instances//,/ }" \
+	        $(STA) block/sta.tcl > build/block/$*/$${report}_$$corner.rpt 2>&1 \
+	        || { cat build/block/$*/$${report}_$$corner.rpt; exit 1; }; \
+	    done; \
 	done
 
 block-report:
-	$(PYTHON_EXE) block/report.py build/block --out build/block/report.rst
+	$(PYTHON_EXE) block/report.py build/block --models build/verilog --out build/block/report.rst
 
 # ----------------------------------------------------------------
 # Check

@@ -5,9 +5,11 @@
 
 import argparse
 import datetime
+import os
 import re
 import subprocess
 import sys
+import tempfile
 import textwrap
 from pathlib import Path
 
@@ -18,11 +20,12 @@ from project import ProjectError, cell_names, corner_names  # noqa: E402
 from sta_report import (ReportError, read_flow_leakage, read_metric,  # noqa: E402
                         read_netlist, read_sta, read_text)
 
-# Run folder, design and column label
+# Run folder, STA report name and column label
 BLOCKS = [
-    ('sub4',   'bo_sub4', 'bo_sub4, exact chain'),
-    ('kitref', 'kitref',  'kitref'),
-    ('mapped', 'mapped',  'mapped'),
+    ('sub4',   'sta',        'bo_sub4, exact chain'),
+    ('sub4',   'sta_approx', 'bo_sub4, approximate chain'),
+    ('kitref', 'sta',        'kitref'),
+    ('mapped', 'sta',        'mapped'),
 ]
 KIT_ONLY = 'kitref'
 WHOLE_LIBRARY = 'sub4'
@@ -32,6 +35,12 @@ MAPPED_CELL = 'bo_fa_1'
 
 # The flow prints its power to three significant digits
 FLOW_ROUNDING = 0.01
+
+# Exhaustive bench of bo_sub4 and its output lines
+BENCH = ROOT / 'block' / 'tb_sub4.v'
+VECTOR = re.compile(r'^vector (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$')
+VECTORS = 256
+LARGEST = 15
 
 
 class Block:
@@ -111,8 +120,8 @@ def read_flow_logs(block, logs, first_corner):
 # One block
 # ----------------------------------------------------------------------
 
-def read_block(root, name, corners, cells):
-    """Figures of one block's run in ROOT/NAME."""
+def read_block(root, name, corners, cells, report='sta'):
+    """Figures of one chain of a block's run in ROOT/NAME, timed in REPORT_CORNER.rpt."""
     folder = Path(root) / name
     results = folder / 'results' / 'ihp-sg13g2' / name / 'base'
     logs = folder / 'logs' / 'ihp-sg13g2' / name / 'base'
@@ -120,10 +129,11 @@ def read_block(root, name, corners, cells):
 
     block = Block()
     block.name = name
+    block.report = report
     netlist_path = results / '6_final.v'
     netlist = read_netlist(netlist_path)
     block.library = library_counts(netlist_path, netlist, cells)
-    sta = {corner: read_sta(folder / f'sta_{corner}.rpt') for corner in corners}
+    sta = {corner: read_sta(folder / f'{report}_{corner}.rpt') for corner in corners}
 
     # The chain must be the same at every corner and in the netlist
     chain = sta[corners[0]].chain
@@ -190,9 +200,80 @@ def check_blocks(blocks, cells):
 
 def read_blocks(root):
     corners, cells = configuration()
-    blocks = [read_block(root, name, corners, cells) for name, _, _ in BLOCKS]
+    blocks = [read_block(root, name, corners, cells, report) for name, report, _ in BLOCKS]
     check_blocks(blocks, cells)
     return blocks, corners, cells
+
+
+# ----------------------------------------------------------------------
+# Error figures of bo_sub4's chains
+# ----------------------------------------------------------------------
+
+def read_vectors(text, where):
+    """(a, b, d_exact, co_exact, d_approx, co_approx) of every vector of the bench."""
+    vectors = []
+    ended = False
+    for line in text.splitlines():
+        match = VECTOR.match(line)
+        if match:
+            vectors.append(tuple(int(value) for value in match.groups()))
+        elif line == 'end':
+            ended = True
+        elif line.strip() and not line.startswith(('VCD info', 'WARNING')):
+            raise ReportError(f'{where}: unread line {line!r}')
+    if not ended:
+        raise ReportError(f'{where}: the bench did not finish')
+    if sorted((a, b) for a, b, *_ in vectors) != [(a, b) for a in range(16) for b in range(16)]:
+        raise ReportError(f'{where}: {len(vectors)} vectors, expected each of the {VECTORS} once')
+    return vectors
+
+
+def simulate_sub4(netlist, models, kit):
+    """Runs the bench on a routed bo_sub4 netlist with the cells' Verilog models."""
+    sources = [str(netlist), *map(str, sorted(Path(models).glob('*.v'))),
+               str(kit / 'sg13g2_stdcell.v'), str(kit / 'sg13g2_udp.v'), str(BENCH)]
+    with tempfile.TemporaryDirectory(prefix='sub4_bench_') as folder:
+        binary = Path(folder) / 'bench'
+        built = subprocess.run(['iverilog', '-o', str(binary), *sources],
+                               capture_output=True, text=True, timeout=300)
+        if built.returncode != 0:
+            raise ReportError(f'{netlist}: iverilog failed: {built.stderr.strip()[-400:]}')
+        run = subprocess.run(['vvp', '-n', str(binary)], capture_output=True, text=True, timeout=300)
+        if run.returncode != 0:
+            raise ReportError(f'{netlist}: vvp failed: {run.stderr.strip()[-400:]}')
+    return read_vectors(run.stdout, f'{netlist} bench')
+
+
+def chain_errors(vectors, approximate):
+    """ER, NMED and MRED of one chain: R = a - b against R' = 16 co + d - 16."""
+    distances = []
+    relative = []
+    for a, b, d_exact, co_exact, d_approx, co_approx in vectors:
+        d, co = (d_approx, co_approx) if approximate else (d_exact, co_exact)
+        exact = a - b
+        distance = abs(exact - (16 * co + d - 16))
+        distances.append(distance)
+        if a != b:
+            relative.append(distance / abs(exact))
+    wrong = sum(1 for distance in distances if distance)
+    return {'wrong': wrong, 'vectors': len(vectors), 'er': wrong / len(vectors),
+            'nmed': sum(distances) / len(distances) / LARGEST,
+            'mred': sum(relative) / len(relative)}
+
+
+def kit_verilog():
+    pdk_root = os.environ.get('PDK_ROOT')
+    if not pdk_root:
+        raise ReportError('PDK_ROOT is not set')
+    return Path(pdk_root) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'verilog'
+
+
+def read_errors(root, models):
+    netlist = Path(root) / 'sub4' / 'results' / 'ihp-sg13g2' / 'sub4' / 'base' / '6_final.v'
+    if not netlist.is_file():
+        raise ReportError(f'{netlist}: missing')
+    vectors = simulate_sub4(netlist, models, kit_verilog())
+    return {'exact': chain_errors(vectors, False), 'approximate': chain_errors(vectors, True)}
 
 
 # ----------------------------------------------------------------------
@@ -253,18 +334,37 @@ def table(blocks, corners, cells):
 
 def spare_text(blocks):
     sentences = []
-    for block, (_, design, _) in zip(blocks, BLOCKS):
+    for block, (_, _, label) in zip(blocks, BLOCKS):
         if not block.spares:
             continue
-        spares = listed([f'{instance} ({master})' for instance, master in sorted(block.spares.items())])
-        noun = 'spare' if len(block.spares) == 1 else 'spares'
-        sentences.append(f'{design} is counted without the {noun} {spares}, '
-                         f'so its column is the chain alone: '
-                         f'{composition(block.cells)}.')
+        sentences.append(f'The column {label} counts {composition(block.cells)}.')
+    sub4 = [block for block in blocks if block.name == WHOLE_LIBRARY]
+    if sub4:
+        shared = set.intersection(*(set(block.spares.items()) for block in sub4))
+        spares = listed([f'{instance} ({master})' for instance, master in sorted(shared)])
+        sentences.append(f'The spares {spares} are in neither chain.')
     return ' '.join(sentences)
 
 
-def write_report(blocks, corners, cells, run):
+def error_lines(errors):
+    lines = [
+        '.. list-table::',
+        '   :header-rows: 1',
+        '',
+        '   * - Chain',
+        '     - Vectors in error',
+        '     - ER',
+        '     - NMED',
+        '     - MRED',
+    ]
+    for chain, figures in errors.items():
+        lines += [f'   * - {chain}', f'     - {figures["wrong"]} of {figures["vectors"]}',
+                  f'     - {figures["er"]:.3f}', f'     - {figures["nmed"]:.3f}',
+                  f'     - {figures["mred"]:.3f}']
+    return lines
+
+
+def write_report(blocks, corners, cells, run, errors):
     lines = [
         '.. ======================================================================',
         '.. blocks.rst  Routed subtractor blocks against the kit',
@@ -279,7 +379,9 @@ def write_report(blocks, corners, cells, run):
         '',
         *wrap(
             'The three blocks compute the same 4-bit a - b, which tests/test_blocks_built.py '
-            'simulates over all 256 vectors of each routed netlist. Each is placed and routed '
+            'simulates over all 256 vectors of each routed netlist. bo_sub4 computes it twice, '
+            'in an exact chain and in an approximate chain of bo_fa_ama1_1, whose error '
+            'figures are given in Section 3. Each block is placed and routed '
             'by ORFS on ihp-sg13g2 with block/constraint.sdc. '
             f'{spare_text(blocks)} '
             "kitref reads the platform's views alone and is synthesised with the kit's "
@@ -317,7 +419,20 @@ def write_report(blocks, corners, cells, run):
                   f'     - {", ".join(path_cells)}']
     lines += [
         '',
-        '3 Run',
+        '3 Error figures',
+        '---------------',
+        '',
+        *wrap(
+            "bo_sub4's routed netlist is simulated with block/tb_sub4.v over all 256 "
+            'pairs of a and b, with the Verilog models of the cells. Each chain computes '
+            "R' = 16 co + d - 16 against R = a - b, and the error distance is "
+            "ED = \\|R - R'\\|. ER is the share of vectors with ED > 0, NMED the mean ED "
+            'over 15, and MRED the mean of ED / \\|R\\| over the 240 vectors with a != b. '
+            'The figures of each chain are listed below.'),
+        '',
+        *error_lines(errors),
+        '',
+        '4 Run',
         '-----',
         '',
         *wrap(f'The figures come from {run}.'),
@@ -330,10 +445,12 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description='Report the routed blocks.')
     parser.add_argument('root', help='folder that holds one run folder per block')
     parser.add_argument('--out', required=True, help='reStructuredText file to write')
+    parser.add_argument('--models', required=True, help='folder of the cells\' Verilog models')
     options = parser.parse_args(arguments)
     try:
         blocks, corners, cells = read_blocks(options.root)
-        text = write_report(blocks, corners, cells, run_name(options.root, blocks))
+        errors = read_errors(options.root, options.models)
+        text = write_report(blocks, corners, cells, run_name(options.root, blocks), errors)
     except ReportError as error:
         print(f'block report: FAIL: {error}', file=sys.stderr)
         return 1

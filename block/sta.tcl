@@ -4,7 +4,7 @@
 # ==========================================================================
 
 # Settings from the environment
-foreach name {STA_RESULTS STA_CORNER STA_LIBS STA_OUTPUTS STA_SPARES} {
+foreach name {STA_RESULTS STA_CORNER STA_LIBS STA_OUTPUTS STA_CHAIN} {
     if {![info exists ::env($name)]} {
         puts stderr "sta.tcl: $name is not set"
         exit 1
@@ -26,8 +26,9 @@ read_db   $results/6_final.odb
 read_spef $results/6_final.spef
 read_sdc  $results/6_final.sdc
 
-# The chain is every logic instance but the spares, which have ports
-# of their own.
+# The chain is every logic instance whose name matches one of the
+# patterns of STA_CHAIN. Spares and a block's other chain have ports of
+# their own and are left out.
 set chain {}
 set masters {}
 set cell_area 0.0
@@ -37,12 +38,23 @@ foreach inst [[ord::get_db_block] getInsts] {
     if {[$master isFiller]} {
         continue
     }
-    if {[lsearch -exact $::env(STA_SPARES) [$inst getName]] >= 0} {
+    set member 0
+    foreach pattern $::env(STA_CHAIN) {
+        if {[string match $pattern [$inst getName]]} {
+            set member 1
+        }
+    }
+    if {!$member} {
         continue
     }
     lappend chain [$inst getName]
     lappend masters [$master getName]
     set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $units / $units}]
+}
+
+if {[llength $chain] == 0} {
+    puts stderr "sta.tcl: no instance matches $::env(STA_CHAIN)"
+    exit 1
 }
 
 # ------------------------------------------------------------------

@@ -462,3 +462,51 @@ def test_missing_configuration_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(report, 'corner_names', lambda: project.corner_names(tmp_path / 'nokit.toml'))
     with pytest.raises(ReportError, match='nokit.toml is missing'):
         report.configuration()
+
+
+# ----------------------------------------------------------------------
+# Error figures of bo_sub4's chains
+# ----------------------------------------------------------------------
+
+def bench_output(edit=None):
+    lines = [f'vector {a} {b} {(a - b) % 16} {int(a >= b)} {(a - b) % 16} {int(a >= b)}'
+             for b in range(16) for a in range(16)]
+    if edit:
+        lines = edit(lines)
+    return '\n'.join(lines + ['end']) + '\n'
+
+
+def test_bench_output_is_read_whole():
+    vectors = report.read_vectors(bench_output(), 'bench')
+    assert len(vectors) == 256
+    assert vectors[17] == (1, 1, 0, 1, 0, 1)
+
+
+@pytest.mark.parametrize('edit, message', [
+    (lambda lines: lines[:5] + ['vector 5 0 x 1 5 1'] + lines[6:], 'unread line'),
+    (lambda lines: lines[:-1], 'expected each of the 256 once'),
+    (lambda lines: lines[:-1] + [lines[0]], 'expected each of the 256 once'),
+    (lambda lines: lines + ['vector 3 4 15 0 15 0'], 'expected each of the 256 once'),
+])
+def test_garbled_bench_output_fails(edit, message):
+    with pytest.raises(ReportError, match=message):
+        report.read_vectors(bench_output(edit), 'bench')
+
+
+def test_unfinished_bench_fails():
+    with pytest.raises(ReportError, match='did not finish'):
+        report.read_vectors(bench_output().replace('end\n', ''), 'bench')
+
+
+def test_chain_errors_by_hand():
+    # a, b, exact d and co, approximate d and co. The approximate results
+    # R' = 16 co + d - 16 are 1, 0, -1 and -16 against R = 2, 0, -1 and 1,
+    # so ED is 1, 0, 0 and 17: two vectors in error, NMED = 18 / 4 / 15 = 0.3
+    # and MRED = (1/2 + 0/1 + 17/1) / 3 over the three vectors with a != b.
+    vectors = [(5, 3, 2, 1, 1, 1), (2, 2, 0, 1, 0, 1), (0, 1, 15, 0, 15, 0), (1, 0, 1, 1, 0, 0)]
+    figures = report.chain_errors(vectors, True)
+    assert (figures['wrong'], figures['vectors']) == (2, 4)
+    assert figures['nmed'] == pytest.approx(0.3)
+    assert figures['mred'] == pytest.approx((0.5 + 0.0 + 17.0) / 3)
+    exact = report.chain_errors(vectors, False)
+    assert (exact['wrong'], exact['nmed'], exact['mred']) == (0, 0.0, 0.0)

@@ -17,6 +17,7 @@ BLOCKS = ROOT / 'build' / 'block'
 CHECK = ROOT / 'checks' / 'block_timing_arcs.py'
 
 sys.path.insert(0, str(ROOT / 'block'))
+import report  # noqa: E402
 import sta_report  # noqa: E402
 
 sys.path.insert(0, str(ROOT / 'checks'))
@@ -51,7 +52,7 @@ def test_routed_netlist_holds_every_bo_instance():
     source = (ROOT / 'block' / 'sub4' / 'bo_sub4.v').read_text()
     wanted = dict((name, master) for master, name in
                   re.findall(r'^\s*(bo_\w+)\s+(\w+)\s*\(', source, re.M))
-    assert len(wanted) == 5
+    assert len(wanted) == 10
     routed = sta_report.read_netlist(results('sub4') / '6_final.v')
     for name, master in wanted.items():
         assert routed.get(name) == master, f'{master} {name} is not in the routed netlist'
@@ -77,6 +78,106 @@ def test_routed_netlist_subtracts(tmp_path, name, top, exact):
 
 
 # ----------------------------------------------------------------------
+# Approximate chain
+# ----------------------------------------------------------------------
+
+def derived_cell(name):
+    """Truth table of a cell as models/functions.tcl serves it: (inputs) -> {output: bit}."""
+    script = (f'source models/functions.tcl\n'
+              f'set cell [functions::cell {name}]\n'
+              f'set inputs [dict get $cell inputs]\n'
+              f'puts "inputs $inputs"\n'
+              f'for {{set row 0}} {{$row < (1 << [llength $inputs])}} {{incr row}} {{\n'
+              f'    set values {{}}\n'
+              f'    set i [llength $inputs]\n'
+              f'    foreach pin $inputs {{\n'
+              f'        incr i -1\n'
+              f'        dict set values $pin [expr {{($row >> $i) & 1}}]\n'
+              f'    }}\n'
+              f'    dict for {{output expression}} [dict get $cell outputs] {{\n'
+              f'        puts "row $row $output [functions::evaluate $expression $values]"\n'
+              f'    }}\n'
+              f'}}\n')
+    run = subprocess.run(['tclsh'], input=script, capture_output=True, text=True, cwd=ROOT, timeout=60)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    inputs = lines[0].split()[1:]
+    table = {}
+    for line in lines[1:]:
+        _, row, output, value = line.split()
+        bits = tuple((int(row) >> (len(inputs) - 1 - i)) & 1 for i in range(len(inputs)))
+        table.setdefault(bits, {})[output] = int(value)
+    assert inputs == ['A', 'B', 'CI'] and len(table) == 8
+    return table
+
+
+def model_chain(table, a, b):
+    """d and co of four cells of TABLE computing a + !b + 1."""
+    carry = 1
+    d = 0
+    for bit in range(4):
+        outputs = table[((a >> bit) & 1, 1 - ((b >> bit) & 1), carry)]
+        d |= outputs['S'] << bit
+        carry = outputs['CO']
+    return d, carry
+
+
+def enumerated_errors():
+    """ER, NMED and MRED of the AMA1 chain, from S = !(B + A CI) and CO = B + A CI."""
+    wrong = 0
+    total = 0
+    relative = []
+    for a in range(16):
+        for b in range(16):
+            carry, d = 1, 0
+            for bit in range(4):
+                big_a, big_b = (a >> bit) & 1, 1 - ((b >> bit) & 1)
+                carry_out = big_b | (big_a & carry)
+                d |= (1 - carry_out) << bit
+                carry = carry_out
+            distance = abs((a - b) - (16 * carry + d - 16))
+            wrong += distance > 0
+            total += distance
+            if a != b:
+                relative.append(distance / abs(a - b))
+    return wrong, total / 256 / 15, sum(relative) / len(relative)
+
+
+@pytest.fixture(scope='module')
+def sub4_vectors():
+    return report.simulate_sub4(results('sub4') / '6_final.v', ROOT / 'build' / 'verilog', kit_folder() / 'verilog')
+
+
+def test_exact_chain_subtracts_in_every_vector(sub4_vectors):
+    assert len(sub4_vectors) == 256
+    for a, b, d_exact, co_exact, _, _ in sub4_vectors:
+        assert (d_exact, co_exact) == ((a - b) % 16, int(a >= b)), (a, b)
+
+
+def test_approximate_chain_equals_the_derived_model(sub4_vectors):
+    table = derived_cell('bo_fa_ama1_1')
+    for a, b, _, _, d_approx, co_approx in sub4_vectors:
+        assert (d_approx, co_approx) == model_chain(table, a, b), (a, b)
+
+
+def test_chain_error_figures(sub4_vectors):
+    figures = report.chain_errors(sub4_vectors, True)
+    wrong, nmed, mred = enumerated_errors()
+    assert figures['wrong'] == wrong == 201
+    assert figures['nmed'] == pytest.approx(nmed, abs=1e-12)
+    assert figures['mred'] == pytest.approx(mred, abs=1e-12)
+    assert round(figures['nmed'], 3) == 0.290 and round(figures['mred'], 3) == 1.060
+    exact = report.chain_errors(sub4_vectors, False)
+    assert (exact['wrong'], exact['nmed'], exact['mred']) == (0, 0.0, 0.0)
+
+
+def test_report_prints_the_chain_error_figures():
+    text = (BLOCKS / 'report.rst').read_text()
+    assert '   * - approximate\n     - 201 of 256\n     - 0.785\n     - 0.290\n     - 1.060' in text
+    assert '   * - exact\n     - 0 of 256\n     - 0.000\n     - 0.000\n     - 0.000' in text
+
+
+# ----------------------------------------------------------------------
 # Timing arcs
 # ----------------------------------------------------------------------
 
@@ -87,7 +188,7 @@ def time_sub4(folder, libraries):
         report = folder / f'sta_{corner}.rpt'
         environment = dict(os.environ, STA_RESULTS=str(results('sub4')), STA_CORNER=corner,
                            STA_LIBS=' '.join(str(path) for path in libraries(corner)),
-                           STA_OUTPUTS='d_exact* co_exact', STA_SPARES='maj')
+                           STA_OUTPUTS='d_exact* co_exact', STA_CHAIN='*_exact*')
         with report.open('w') as out:
             subprocess.run(['openroad', '-no_init', '-no_splash', '-exit',
                             str(ROOT / 'block' / 'sta.tcl')],
