@@ -74,3 +74,48 @@ proc bo::m2_jumper {net x y1 y2} {
     rect metal2 [expr {$x - 0.1}] [expr {$y1 - 0.145}] [expr {$x + 0.1}] [expr {$y2 + 0.145}]
     lappend jumpers [list $net [fmt $x] [fmt $y1] [fmt $y2]]
 }
+
+# --------------------------------------------------------------------------
+# PMOS joins
+# --------------------------------------------------------------------------
+# Joins two PMOS visits of one net at the bottom of the left node's cut.
+# The join fails where it would come within the Metal1 space of a cut
+# kept by a node between the two, which holds a narrow PMOS row back.
+proc bo::p_join {left right} {
+    variable node
+    variable plan
+    set i1 [node_index $left]
+    set i2 [node_index $right]
+    if {$i2 <= $i1} {
+        fail "PMOS join from $left to $right does not run left to right"
+    }
+    if {$node($i1,p) ne $node($i2,p)} {
+        fail "PMOS join from $left to $right joins $node($i1,p) to $node($i2,p)"
+    }
+    set ends {}
+    foreach i [list $i1 $i2] {
+        set range [contact_range $i p]
+        if {$range eq ""} {
+            fail "PMOS node at x = $node($i,x) keeps no cut for the join"
+        }
+        lappend ends $range
+    }
+    set y1 [lindex $ends 0 0]
+    set y2 [expr {$y1 + $plan(contact)}]
+    foreach range $ends i [list $i1 $i2] {
+        lassign $range r1 r2
+        if {$y1 < $r1 - 1e-9 || $y2 > $r2 + 1e-9} {
+            fail "PMOS join at [fmt $y1] um misses the cut of the node at x = $node($i,x)"
+        }
+    }
+    for {set i [expr {$i1 + 1}]} {$i < $i2} {incr i} {
+        set range [contact_range $i p]
+        if {$range eq ""} continue
+        lassign $range c1 c2
+        if {$c1 < $y2 + $plan(m1_space) - 1e-9 && $c2 > $y1 - $plan(m1_space) + 1e-9} {
+            fail "PMOS join from $left to $right passes within $plan(m1_space) um of the cut at x = $node($i,x)"
+        }
+    }
+    return [m1 [expr {$node($i1,x) - $plan(via_reach)}] $y1 \
+               [expr {$node($i2,x) + $plan(via_reach)}] $y2]
+}
