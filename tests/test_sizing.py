@@ -3,6 +3,7 @@
 # ======================================================================
 
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -199,3 +200,173 @@ def test_missing_result_fails():
 def test_broken_deck_fails(tmp_path):
     with pytest.raises(size.SizingError):
         size.run_deck(tmp_path, 'broken', ['* broken deck', 'R1 a', '.control', 'op', 'quit', '.endc'])
+
+
+# ----------------------------------------------------------------------
+# bo_fa_ama1_1: segment limits, S form and kit equivalent
+# ----------------------------------------------------------------------
+
+AMA1 = (ROOT / 'tests' / 'cases' / 'sizing' / 'ama1_widths.cdl').read_text()
+AMA1_WIDTHS = {'sn': '0.60', 'sp': '1.00', 'inn': '0.60', 'inp': '1.00'}
+
+
+def ama1_cell(tmp_path, **widths):
+    path = tmp_path / 'bo_fa_ama1_1.cdl'
+    path.write_text(AMA1.format(**dict(AMA1_WIDTHS, **widths)))
+    cell = size.parse_cdl(path)
+    cell.update(size.CELLS['bo_fa_ama1_1'])
+    size.check_widths(cell, cell['stacks'])
+    return cell
+
+
+@pytest.mark.parametrize('widths', [
+    {},
+    {'sp': '0.64'},
+    {'inp': '0.44'},
+    {'sn': '0.44', 'inn': '0.44'},
+])
+def test_ama1_widths_at_the_segment_limits_pass(tmp_path, widths):
+    ama1_cell(tmp_path, **widths)
+
+
+@pytest.mark.parametrize('widths', [
+    {'sp': '0.62'},
+    {'sp': '1.02'},
+    {'inp': '0.42'},
+    {'inp': '1.02'},
+    {'sn': '0.62'},
+    {'inn': '0.42'},
+])
+def test_ama1_width_past_a_segment_limit_fails(tmp_path, widths):
+    with pytest.raises(size.SizingError, match='outside'):
+        ama1_cell(tmp_path, **widths)
+
+
+def test_candidates_keep_to_the_segment_limits():
+    ama1 = size.CELLS['bo_fa_ama1_1']
+    assert size.candidate_widths(ama1, 'stage_p', 'p', 1.00) == [0.64, 0.66, 0.72, 0.86, 1.00]
+    assert size.candidate_widths(ama1, 'inv_p', 'p', 0.80) == [0.44, 0.58, 0.66, 0.72, 0.80,
+                                                               0.86, 1.00]
+    fa = size.CELLS['bo_fa_1']
+    assert size.candidate_widths(fa, 'carry_p', 'p', 0.86) == [0.44, 0.58, 0.66, 0.72, 0.86]
+    assert size.candidate_widths(fa, 'carry_n', 'n', 0.54) == [0.44, 0.46, 0.50, 0.54, 0.60]
+
+
+def forms(inner_s, inner_co, buffered_s, buffered_co):
+    return {'inner': {'s': (inner_s, 1.0), 'co': (inner_co, 1.0)},
+            'buffered': {'s': (buffered_s, 1.0), 'co': (buffered_co, 1.0)}}
+
+
+BOTH_FIT = {'inner': 7, 'buffered': 7}
+
+
+def test_form_keeps_the_inner_node_within_the_knee():
+    assert size.choose_form(forms(100.0, 104.9, 80.0, 100.0), BOTH_FIT, 7) == 'inner'
+    assert size.choose_form(forms(104.9, 100.0, 100.0, 80.0), BOTH_FIT, 7) == 'inner'
+
+
+def test_form_takes_the_inverter_just_past_the_knee():
+    assert size.choose_form(forms(100.0, 105.1, 80.0, 100.0), BOTH_FIT, 7) == 'buffered'
+    assert size.choose_form(forms(105.1, 100.0, 100.0, 80.0), BOTH_FIT, 7) == 'buffered'
+
+
+def test_form_past_the_site_limit_is_not_taken():
+    sites = {'inner': 7, 'buffered': 8}
+    assert size.choose_form(forms(100.0, 200.0, 80.0, 100.0), sites, 7) == 'inner'
+    assert size.choose_form(forms(100.0, 200.0, 80.0, 100.0), sites, 8) == 'buffered'
+
+
+def test_form_fails_when_none_fits():
+    with pytest.raises(size.SizingError, match='no form'):
+        size.choose_form(forms(100.0, 100.0, 100.0, 100.0), {'inner': 7, 'buffered': 8}, 6)
+
+
+def test_form_fails_on_a_missing_form():
+    with pytest.raises(size.SizingError):
+        size.choose_form({'inner': forms(1, 1, 1, 1)['inner']}, BOTH_FIT, 7)
+    with pytest.raises(size.SizingError):
+        size.choose_form(forms(1, 1, 1, 1), {'inner': 7}, 7)
+
+
+def test_form_figures_take_the_worst_delay_and_weakest_drive():
+    arcs = [(0, 'rise', (0, 0, 1), 's'), (1, 'rise', (0, 0, 0), 's')]
+    step = size.LOAD - size.LIGHT_LOAD
+    light = [50e-12, 40e-12]
+    heavy = [50e-12 + 2e3 * step, 40e-12 + 5e3 * step]
+    figures = size.form_figures(None, arcs, light, heavy)
+    assert figures['s'][0] == max(heavy)
+    assert figures['s'][1] == pytest.approx(5e3)
+    figures = size.form_figures(None, arcs[::-1], light[::-1], heavy[::-1])
+    assert figures['s'][0] == max(heavy)
+    assert figures['s'][1] == pytest.approx(5e3)
+
+
+def test_form_figures_fail_when_delay_does_not_grow():
+    arcs = [(0, 'rise', (0, 0, 1), 's')]
+    with pytest.raises(size.SizingError, match='does not grow'):
+        size.form_figures(None, arcs, [60e-12], [60e-12])
+
+
+def test_buffered_form_moves_s_to_its_own_inverter(tmp_path):
+    cell = ama1_cell(tmp_path)
+    widths = size.stack_widths(cell, cell['stacks'])
+    lines = size.buffered(cell, widths, 'ama1_buffered').splitlines()
+    devices = [line.split() for line in lines[1:-1]]
+    assert len(devices) == 10
+    assert [d[0] for d in devices if 'S' in d[1:5]] == ['XMN5', 'XMP5']
+    assert all(d[2] == 'CO' for d in devices if d[0] in ('XMN5', 'XMP5'))
+    assert sum(1 for d in devices if 'y' in d[1:5]) == 5
+
+
+def ama1_model_rows():
+    script = ('source models/functions.tcl\n'
+              'set cell [functions::cell bo_fa_ama1_1]\n'
+              'foreach a {0 1} { foreach b {0 1} { foreach ci {0 1} {\n'
+              '    set values [dict create A $a B $b CI $ci]\n'
+              '    puts "$a $b $ci [functions::evaluate [dict get $cell outputs S] $values]'
+              ' [functions::evaluate [dict get $cell outputs CO] $values]"\n'
+              '}}}\n')
+    done = subprocess.run(['tclsh'], input=script, capture_output=True, text=True,
+                          cwd=ROOT, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return [tuple(map(int, line.split())) for line in done.stdout.splitlines()]
+
+
+def test_ama1_logic_is_the_derived_model():
+    rows = ama1_model_rows()
+    assert len(rows) == 8
+    for a, b, ci, s, co in rows:
+        assert size.ama1(a, b, ci) == {'s': s, 'co': co}
+
+
+def kit_outputs(tmp_path, text, name):
+    """CO and S of a kit subcircuit in every state, typical corner."""
+    lines, vdd = size.header(f'{name} logic', 'typ', kit_cells=True)
+    lines.append(text)
+    keys = []
+    for state in size.STATES:
+        tag = ''.join(map(str, state))
+        inputs = ['vdd' if value else '0' for value in state]
+        lines.append(f'X{tag} co_{tag} s_{tag} {" ".join(inputs)} vdd 0 {name}')
+        keys += [f'co_{tag}', f's_{tag}']
+    body = ['op'] + [f'let {key} = v({key})' for key in keys] + [f'print {key}' for key in keys]
+    lines.extend(size.control(body))
+    values = size.require(size.run_deck(tmp_path, name, lines), keys, name)
+    return vdd, list(zip(values[::2], values[1::2]))
+
+
+def test_kit_equivalent_does_the_cell_function(tmp_path):
+    vdd, outputs = kit_outputs(tmp_path, size.KIT_AMA1, 'kit_ama1')
+    for state, (co, s) in zip(size.STATES, outputs):
+        expected = size.ama1(*state)
+        assert size.judge_level(co, vdd, expected['co']), state
+        assert size.judge_level(s, vdd, expected['s']), state
+
+
+def test_kit_check_catches_swapped_inputs(tmp_path):
+    swapped = size.KIT_AMA1.replace('S A CI B VDD', 'S A B CI VDD').replace('kit_ama1', 'kit_swapped')
+    assert swapped != size.KIT_AMA1
+    vdd, outputs = kit_outputs(tmp_path, swapped, 'kit_swapped')
+    misses = [state for state, (co, _) in zip(size.STATES, outputs)
+              if not size.judge_level(co, vdd, size.ama1(*state)['co'])]
+    assert misses == [(0, 0, 1), (0, 1, 0)]

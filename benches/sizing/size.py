@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ======================================================================
-# size.py  Per-stack width sweep for bo_fa_1 and bo_maj3_1
+# size.py  Per-stack width sweep of the adder cells
 # ======================================================================
 
 import argparse
@@ -152,6 +152,63 @@ CELLS = {
 STATES = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
 
 
+# ----------------------------------------------------------------------
+# bo_fa_ama1_1
+# ----------------------------------------------------------------------
+
+# S is the stage's own node, so every stage arc ends at S and, through
+# the CO inverter, at CO.
+def both_outputs(arcs):
+    return [(index, edge, static, output)
+            for index, edge, static in arcs for output in ('s', 'co')]
+
+
+AMA1_PULL_DOWN = [(1, 'rise', (0, 0, 0)), (1, 'rise', (1, 0, 0)), (1, 'rise', (0, 0, 1)),
+                  (0, 'rise', (0, 0, 1)), (2, 'rise', (1, 0, 0))]
+AMA1_PULL_UP   = [(1, 'fall', (0, 1, 0)), (1, 'fall', (1, 1, 0)), (1, 'fall', (0, 1, 1)),
+                  (0, 'fall', (1, 0, 1)), (2, 'fall', (1, 0, 1))]
+AMA1_STACKS = {
+    'stage_n': (['MN1', 'MN2', 'MN3'], both_outputs(AMA1_PULL_DOWN)),
+    'stage_p': (['MP1', 'MP2', 'MP3'], both_outputs(AMA1_PULL_UP)),
+    'inv_n':   (['MN4'], both_outputs(AMA1_PULL_DOWN + AMA1_PULL_UP)),
+    'inv_p':   (['MP4'], both_outputs(AMA1_PULL_DOWN + AMA1_PULL_UP)),
+}
+
+# The p1 join passes under the VDD cut between its two visits, which
+# holds the stage PMOS at 0.64 um or more. pSD.i holds every PMOS at
+# 1.00 um or less, and no other wire of the cell comes nearer.
+AMA1_LIMITS = {'stage_p': (0.64, 1.00), 'inv_p': (0.44, 1.00)}
+
+# Kit equivalent for the standby comparison
+KIT_AMA1 = """.subckt kit_ama1 CO S A B CI VDD VSS
+Xs_a21oi S A CI B VDD VSS sg13g2_a21oi_1
+Xco_inv  CO S VDD VSS sg13g2_inv_1
+.ends"""
+
+
+def ama1(a, b, c):
+    carry = b | (a & c)
+    return {'s': 1 - carry, 'co': carry}
+
+
+CELLS['bo_fa_ama1_1'] = {
+    'stacks': AMA1_STACKS,
+    'logic': ama1,
+    'standby': True,
+    'reference': ('kit_ama1', KIT_AMA1),
+    'limits': AMA1_LIMITS,
+    # S from an inverter on CO adds a fifth gate column, and the PMOS
+    # row still needs its break, so that form takes 8 sites.
+    'sites': 7,
+    'form_sites': {'inner': 7, 'buffered': 8},
+}
+
+
+def width_limits(cell, stack, kind):
+    """Width limits of one segment: the cell's own where it gives them."""
+    return cell.get('limits', {}).get(stack, LIMITS[kind])
+
+
 class SizingError(Exception):
     pass
 
@@ -213,13 +270,15 @@ def check_widths(cell, stacks):
     grouped = [d for members, _ in stacks.values() for d in members]
     if sorted(grouped) != sorted(devices):
         raise SizingError(f"{cell['name']}: stacks do not cover the devices exactly")
-    for name, device in devices.items():
-        low, high = LIMITS[device['kind']]
-        width = device['width']
-        if not low - 1e-9 <= width <= high + 1e-9:
-            raise SizingError(f'{name}: width {width:.2f} outside {low:.2f} to {high:.2f}')
-        if abs(width / GRID - round(width / GRID)) > 1e-6:
-            raise SizingError(f'{name}: width {width:.3f} off the {GRID:.2f} grid')
+    for stack, (members, _) in stacks.items():
+        for name in members:
+            device = devices[name]
+            low, high = width_limits(cell, stack, device['kind'])
+            width = device['width']
+            if not low - 1e-9 <= width <= high + 1e-9:
+                raise SizingError(f'{name}: width {width:.2f} outside {low:.2f} to {high:.2f}')
+            if abs(width / GRID - round(width / GRID)) > 1e-6:
+                raise SizingError(f'{name}: width {width:.3f} off the {GRID:.2f} grid')
     for stack, (members, _) in stacks.items():
         widths = {devices[d]['width'] for d in members}
         if len(widths) != 1:
@@ -315,7 +374,7 @@ def require(results, keys, deck):
 
 def leakage(folder, name, cell, subckts, corner):
     """Supply leakage in watts for each subcircuit and state."""
-    kit_cells = any(text is KIT_ADDER for _, text in subckts)
+    kit_cells = any('sg13g2_' in text for _, text in subckts)
     lines, vdd = header(f'{name} standby leakage, {corner}', corner, kit_cells)
     lines.append(f'Vhigh high 0 {vdd:g}')
     lines.extend(text for _, text in subckts)
@@ -365,7 +424,7 @@ def arc_states(cell, arc):
     return before, 'rise' if new else 'fall'
 
 
-def delays(folder, name, cell, subckts, kit_cells=False):
+def delays(folder, name, cell, subckts, kit_cells=False, load=LOAD):
     """50 % delay of every arc of each (name, text, arcs) subcircuit, typical corner."""
     lines, vdd = header(f'{name} arc delays, typ', 'typ', kit_cells)
     lines.extend(text for _, text, _ in subckts)
@@ -387,7 +446,7 @@ def delays(folder, name, cell, subckts, kit_cells=False):
             for port in cell['outputs']:
                 node = f'{port.lower()}_{tag}'
                 pins[port] = node
-                lines.append(f'C{port.lower()}_{tag} {node} 0 {LOAD:g}')
+                lines.append(f'C{port.lower()}_{tag} {node} 0 {load:g}')
             lines.append(instance(tag, cell, pins, sub_name))
             target = f'{arc[3]}_{tag}'
             measures.append((index, f'meas tran {tag} trig v(in_{tag}) val={vdd / 2:g} '
@@ -499,6 +558,13 @@ def slowest_arcs(cell, arcs, timing, count=ARCS_KEPT):
     return kept
 
 
+def candidate_widths(cell, stack, kind, current):
+    """Candidates inside the segment's limits, with both limits and the current width."""
+    low, high = width_limits(cell, stack, kind)
+    inside = {round(w, 2) for w in CANDIDATES[kind] if low - 1e-9 <= w <= high + 1e-9}
+    return sorted(inside | {round(low, 2), round(high, 2), round(current, 2)})
+
+
 def sweep(folder, cell, kit_leak, timing, base_below):
     stacks = cell['stacks']
     base = stack_widths(cell, stacks)
@@ -509,7 +575,7 @@ def sweep(folder, cell, kit_leak, timing, base_below):
         if len(members) == 1:
             arcs = slowest_arcs(cell, arcs, timing)
         kind = cell['devices'][members[0]]['kind']
-        widths = sorted({round(w, 2) for w in CANDIDATES[kind]} | {round(base[stack], 2)})
+        widths = candidate_widths(cell, stack, kind, base[stack])
         names = []
         for width in widths:
             sub_name = f"{cell['name']}_{stack}_{round(width * 100):03d}"
@@ -556,16 +622,101 @@ def final(folder, cell, kit_leak):
                      [sub + (arcs,)])[cell['name']]
     timing = dict(zip(arcs, per_arc))
     below, leak, kit = {}, {}, {}
+    reference = cell.get('reference', ('kit_fa', KIT_ADDER))
     for corner in CORNERS:
         subs = [sub]
         if cell['standby']:
-            subs.append(('kit_fa', KIT_ADDER))
+            subs.append(reference)
         table = leakage(folder, f"{cell['name']}_final_leak_{corner}", cell, subs, corner)
         leak[corner] = table[cell['name']]
         if cell['standby']:
-            kit[corner] = table['kit_fa']
-            below[corner] = states_below(table[cell['name']], table['kit_fa'])
+            kit[corner] = table[reference[0]]
+            below[corner] = states_below(table[cell['name']], kit[corner])
     return timing, leak, below, kit
+
+
+# ----------------------------------------------------------------------
+# S from the inner node or through an inverter
+# ----------------------------------------------------------------------
+
+# Drive is the growth of an arc's delay from the light to the table
+# load, in ohms, and the weakest arc of an output gives its drive.
+LIGHT_LOAD = 1e-15
+FORMS = ('inner', 'buffered')
+
+
+def buffered(cell, widths, name):
+    """The cell with S taken from a second inverter on CO, as wide as the first."""
+    text = subckt(cell, cell['stacks'], widths, name).splitlines()
+    lines = [text[0]]
+    for line in text[1:-1]:
+        words = line.split()
+        words[1:5] = ['y' if net == 'S' else net for net in words[1:5]]
+        lines.append(' '.join(words))
+    for device, model, supply, stack in (('XMN5', 'sg13_lv_nmos', 'VSS', 'inv_n'),
+                                         ('XMP5', 'sg13_lv_pmos', 'VDD', 'inv_p')):
+        lines.append(f'{device} S CO {supply} {supply} {model} w={widths[stack]:.2f}u '
+                     f'l={LENGTH:.2f}u ng=1 m=1')
+    lines.append('.ends')
+    return '\n'.join(lines)
+
+
+def form_figures(cell, arcs, light, heavy):
+    """Worst delay (s) and weakest drive (ohm) of each output from per-arc delays."""
+    figures = {}
+    for output in sorted({arc[3] for arc in arcs}):
+        picked = [i for i, arc in enumerate(arcs) if arc[3] == output]
+        worst = worst_of([heavy[i] for i in picked])
+        slopes = [(heavy[i] - light[i]) / (LOAD - LIGHT_LOAD) for i in picked]
+        if any(slope <= 0 for slope in slopes):
+            raise SizingError(f'{output}: delay does not grow with load')
+        figures[output] = (worst, max(slopes))
+    return figures
+
+
+def choose_form(figures, sites, limit):
+    """Form of S among those that fit the site limit.
+
+    S stays on the inner node unless the inverter shortens the worst arc
+    by more than KNEE.
+    """
+    if sorted(figures) != sorted(FORMS) or sorted(sites) != sorted(FORMS):
+        raise SizingError(f'forms {sorted(figures)} and {sorted(sites)} are not {list(FORMS)}')
+    fitting = [form for form in FORMS if sites[form] <= limit]
+    if not fitting:
+        raise SizingError(f'no form of S fits in {limit} sites')
+    if len(fitting) == 1:
+        return fitting[0]
+    worst = {form: max(delay for delay, _ in figures[form].values()) for form in FORMS}
+    if worst['buffered'] * (1 + KNEE) < worst['inner']:
+        return 'buffered'
+    return 'inner'
+
+
+def s_forms(folder, cell):
+    name = cell['name']
+    widths = stack_widths(cell, cell['stacks'])
+    arcs = []
+    for _, group in cell['stacks'].values():
+        arcs += [arc for arc in group if arc not in arcs]
+    subs = [(f'{name}_inner', subckt(cell, cell['stacks'], widths, f'{name}_inner'), arcs),
+            (f'{name}_buffered', buffered(cell, widths, f'{name}_buffered'), arcs)]
+    light = delays(folder, f'{name}_forms_light', cell, subs, load=LIGHT_LOAD)
+    heavy = delays(folder, f'{name}_forms_table', cell, subs)
+    return {form: form_figures(cell, arcs, light[f'{name}_{form}'], heavy[f'{name}_{form}'])
+            for form in FORMS}
+
+
+def print_forms(cell, figures, choice):
+    counts = {'inner': len(cell['devices']), 'buffered': len(cell['devices']) + 2}
+    print(f'{"S form":9s} {"devices":>7s} {"sites":>5s} {"output":6s} {"worst/ps":>9s} '
+          f'{"drive/kohm":>10s}')
+    for form in FORMS:
+        for output, (worst, drive) in sorted(figures[form].items()):
+            print(f'{form:9s} {counts[form]:7d} {cell["form_sites"][form]:5d} {output.upper():6s} '
+                  f'{worst * 1e12:9.1f} {drive / 1e3:10.2f}')
+    print(f'S form {choice} (within {cell["sites"]} sites, inner unless the inverter '
+          f'gains more than {KNEE:.0%})')
 
 
 # ----------------------------------------------------------------------
@@ -700,6 +851,12 @@ def main():
             moved = [s for s in picks if abs(picks[s] - widths[s]) > 1e-9]
             print('sweep picks the CDL widths' if not moved else
                   'sweep moves ' + ' '.join(f'{s}={picks[s]:.2f}' for s in moved))
+
+        if 'form_sites' in cell:
+            forms = s_forms(folder, cell)
+            choice = choose_form(forms, cell['form_sites'], cell['sites'])
+            print_forms(cell, forms, choice)
+            failed |= choice != 'inner'
 
         widths = stack_widths(cell, cell['stacks'])
         print('as written: ' + ' '.join(f'{s}={w:.2f}' for s, w in widths.items()))
