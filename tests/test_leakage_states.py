@@ -24,6 +24,7 @@ SPEC.loader.exec_module(leakage)
 
 KIT, CORNERS = leakage.project.read_limits(LIMITS)
 LISTED = leakage.project.cell_names(CONFIG)
+TWO_CELLS = CASES / 'two_cells.toml'
 TYP = CORNERS['typ_1p20V_25C']
 
 
@@ -97,13 +98,13 @@ def test_garbled_liberty_fails(case, message):
 def test_listed_cells_pass():
     library = leakage.read_liberty(CASES / 'two_cells_typ.lib')
     assert [cell.name for cell in library.cells] == ['bo_fa_1', 'bo_maj3_1']
-    assert leakage.cell_findings(library, LISTED, CONFIG) == []
+    assert leakage.cell_findings(library, leakage.project.cell_names(TWO_CELLS), TWO_CELLS) == []
 
 
 def test_listed_cell_missing_fails():
     library = leakage.read_liberty(CASES / 'maj3_typ.lib')
-    assert leakage.cell_findings(library, LISTED, CONFIG) == \
-        [f'{library.path}: cell bo_fa_1 of {CONFIG} is missing']
+    assert leakage.cell_findings(library, leakage.project.cell_names(TWO_CELLS), TWO_CELLS) == \
+        [f'{library.path}: cell bo_fa_1 of {TWO_CELLS} is missing']
 
 
 @pytest.mark.parametrize('order', [(0, 1), (1, 0)])
@@ -111,8 +112,9 @@ def test_missing_cell_is_named_in_either_file(order):
     files = [CASES / 'two_cells_typ.lib', CASES / 'maj3_typ.lib']
     findings = []
     for position in order:
-        findings += leakage.cell_findings(leakage.read_liberty(files[position]), LISTED, CONFIG)
-    assert findings == [f'{files[1]}: cell bo_fa_1 of {CONFIG} is missing']
+        findings += leakage.cell_findings(leakage.read_liberty(files[position]),
+                                          leakage.project.cell_names(TWO_CELLS), TWO_CELLS)
+    assert findings == [f'{files[1]}: cell bo_fa_1 of {TWO_CELLS} is missing']
 
 
 def test_unlisted_cell_fails():
@@ -247,9 +249,9 @@ def test_maj3_against_ngspice(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[-1] == 'leakage_states: PASS 8 states'
 
     # The same library against both listed cells
-    assert leakage.main([str(case), *map(str, options[:-2])]) == 1
+    assert leakage.main([str(case), *map(str, options[:-2]), '--config', str(TWO_CELLS)]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == \
-        f'leakage_states: FAIL {case}: cell bo_fa_1 of {CONFIG} is missing'
+        f'leakage_states: FAIL {case}: cell bo_fa_1 of {TWO_CELLS} is missing'
 
     # The same library against the limits file's two corners
     assert leakage.main([str(case), *map(str, options[:4]), '--config', str(CASES / 'maj3_cells.toml')]) == 2
@@ -269,6 +271,7 @@ def test_maj3_against_ngspice(tmp_path, capsys):
 # ----------------------------------------------------------------------
 
 INPUTS = {'bo_fa_1': ['A', 'B', 'CI'], 'bo_maj3_1': ['A', 'B', 'C'], 'bo_nokit_1': ['A']}
+INPUTS['bo_fa_ama1_1'] = ['A', 'B', 'CI']
 
 
 def library_text(corner, cells):
