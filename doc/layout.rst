@@ -1,5 +1,5 @@
 .. ======================================================================
-.. layout.rst  Cell layouts of bo_fa_1 and bo_maj3_1
+.. layout.rst  Cell layouts of the adder cells
 .. ======================================================================
 
 Cell layouts
@@ -192,3 +192,55 @@ Every device of a segment has one width, so the output inverters are as
 wide as the stacks they follow. Rail nodes and joined nodes keep one cut
 each, which adds contact resistance that the extracted netlists and the
 Liberty include.
+
+8 bo_fa_ama1_1
+--------------
+
+bo_fa_ama1_1 is the mirror adder's carry stage reduced to the node
+S = !(B + A CI), followed by the CO inverter. It takes 7 sites (3.36 um,
+12.70 um2) with 8 devices and no Metal2 jumper. The kit equivalent,
+sg13g2_a21oi_1 with sg13g2_inv_1, takes 8 sites.
+
+The stage and the inverter form two diffusion segments. On its own the NMOS
+row could run on into the inverter through a shared VSS node, but the PMOS
+row of the stage ends on S where the inverter needs VDD, so both rows break
+once. The columns are listed below, left to right, with the nodes named as
+in cdl/bo_fa_ama1_1.cdl. The node left of column 1 is VSS / p1, and the
+second segment starts with a VSS / VDD node left of column 4.
+
+=======  =====  =====  =====  ===========================
+Column   Gate   NMOS   PMOS   Node to its right (N / P)
+=======  =====  =====  =====  ===========================
+1        CI     MN3    MP2    n1 / VDD
+2        A      MN2    MP1    S / p1
+3        B      MN1    MP3    VSS / S (segment end)
+4        S      MN4    MP4    CO / CO
+=======  =====  =====  =====  ===========================
+
+Every input drives one column, so no poly jumper is needed. A is contacted
+on R1 at column 2 and B on R5 at column 3, the only columns whose
+neighbours leave those tracks free of rail drops. CI is contacted in the
+channel on the lower track. S rises from its NMOS node to the same track,
+right of CI's bar, and runs on it to its PMOS node and to the gate of the
+CO inverter. n1 keeps no cut. The VDD node between the two visits of p1
+keeps only the cut beside the rail, and p1 is joined under it by
+bo::p_join, which refuses the join when it would come within 0.18 um of that
+cut. This holds the stage PMOS at 0.64 um or more.
+
+The pins are listed below, with the Via1 places that
+``make layout CELLS=bo_fa_ama1_1`` prints. All are Metal1.
+
+======  =========  ====================================================  ======
+Pin     Direction  Shape                                                 Places
+======  =========  ====================================================  ======
+A       input      R1 bar between the two VSS drops                      2
+B       input      R5 bar between the two VDD rises                      2
+CI      input      lower channel track at the left side                  2
+CO      output     riser at the right side, with both CO cuts            3
+S       output     NMOS riser, lower channel track and PMOS riser        7
+VDD     inout      VDD rail
+VSS     inout      VSS rail
+======  =========  ====================================================  ======
+
+The routing rule check passes, and the sign-off's drc, lvs, pex, abutment
+and lef checks pass on this layout.

@@ -1,5 +1,5 @@
 .. ======================================================================
-.. sizing.rst  Device widths of bo_fa_1 and bo_maj3_1
+.. sizing.rst  Device widths of the adder cells
 .. ======================================================================
 
 Sizing of bo_fa_1 and bo_maj3_1
@@ -297,3 +297,176 @@ their segment, because a narrower inverter cannot be drawn without a width
 step inside the segment. The inverter delay of Section 6 comes out 9 % to
 12 % below the Liberty values, and the delays of Section 2 are measured in
 the same way.
+
+10 bo_fa_ama1_1
+---------------
+
+10.1 Design
+~~~~~~~~~~~
+
+bo_fa_ama1_1 is the first approximation of the mirror adder (A Comparative
+Analysis of Different Approximate Adders Used for Image Compression and
+Image Addition, Table 1, Sum1 and Cout1). Its derived model gives
+CO = B + A CI and S = !CO in every row. The NMOS network pulls the inner node
+to VSS through B alone or through A and CI in series, which is the carry
+network of bo_fa_1 with MN2 shorted and MN4 removed. The PMOS network is its
+dual, with A and CI in parallel from VDD in series with B. Since S = !CO,
+the inner node itself is S, and the CO inverter follows it. The schematic
+is cdl/bo_fa_ama1_1.cdl.
+
+The transistor count is given below beside the published counts for AMA1.
+
+=====================================================  ===========
+Design                                                 Transistors
+=====================================================  ===========
+bo_fa_ama1_1                                           8
+sg13g2_a21oi_1 with sg13g2_inv_1 (kit equivalent)      8
+AMA1, comparative analysis, Table 4, first count row   20
+AMA1, comparative analysis, Table 4, second count row  16
+=====================================================  ===========
+
+The published design keeps a sum stage, and the paper's text on
+approximation 1 removes 8 of the mirror adder's 24 transistors. The
+published truth table makes S the complement of CO, so here the sum stage
+reduces to the carry node.
+
+10.2 Device widths
+~~~~~~~~~~~~~~~~~~
+
+The stage and the CO inverter are separate diffusion segments (Cell
+layouts, Section 8), so each is sized on its own. The limits and the chosen
+widths are listed below. The delay column is the worst 50 % delay among the
+arcs that time the segment, at the chosen width, at the typical corner.
+
+==========  =================  =============  =========  ==========
+Segment     Devices            Limits/um      Width/um   Delay/ps
+==========  =================  =============  =========  ==========
+stage_n     MN1, MN2, MN3      0.44 to 0.60   0.60       388.1
+stage_p     MP1, MP2, MP3      0.64 to 1.00   1.00       448.5
+inv_n       MN4                0.44 to 0.60   0.60       448.5
+inv_p       MP4                0.44 to 1.00   1.00       448.5
+==========  =================  =============  =========  ==========
+
+The NMOS limits are those of Section 3. The PMOS limits follow this cell's
+wiring. No gate contact sits on the upper channel track, because S and CI
+both run on the lower one, so pSD.i alone stops every PMOS at 1.00 um. The
+p1 join passes under the VDD cut between its two visits, which holds the
+stage PMOS at 0.64 um or more, and bo::p_join refuses a narrower one. Trial
+runs of ``make layout`` with the widths of the cell file edited, which are
+not kept in the project, stop at the join with the stage PMOS at 0.63 um, and
+complete with the stage PMOS at 0.64 um and every other segment at 0.44 um.
+The sign-off's drc passed on that layout and on the layout at the chosen
+widths, which are the upper limits.
+
+Every arc of the cell starts in the stage and ends at S and, through the
+inverter, at CO. The worst arc of each NMOS candidate is listed below, in ps.
+
+=========  =========  =========
+Width/um   stage_n    inv_n
+=========  =========  =========
+0.44       477.6      483.2
+0.46       463.4      477.9
+0.50       438.1      468.2
+0.54       416.1      459.7
+0.60       388.1      448.5
+=========  =========  =========
+
+The PMOS candidates are listed below in the same form. A dash marks a width
+outside the segment's limits.
+
+=========  =========  =========
+Width/um   stage_p    inv_p
+=========  =========  =========
+0.44       --         491.7
+0.58       --         448.3
+0.64       597.0      --
+0.66       584.9      440.9
+0.72       552.1      442.3
+0.86       492.5      445.4
+1.00       448.5      448.5
+=========  =========  =========
+
+The sweep started from the upper limits and kept them under the rule of
+Section 3. The stage segments have no other width within 5 % of the
+fastest. The inverter segments do (inv_n down to 0.50 um, inv_p down to
+0.58 um), so their widths depend on the starting point, as in Section 3.
+Every candidate kept the standby count at 8 of 8 at both corners. The
+slowest arc is CI falling with A = 1 and B = 0, which lowers CO in 448.5 ps,
+because S carries the table load and rises slowly before the inverter
+switches.
+
+10.3 S from the inner node or through an inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run also times a ten-transistor form, in which the inner node drives
+only the CO inverter and S comes from a second inverter on CO, as wide as
+the first. Drive is the growth of an arc's delay from 0.001 pF to 0.0234 pF,
+divided by the load step, and the weakest arc of an output gives its figure.
+Both forms at the chosen widths are listed below.
+
+==========  =======  =====  ======  ========  ==========
+S form      Devices  Sites  Output  Worst/ps  Drive/kohm
+==========  =======  =====  ======  ========  ==========
+inner       8        7      CO      448.5     14.04
+inner       8        7      S       245.3     6.55
+buffered    10       8      CO      207.5     3.33
+buffered    10       8      S       347.9     8.78
+==========  =======  =====  ======  ========  ==========
+
+On delay and drive alone the buffered form would be taken, because its
+worst arc is 22 % shorter and its CO drives four times as strongly. Its
+fifth gate column, with the break that the PMOS row still needs, makes it
+8 sites wide, which is the width of the kit equivalent and past this cell's
+limit of 7 sites. The run therefore takes S from the inner node, which also
+gives S the stronger drive of the two forms. The cost is a slow CO whenever
+S carries a load, as the worst arc shows. The comparative analysis gives the
+same reason for the buffer after Cout in the conventional mirror adder, in
+its text on approximation 2. The run exits with 1 if the form it chooses is
+not the one of the CDL.
+
+10.4 Standby leakage
+~~~~~~~~~~~~~~~~~~~~
+
+Leakage is measured as in Section 4. The reference is the kit equivalent
+from the kit's SPICE netlist: sg13g2_a21oi_1 with A1 = A, A2 = CI, B1 = B
+and Y = S, and sg13g2_inv_1 from S to CO. A unit test checks that this
+reference does the cell's function in all 8 states, and that the check
+fails with B and CI exchanged. The leakage of bo_fa_ama1_1 at its CDL widths
+is compared with the reference below, in pW.
+
+=========  ============  ===========  ============  ===========
+A B CI     cell typ      kit typ      cell slow     kit slow
+=========  ============  ===========  ============  ===========
+0 0 0      143.7         167.4         560.5         652.4
+0 0 1      136.1         160.8         625.8         741.3
+0 1 0      120.4         137.1         532.6         616.1
+0 1 1      101.7         115.9         527.1         609.9
+1 0 0      134.3         158.5         616.8         729.0
+1 0 1      114.7         129.4        1000.0        1139.2
+1 1 0      101.7         115.9         527.1         609.9
+1 1 1       54.0          62.9         365.2         428.9
+=========  ============  ===========  ============  ===========
+
+bo_fa_ama1_1 leaks less than its kit equivalent in 8 of 8 states at both
+corners. The closest state is 1 0 1, at 88.6 % of the reference at the
+typical corner and 87.8 % at the slow corner. Both circuits have the same
+topology, so the margin comes from the narrower devices (0.60 and 1.00 um
+against the kit's 0.74 and 1.12 um). The schematic passes the logic check
+of Section 5 in all 8 states at both corners.
+
+10.5 Reproduction
+~~~~~~~~~~~~~~~~~
+
+The figures of this section were printed by the command below, on the
+committed CDL files, which left the figures of bo_fa_1 and bo_maj3_1 in
+Sections 2 to 7 unchanged. It took 251 s on one core of a machine shared
+with other jobs. ``--cell bo_fa_ama1_1`` printed the same figures for this
+cell in 120 s.
+
+.. code-block:: sh
+
+   python3 benches/sizing/size.py
+
+The segment limits, the candidates, the choice of the S form and the kit
+equivalent are held to unit tests in tests/test_sizing.py, each with a case
+just past its limit.
