@@ -2,8 +2,8 @@
 .. sizing.rst  Device widths of the adder cells
 .. ======================================================================
 
-Sizing of bo_fa_1 and bo_maj3_1
-===============================
+Sizing of the adder cells
+=========================
 
 1 Design
 --------
