@@ -7,9 +7,9 @@
 # Device widths (um), one per diffusion segment
 # ------------------------------------------------------------------
 bo::widths {
-    MN1 0.46  MN2 0.46  MN6 0.46
+    MN1 0.50  MN2 0.50  MN6 0.50
     MP1 0.72  MP2 0.72  MP6 0.72
-    MN3 0.46  MN4 0.46  MN5 0.46  MN7 0.46
+    MN3 0.44  MN4 0.44  MN5 0.44  MN7 0.44
     MP3 0.72  MP4 0.72  MP5 0.72  MP7 0.72
 }
 

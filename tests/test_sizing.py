@@ -199,3 +199,107 @@ def test_missing_result_fails():
 def test_broken_deck_fails(tmp_path):
     with pytest.raises(size.SizingError):
         size.run_deck(tmp_path, 'broken', ['* broken deck', 'R1 a', '.control', 'op', 'quit', '.endc'])
+
+
+# ----------------------------------------------------------------------
+# Two-input cells: bo_ha_1
+# ----------------------------------------------------------------------
+
+HA = (ROOT / 'tests' / 'cases' / 'sizing' / 'ha_widths.cdl').read_text()
+
+
+def half_adder(tmp_path, n='500.00', p='0.720'):
+    path = tmp_path / 'bo_ha_1.cdl'
+    path.write_text(HA.format(n=n, p=p))
+    cell = size.parse_cdl(path)
+    cell.update(size.CELLS['bo_ha_1'])
+    size.check_widths(cell, size.HA_STACKS)
+    return cell
+
+
+def test_half_adder_widths_at_its_limits_pass(tmp_path):
+    cell = half_adder(tmp_path, n='600.00', p='1.000')
+    assert size.stack_widths(cell, size.HA_STACKS)['sum_p'] == 1.00
+    half_adder(tmp_path, n='440.00', p='0.440')
+
+
+@pytest.mark.parametrize('widths', [
+    {'n': '620.00'},
+    {'n': '420.00'},
+    {'p': '1.020'},
+    {'p': '0.420'},
+])
+def test_half_adder_width_past_a_limit_fails(tmp_path, widths):
+    with pytest.raises(size.SizingError, match='outside'):
+        half_adder(tmp_path, **widths)
+
+
+def test_wider_pmos_limit_stays_with_the_half_adder(tmp_path):
+    with pytest.raises(size.SizingError, match='outside'):
+        checked(tmp_path, n='500.00', p='1.000')
+
+
+def test_input_states_in_order():
+    assert size.input_states(2) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    assert size.input_states(3)[1] == (0, 0, 1)
+    assert size.input_states(3)[4] == (1, 0, 0)
+    with pytest.raises(size.SizingError):
+        size.input_states(0)
+
+
+def test_input_count_differs_from_the_cdl(tmp_path, monkeypatch):
+    (tmp_path / 'cdl').mkdir()
+    text = HA.format(n='500.00', p='0.720').replace(
+        'CO S A B VDD VSS', 'CO S A B C VDD VSS').replace('B:I', 'B:I C:I')
+    (tmp_path / 'cdl' / 'bo_ha_1.cdl').write_text(text)
+    monkeypatch.setattr(size, 'ROOT', tmp_path)
+    with pytest.raises(size.SizingError, match='expected 2 inputs, the CDL has 3'):
+        size.load_cell('bo_ha_1')
+
+
+def test_states_below_counts_four_states():
+    kit = [10.0] * 4
+    assert size.states_below([9.0] * 3 + [10.0], kit, 4) == 3
+    assert size.states_below([10.0] + [9.0] * 3, kit, 4) == 3
+    with pytest.raises(size.SizingError):
+        size.states_below([9.0] * 3, kit, 4)
+    with pytest.raises(size.SizingError):
+        size.states_below([9.0] * 4, kit)
+
+
+def test_half_adder_choice_needs_three_states():
+    needed = size.CELLS['bo_ha_1']['states_needed']
+    assert needed == 3
+    table = rows((0.58, 120.0, 4, 4), (0.72, 100.0, 3, 2))
+    assert size.choose(table, 0.72, needed) == 0.58
+    table = rows((0.58, 120.0, 4, 4), (0.72, 100.0, 2, 3))
+    assert size.choose(table, 0.72, needed) == 0.58
+    table = rows((0.58, 120.0, 4, 4), (0.72, 100.0, 3, 3))
+    assert size.choose(table, 0.72, needed) == 0.72
+
+
+def test_half_adder_arcs_reach_both_outputs():
+    outputs = {arc[3] for _, arcs in size.HA_STACKS.values() for arc in arcs}
+    assert outputs == {'s', 'co'}
+    for _, arcs in size.HA_STACKS.values():
+        assert all(len(arc[2]) == 2 for arc in arcs)
+
+
+# At these widths the slow corner's deck with the kit reference leaves
+# z1 singular on the first Newton step at A = B = 1.
+def test_operating_point_starts_with_gmin_stepping(tmp_path, monkeypatch):
+    cell = size.load_cell('bo_ha_1')
+    widths = {'carry_n': 0.46, 'carry_p': 0.66, 'sum_n': 0.44, 'sum_p': 0.66}
+    subckts = [('bo_ha_1', size.subckt(cell, cell['stacks'], widths, 'bo_ha_1')),
+               size.reference_of(cell)]
+    table = size.leakage(tmp_path / 'gmin', 'leak', cell, subckts, 'slow')
+    assert len(table['bo_ha_1']) == 4 and len(table['kit_ha']) == 4
+    monkeypatch.setattr(size, 'OP_OPTIONS', '* no option')
+    with pytest.raises(size.SizingError, match='reported a failure'):
+        size.leakage(tmp_path / 'newton', 'leak', cell, subckts, 'slow')
+
+
+def test_unknown_standby_reference_fails():
+    with pytest.raises(size.SizingError, match='no standby reference nokit_ha'):
+        size.reference_of({'name': 'bo_ha_1', 'reference': 'nokit_ha'})
+    assert size.reference_of({'name': 'bo_fa_1'})[0] == 'kit_fa'

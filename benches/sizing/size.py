@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ======================================================================
-# size.py  Per-stack width sweep for bo_fa_1 and bo_maj3_1
+# size.py  Per-stack width sweep for bo_fa_1, bo_maj3_1 and bo_ha_1
 # ======================================================================
 
 import argparse
@@ -132,6 +132,34 @@ MAJ_STACKS = segments(MAJ_STACKS, {
 })
 
 
+# cn also drives the sum stage, so the carry segments time S arcs too.
+HA_STACKS = {
+    'nand_n':   (['MN1', 'MN2'],
+                 [(0, 'rise', (0, 1), 'co'), (1, 'rise', (1, 0), 'co'),
+                  (0, 'rise', (0, 1), 's'), (1, 'rise', (1, 0), 's')]),
+    'nand_p':   (['MP1', 'MP2'],
+                 [(0, 'fall', (1, 1), 'co'), (1, 'fall', (1, 1), 'co'),
+                  (0, 'fall', (1, 1), 's'), (1, 'fall', (1, 1), 's')]),
+    'xnor_n':   (['MN3', 'MN4', 'MN5'],
+                 [(0, 'rise', (0, 0), 's'), (1, 'rise', (0, 0), 's'),
+                  (0, 'fall', (1, 1), 's'), (1, 'fall', (1, 1), 's')]),
+    'xnor_p':   (['MP3', 'MP4', 'MP5'],
+                 [(0, 'fall', (1, 0), 's'), (1, 'fall', (0, 1), 's'),
+                  (0, 'rise', (0, 1), 's'), (1, 'rise', (1, 0), 's')]),
+    'co_inv_n': (['MN6'], 'co'),
+    'co_inv_p': (['MP6'], 'co'),
+    's_inv_n':  (['MN7'], 's'),
+    's_inv_p':  (['MP7'], 's'),
+}
+output_arcs(HA_STACKS)
+HA_STACKS = segments(HA_STACKS, {
+    'carry_n': ['nand_n', 'co_inv_n'],
+    'carry_p': ['nand_p', 'co_inv_p'],
+    'sum_n':   ['xnor_n', 's_inv_n'],
+    'sum_p':   ['xnor_p', 's_inv_p'],
+})
+
+
 def majority(a, b, c):
     return int(a + b + c >= 2)
 
@@ -147,9 +175,30 @@ CELLS = {
         'logic': lambda a, b, c: {'x': majority(a, b, c)},
         'standby': False,
     },
+    # No specification row covers the half adder, so its standby count
+    # asks for three of four states, the share that bo_fa_1's row asks.
+    # Its wiring leaves the PMOS free up to the pSD.i bound.
+    'bo_ha_1': {
+        'stacks': HA_STACKS,
+        'logic': lambda a, b: {'s': a ^ b, 'co': a & b},
+        'standby': True,
+        'input_count': 2,
+        'reference': 'kit_ha',
+        'states_needed': 3,
+        'limits': {'n': (0.44, 0.60), 'p': (0.44, 1.00)},
+        'candidates': {'n': CANDIDATES['n'], 'p': CANDIDATES['p'] + [1.00]},
+    },
 }
 
 STATES = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+
+
+def input_states(count):
+    """Every input state, the first input as the most significant bit."""
+    if count < 1:
+        raise SizingError(f'no input states for {count} inputs')
+    return [tuple((code >> (count - 1 - bit)) & 1 for bit in range(count))
+            for code in range(1 << count)]
 
 
 class SizingError(Exception):
@@ -210,11 +259,12 @@ def parse_cdl(path):
 def check_widths(cell, stacks):
     """Fail on a width past the template limits, off the grid or split in a stack."""
     devices = cell['devices']
+    limits = cell.get('limits', LIMITS)
     grouped = [d for members, _ in stacks.values() for d in members]
     if sorted(grouped) != sorted(devices):
         raise SizingError(f"{cell['name']}: stacks do not cover the devices exactly")
     for name, device in devices.items():
-        low, high = LIMITS[device['kind']]
+        low, high = limits[device['kind']]
         width = device['width']
         if not low - 1e-9 <= width <= high + 1e-9:
             raise SizingError(f'{name}: width {width:.2f} outside {low:.2f} to {high:.2f}')
@@ -254,6 +304,20 @@ Xab_nand g1 A B VDD VSS sg13g2_nand2_1
 Xci_nand g2 CI ab VDD VSS sg13g2_nand2_1
 Xco_nand CO g1 g2 VDD VSS sg13g2_nand2_1
 .ends"""
+
+KIT_HALF_ADDER = """.subckt kit_ha CO S A B VDD VSS
+Xs_xor  S A B VDD VSS sg13g2_xor2_1
+Xco_and CO A B VDD VSS sg13g2_and2_1
+.ends"""
+
+REFERENCES = {'kit_fa': KIT_ADDER, 'kit_ha': KIT_HALF_ADDER}
+
+
+def reference_of(cell):
+    name = cell.get('reference', 'kit_fa')
+    if name not in REFERENCES:
+        raise SizingError(f"{cell['name']}: no standby reference {name}")
+    return name, REFERENCES[name]
 
 
 def instance(name, cell, pins, subckt_name):
@@ -302,6 +366,13 @@ def control(body):
     return ['.control', 'set num_threads=1', *body, 'quit', '.endc']
 
 
+# A series node held only by subthreshold current (z1 of bo_ha_1 at
+# A = B = 1) can make the first Newton step of an operating point
+# singular, and ngspice warns before its gmin stepping recovers. The
+# operating points start with gmin stepping, which reaches the same point.
+OP_OPTIONS = '.option noopiter'
+
+
 def require(results, keys, deck):
     missing = [key for key in keys if key not in results]
     if missing:
@@ -310,18 +381,19 @@ def require(results, keys, deck):
 
 
 # ----------------------------------------------------------------------
-# Standby leakage in all eight states
+# Standby leakage in every input state
 # ----------------------------------------------------------------------
 
 def leakage(folder, name, cell, subckts, corner):
     """Supply leakage in watts for each subcircuit and state."""
-    kit_cells = any(text is KIT_ADDER for _, text in subckts)
+    kit_cells = any(text in REFERENCES.values() for _, text in subckts)
+    states = input_states(len(cell['inputs']))
     lines, vdd = header(f'{name} standby leakage, {corner}', corner, kit_cells)
     lines.append(f'Vhigh high 0 {vdd:g}')
     lines.extend(text for _, text in subckts)
     keys = []
     for index, (sub_name, _) in enumerate(subckts):
-        for state in STATES:
+        for state in states:
             tag = f'l{index}_{"".join(map(str, state))}'
             supply = f'sup_{tag}'
             pins = {'VDD': supply, 'VSS': '0'}
@@ -333,17 +405,18 @@ def leakage(folder, name, cell, subckts, corner):
             lines.append(instance(tag, cell, pins, sub_name))
             keys.append(tag)
     body = ['op'] + [f'let {k} = -v{k}#branch*{vdd:g}' for k in keys]
+    lines.append(OP_OPTIONS)
     lines.extend(control(body + [f'print {k}' for k in keys]))
     values = require(run_deck(folder, name, lines), keys, name)
     table = {}
     for index, (sub_name, _) in enumerate(subckts):
-        table[sub_name] = values[index * 8:(index + 1) * 8]
+        table[sub_name] = values[index * len(states):(index + 1) * len(states)]
     return table
 
 
-def states_below(cell_leak, kit_leak):
-    if len(cell_leak) != 8 or len(kit_leak) != 8:
-        raise SizingError('leakage needs eight states on both sides')
+def states_below(cell_leak, kit_leak, count=8):
+    if len(cell_leak) != count or len(kit_leak) != count:
+        raise SizingError(f'leakage needs {count} states on both sides')
     return sum(1 for mine, kit in zip(cell_leak, kit_leak) if mine < kit)
 
 
@@ -426,7 +499,7 @@ def logic_check(folder, cell, corner):
     lines, vdd = header(f'{sub_name} logic, {corner}', corner)
     lines.append(subckt(cell, cell['stacks'], widths, sub_name))
     keys = []
-    for state in STATES:
+    for state in input_states(len(cell['inputs'])):
         tag = 'f' + ''.join(map(str, state))
         pins = {'VDD': 'vdd', 'VSS': '0'}
         for port, value in zip(cell['inputs'], state):
@@ -436,6 +509,7 @@ def logic_check(folder, cell, corner):
             keys.append((state, port, f'{port.lower()}_{tag}'))
         lines.append(instance(tag, cell, pins, sub_name))
     body = ['op'] + [f'let {node} = v({node})' for _, _, node in keys]
+    lines.append(OP_OPTIONS)
     lines.extend(control(body + [f'print {node}' for _, _, node in keys]))
     name = f'{sub_name}_logic_{corner}'
     values = require(run_deck(folder, name, lines), [node for _, _, node in keys], name)
@@ -443,7 +517,7 @@ def logic_check(folder, cell, corner):
     for (state, port, _), value in zip(keys, values):
         expected = cell['logic'](*state)[port.lower()]
         if not judge_level(value, vdd, expected):
-            wrong.append(f'{port}={value:.3f} V at A,B,C={state}')
+            wrong.append(f'{port}={value:.3f} V at {",".join(cell["inputs"])}={state}')
     return wrong
 
 
@@ -455,14 +529,14 @@ def judge_level(value, vdd, expected):
 # Width choice
 # ----------------------------------------------------------------------
 
-def choose(rows, current):
+def choose(rows, current, needed=STATES_NEEDED):
     """Keep the current width while it is within KNEE of the fastest usable one.
 
     Otherwise take the smallest usable width within KNEE. Keeping the current
     width stops the widths from walking down the band from run to run.
     """
     usable = [row for row in rows
-              if all(count >= STATES_NEEDED for count in row['below'].values())]
+              if all(count >= needed for count in row['below'].values())]
     if not usable:
         raise SizingError('no candidate keeps the standby count')
     limit = min(row['delay'] for row in usable) * (1 + KNEE)
@@ -483,8 +557,9 @@ def load_cell(name):
     cell.update(CELLS[name])
     cell['inputs'] = [p for p in cell['ports'] if cell['pininfo'][p] == 'I']
     cell['outputs'] = [p for p in cell['ports'] if cell['pininfo'][p] == 'O']
-    if len(cell['inputs']) != 3:
-        raise SizingError(f'{name}: expected three inputs')
+    count = cell.get('input_count', 3)
+    if len(cell['inputs']) != count:
+        raise SizingError(f"{name}: expected {count} inputs, the CDL has {len(cell['inputs'])}")
     check_widths(cell, cell['stacks'])
     return cell
 
@@ -509,7 +584,8 @@ def sweep(folder, cell, kit_leak, timing, base_below):
         if len(members) == 1:
             arcs = slowest_arcs(cell, arcs, timing)
         kind = cell['devices'][members[0]]['kind']
-        widths = sorted({round(w, 2) for w in CANDIDATES[kind]} | {round(base[stack], 2)})
+        candidates = cell.get('candidates', CANDIDATES)[kind]
+        widths = sorted({round(w, 2) for w in candidates} | {round(base[stack], 2)})
         names = []
         for width in widths:
             sub_name = f"{cell['name']}_{stack}_{round(width * 100):03d}"
@@ -534,13 +610,14 @@ def sweep(folder, cell, kit_leak, timing, base_below):
                 leak = leakage(folder, f"{cell['name']}_{stack}_leak_{corner}", cell,
                                subs, corner)
                 for name in leak:
-                    below[name][corner] = states_below(leak[name], kit_leak[corner])
+                    below[name][corner] = states_below(leak[name], kit_leak[corner],
+                                                       len(kit_leak[corner]))
 
     picks, report = {}, []
     for stack, widths, timed_names, names in plan:
         rows = [{'width': width, 'delay': worst_of(per_arc[timed_name]), 'below': below[name]}
                 for width, timed_name, name in zip(widths, timed_names, names)]
-        picks[stack] = choose(rows, base[stack])
+        picks[stack] = choose(rows, base[stack], cell.get('states_needed', STATES_NEEDED))
         report.append((stack, rows, picks[stack]))
     return picks, report
 
@@ -556,15 +633,17 @@ def final(folder, cell, kit_leak):
                      [sub + (arcs,)])[cell['name']]
     timing = dict(zip(arcs, per_arc))
     below, leak, kit = {}, {}, {}
+    reference, text = reference_of(cell)
+    count = len(input_states(len(cell['inputs'])))
     for corner in CORNERS:
         subs = [sub]
         if cell['standby']:
-            subs.append(('kit_fa', KIT_ADDER))
+            subs.append((reference, text))
         table = leakage(folder, f"{cell['name']}_final_leak_{corner}", cell, subs, corner)
         leak[corner] = table[cell['name']]
         if cell['standby']:
-            kit[corner] = table['kit_fa']
-            below[corner] = states_below(table[cell['name']], table['kit_fa'])
+            kit[corner] = table[reference]
+            below[corner] = states_below(table[cell['name']], table[reference], count)
     return timing, leak, below, kit
 
 
@@ -674,12 +753,14 @@ def main():
         print_carry(carry_figures(folder))
         print(f'elapsed {time.time() - started:.0f} s')
         return 0
-    for name in args.cell or CELLS:
+    names = args.cell or list(CELLS)
+    for name in names:
         cell = load_cell(name)
+        count = len(input_states(len(cell['inputs'])))
         print(f'== {name}')
         for corner in CORNERS:
             wrong = logic_check(folder, cell, corner)
-            print(f'logic {corner:5s} {"pass" if not wrong else "FAIL"} (8 states)')
+            print(f'logic {corner:5s} {"pass" if not wrong else "FAIL"} ({count} states)')
             for item in wrong:
                 print(f'  {item}')
             failed |= bool(wrong)
@@ -710,10 +791,11 @@ def main():
             line = f'leak {corner:5s} pW {cells}'
             if cell['standby']:
                 kits = ' '.join(f'{v * 1e12:.1f}' for v in kit[corner])
-                line += f' | kit {kits} | below kit {below[corner]}/8'
-                failed |= below[corner] < STATES_NEEDED
+                line += f' | kit {kits} | below kit {below[corner]}/{count}'
+                failed |= below[corner] < cell.get('states_needed', STATES_NEEDED)
             print(line)
-    print_carry(carry_figures(folder))
+    if 'bo_fa_1' in names:
+        print_carry(carry_figures(folder))
     print(f'elapsed {time.time() - started:.0f} s')
     return 1 if failed else 0
 
