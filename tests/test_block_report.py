@@ -175,7 +175,17 @@ def test_bad_flow_power_fails(tmp_path, old, new, message):
 # Report of a block folder
 # ----------------------------------------------------------------------
 
-CORNERS, CELLS = report.configuration()
+# The cases come from a run whose library held bo_fa_1 and bo_maj3_1, so
+# the report is given that list, whatever the library holds now.
+CASE_CONFIG = CASES / 'cells.toml'
+
+
+@pytest.fixture(autouse=True)
+def case_cells(monkeypatch):
+    monkeypatch.setattr(report, 'cell_names', lambda: project.cell_names(CASE_CONFIG))
+
+
+CORNERS, CELLS = project.corner_names(), project.cell_names(CASE_CONFIG)
 
 
 def block_folder(root, name='sub4'):

@@ -94,25 +94,33 @@ def test_garbled_liberty_fails(case, message):
 # Cells of the sign-off configuration
 # ----------------------------------------------------------------------
 
+# The case libraries hold bo_fa_1 and bo_maj3_1, so they are checked
+# against a configuration that lists those two, whatever the library holds.
+TWO_CELLS = CASES / 'two_cells.toml'
+
+
 def test_listed_cells_pass():
     library = leakage.read_liberty(CASES / 'two_cells_typ.lib')
     assert [cell.name for cell in library.cells] == ['bo_fa_1', 'bo_maj3_1']
-    assert leakage.cell_findings(library, LISTED, CONFIG) == []
+    listed = leakage.project.cell_names(TWO_CELLS)
+    assert leakage.cell_findings(library, listed, TWO_CELLS) == []
 
 
 def test_listed_cell_missing_fails():
     library = leakage.read_liberty(CASES / 'maj3_typ.lib')
-    assert leakage.cell_findings(library, LISTED, CONFIG) == \
-        [f'{library.path}: cell bo_fa_1 of {CONFIG} is missing']
+    listed = leakage.project.cell_names(TWO_CELLS)
+    assert leakage.cell_findings(library, listed, TWO_CELLS) == \
+        [f'{library.path}: cell bo_fa_1 of {TWO_CELLS} is missing']
 
 
 @pytest.mark.parametrize('order', [(0, 1), (1, 0)])
 def test_missing_cell_is_named_in_either_file(order):
     files = [CASES / 'two_cells_typ.lib', CASES / 'maj3_typ.lib']
+    listed = leakage.project.cell_names(TWO_CELLS)
     findings = []
     for position in order:
-        findings += leakage.cell_findings(leakage.read_liberty(files[position]), LISTED, CONFIG)
-    assert findings == [f'{files[1]}: cell bo_fa_1 of {CONFIG} is missing']
+        findings += leakage.cell_findings(leakage.read_liberty(files[position]), listed, TWO_CELLS)
+    assert findings == [f'{files[1]}: cell bo_fa_1 of {TWO_CELLS} is missing']
 
 
 def test_unlisted_cell_fails():
@@ -248,8 +256,8 @@ def test_maj3_against_ngspice(tmp_path, capsys):
 
     # The same library against both listed cells
     assert leakage.main([str(case), *map(str, options[:-2])]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == \
-        f'leakage_states: FAIL {case}: cell bo_fa_1 of {CONFIG} is missing'
+    missing = [f'{case}: cell {name} of {CONFIG} is missing' for name in LISTED if name != 'bo_maj3_1']
+    assert capsys.readouterr().out.splitlines()[-1] == 'leakage_states: FAIL ' + '; '.join(missing)
 
     # The same library against the limits file's two corners
     assert leakage.main([str(case), *map(str, options[:4]), '--config', str(CASES / 'maj3_cells.toml')]) == 2
@@ -268,7 +276,8 @@ def test_maj3_against_ngspice(tmp_path, capsys):
 # Listed cells end to end
 # ----------------------------------------------------------------------
 
-INPUTS = {'bo_fa_1': ['A', 'B', 'CI'], 'bo_maj3_1': ['A', 'B', 'C'], 'bo_nokit_1': ['A']}
+INPUTS = {'bo_fa_1': ['A', 'B', 'CI'], 'bo_maj3_1': ['A', 'B', 'C'], 'bo_ha_1': ['A', 'B'],
+          'bo_nokit_1': ['A']}
 
 
 def library_text(corner, cells):
@@ -326,7 +335,8 @@ def run_main(paths, folder, capsys):
 def test_every_listed_cell_at_every_corner_passes(tmp_path, simulated_cells, capsys):
     paths = write_corners(tmp_path, simulated_cells)
     status, out = run_main(paths, tmp_path, capsys)
-    assert (status, out[-1]) == (0, f'leakage_states: PASS {8 * len(LISTED) * len(CORNERS)} states')
+    states = sum(2 ** len(INPUTS[name]) for name in LISTED) * len(CORNERS)
+    assert (status, out[-1]) == (0, f'leakage_states: PASS {states} states')
 
 
 @pytest.mark.built

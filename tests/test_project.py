@@ -92,8 +92,12 @@ def test_incomplete_corner_fails(tmp_path, old, new):
 # Cells
 # ----------------------------------------------------------------------
 
+CELLS = ['bo_fa_1', 'bo_maj3_1', 'bo_ha_1']
+CELLS_LIST = '[' + ', '.join(f'"{name}"' for name in CELLS) + ']'
+
+
 def test_cells_of_the_configuration():
-    assert project.cell_names(CONFIG) == ['bo_fa_1', 'bo_maj3_1']
+    assert project.cell_names(CONFIG) == CELLS
 
 
 @pytest.mark.parametrize('new', [
@@ -103,13 +107,13 @@ def test_cells_of_the_configuration():
     'cells     = ["bo_fa_1", 3]\n',
 ])
 def test_cells_missing_or_garbled_fail(tmp_path, new):
-    path = edited(tmp_path, CONFIG, 'cells     = ["bo_fa_1", "bo_maj3_1"]\n', new)
+    path = edited(tmp_path, CONFIG, f'cells     = {CELLS_LIST}\n', new)
     with pytest.raises(ProjectError, match='\\[library\\] cells is missing or not a list of names'):
         project.cell_names(path)
 
 
 def test_cell_given_twice_fails(tmp_path):
-    path = edited(tmp_path, CONFIG, '["bo_fa_1", "bo_maj3_1"]', '["bo_fa_1", "bo_maj3_1", "bo_fa_1"]')
+    path = edited(tmp_path, CONFIG, CELLS_LIST, CELLS_LIST[:-1] + ', "bo_fa_1"]')
     with pytest.raises(ProjectError, match='names a cell twice'):
         project.cell_names(path)
 
@@ -130,7 +134,7 @@ def run(*arguments):
 
 def test_command_prints_corners_and_cells():
     assert run('corners').stdout == 'typ_1p20V_25C slow_1p08V_125C\n'
-    assert run('cells').stdout == 'bo_fa_1 bo_maj3_1\n'
+    assert run('cells').stdout == ' '.join(CELLS) + '\n'
 
 
 def test_command_fails_on_missing_file(tmp_path):

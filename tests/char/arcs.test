@@ -24,6 +24,12 @@ test groups-2 {bo_maj3_1 has three groups} -body {
     llength [arcs::groups [functions::cell bo_maj3_1]]
 } -result 3
 
+test groups-3 {bo_ha_1 has four S groups and two CO groups, each over one side state} -body {
+    lmap group [arcs::groups [functions::cell bo_ha_1]] {
+        list [dict get $group output] [dict get $group pin] [dict get $group when]
+    }
+} -result {{S A !B} {S A B} {S B !A} {S B A} {CO A B} {CO B A}}
+
 # ------------------------------------------------------------------
 # Conditions
 # ------------------------------------------------------------------
