@@ -119,6 +119,7 @@ Cell                   Sites   Width (um)  Area (um2)   Devices    Jumpers
 =====================  ======  ==========  ===========  =========  ==========
 bo_fa_1                18      8.64        32.66        28         2
 bo_maj3_1              8       3.84        14.52        12         1
+bo_ha_1                11      5.28        19.96        14         0
 kit-gate full adder    28      13.44       50.80        32         0
 =====================  ======  ==========  ===========  =========  ==========
 
@@ -185,7 +186,61 @@ columns 2 to 12. The x2 joins cross columns 5 and 6, and the z1 joins
 columns 8 and 9, which carry only A and B, so their gates need no contact in
 the channel.
 
-7 Limitations
+7 Layout of bo_ha_1
+-------------------
+
+bo_ha_1 is 11 sites wide (5.28 um, 19.96 um2), where its kit equivalent,
+sg13g2_xor2_1 and sg13g2_and2_1, takes 13 sites (6.24 um). Its 14 devices
+stand in seven gate columns. The NAND2 and the CO inverter form the first
+diffusion segment, and the OAI21 and the S inverter the second. The NMOS
+network has four nodes of odd degree (CO, cn, S and z1), so one break is the
+fewest. The columns are listed below, left to right, with the nodes named as
+in cdl/bo_ha_1.cdl.
+
+=======  =====  =====  =====  ===========================
+Column   Gate   NMOS   PMOS   Node to its right (N / P)
+=======  =====  =====  =====  ===========================
+1        cn     MN6    MP6    VSS / VDD
+2        B      MN2    MP2    x1 / cn
+3        A      MN1    MP1    cn / VDD (segment end)
+4        A      MN3    MP3    sn / q1
+5        B      MN4    MP4    z1 / sn
+6        cn     MN5    MP5    VSS / VDD
+7        sn     MN7    MP7    S / S
+=======  =====  =====  =====  ===========================
+
+CO is the node left of column 1, and the second segment starts with a z1 / VDD
+node left of column 4. A runs in JL under columns 3 and 4 with its contact on
+R1 at column 3, and B in JU over columns 2 to 5 with its contact on R5 at
+column 5. cn runs on the lower channel track from the CO inverter's gate at
+column 1 to MN5's gate at column 6. Its PMOS cut right of column 2 drops to
+the track and its NMOS cut right of column 3 rises to it. sn leaves its NMOS
+cut right of column 4 at 1.25 to 1.41 um, passes over the z1 and VSS cuts,
+which sit beside the rail, and rises at column 7 to the S inverter's gate and
+on to the upper track. There it meets the drop from its PMOS cut right of
+column 5. z1 is visited twice, and both of its cuts drop to a Metal1 join on
+R1 (0.44 to 0.60 um) under the sn node. The cell has no Metal2 and no Via1.
+
+Every gate contact of bo_ha_1 sits on the lower channel track, so no contact
+bounds the PMOS from below and both segments take PMOS up to the pSD.i bound
+of 1.00 um (Sizing, Section 9). S keeps one cut on each side, beside the
+rails, and each cut is padded to a Via1 landing.
+
+The pins of bo_ha_1 are listed below, with the Via1 places that
+``make layout`` prints. All are Metal1.
+
+======  =========  ====================================================  ======
+Pin     Direction  Shape                                                 Places
+======  =========  ====================================================  ======
+A       input      R1 bar between the VSS drop and the z1 join           2
+B       input      R5 bar between the VDD rises of the OAI21             2
+CO      output     riser at the left side, with both CO cuts             2
+S       output     riser at the right side, with both padded S cuts      2
+VDD     inout      VDD rail
+VSS     inout      VSS rail
+======  =========  ====================================================  ======
+
+8 Limitations
 -------------
 
 Every device of a segment has one width, so the output inverters are as

@@ -285,8 +285,107 @@ the Makefile runs these tests and the driver's unit tests
 
    $PYTHON_EXE -m pytest -q -rA tests/test_sizing_reference.py
 
-9 Limitations
--------------
+9 bo_ha_1
+---------
+
+bo_ha_1 is a half adder. A NAND2 drives the inner node cn (the complement of
+CO), and an OAI21 drives sn = !((A + B) cn), the complement of S. An inverter
+follows each, so both outputs are driven by an inverter. The schematic is
+cdl/bo_ha_1.cdl. The NAND2 and the CO inverter form the carry segment of the
+layout and the OAI21 and the S inverter the sum segment (Cell layouts,
+Section 7). The figures of this section come from one run of the command
+below on the committed CDL, which took 33 s on one core.
+
+.. code-block:: sh
+
+   python3 benches/sizing/size.py --cell bo_ha_1
+
+The widths are listed below in the form of Section 2.
+
+==========  ==============================  =========  ==========
+Segment     Devices                         Width/um   Delay/ps
+==========  ==============================  =========  ==========
+carry_n     MN1, MN2, MN6                   0.50       254.0
+carry_p     MP1, MP2, MP6                   0.72       277.3
+sum_n       MN3 to MN5, MN7                 0.44       277.3
+sum_p       MP3 to MP5, MP7                 0.72       277.3
+==========  ==============================  =========  ==========
+
+The carry segments are timed by every CO arc and by the S arcs that start
+with cn switching, because cn also drives MN5 and MP5 of the OAI21. The sum
+segments are timed by every S arc. The slowest arc is B falling with A = 1,
+which raises S in 277.3 ps. On this arc cn rises through MP2, and then MN5
+and MN3 pull sn down.
+
+The conditions and the NMOS limits are those of Section 3. The PMOS limit is
+1.00 um in both segments, the pSD.i bound, because no gate contact of bo_ha_1
+sits on the upper channel track. Trial runs of ``make layout`` with the widths
+of the cell file edited, which are not kept in the project, completed and
+passed the sign-off's drc with every device at 0.44 um, with every NMOS at
+0.60 um and every PMOS at 1.00 um, and with either segment at one of these
+extremes and the other segment at the other. A PMOS of 1.01 um stops at the
+pSD.i check of the procedures. The PMOS candidates of this cell therefore
+include 1.00 um. The worst arc of each candidate is listed below, in ps.
+
+=========  =========  =========  =========  =========  =========
+Width/um   carry_p    sum_p      Width/um   carry_n    sum_n
+=========  =========  =========  =========  =========  =========
+0.44       299.1      323.3      0.44       260.8      277.3
+0.58       285.8      292.5      0.46       258.4      275.8
+0.66       280.6      282.6      0.50       254.0      273.1
+0.72       277.3      277.3      0.54       250.2      270.8
+0.86       271.5      270.3      0.60       245.2      268.1
+1.00       267.1      267.9
+=========  =========  =========  =========  =========  =========
+
+The standby reference of bo_ha_1 is its kit equivalent, sg13g2_xor2_1 for S
+and sg13g2_and2_1 for CO, simulated from the kit's SPICE netlist with leakage
+counted as in Section 4. No row of the specification covers the half adder,
+so the sweep asks for 3 of its 4 states at both corners, the share that the
+specification asks of bo_fa_1. The leakage at the chosen widths is listed
+below, in pW.
+
+=========  ============  ===========  ============  ===========
+A B        bo_ha_1 typ   kit typ      bo_ha_1 slow  kit slow
+=========  ============  ===========  ============  ===========
+0 0        190.3         300.3         770.3        1178.3
+0 1        202.2         258.2        1059.1        1263.9
+1 0        181.8         231.9        1144.4        1395.5
+1 1        173.2         228.3        1048.5        2061.5
+=========  ============  ===========  ============  ===========
+
+bo_ha_1 leaks less than the reference in 4 of 4 states at both corners. The
+closest state is 1 0 at the typical corner, at 78 % of the reference, and
+0 1 at the slow corner, at 84 %. Of all the candidates, only sum_p at 1.00 um
+missed the count, with 2 of 4 states at the slow corner. The CDL passes the
+logic check of Section 5 in all 4 states at both corners.
+
+The widths were reached by starting every segment at 0.44 um and writing the
+sweep's picks back until it kept every width, which took five runs. The runs
+moved carry_p to 0.58 um and sum_p to 0.66 um, then carry_n to 0.46 um and
+carry_p to 0.66 um, then carry_n to 0.50 um and sum_p to 0.72 um, and then
+carry_p to 0.72 um. Started from 0.46 um NMOS and 0.72 um PMOS, the same
+procedure ends with sum_n at 0.46 um, so sum_n depends on the path as three
+segments of Section 3 do. Started from the upper limits, the cell leaks less
+than the reference in one state at the typical corner and two at the slow
+corner, no NMOS candidate restores three, and the sweep stops with an error.
+
+The command exits with 1 when bo_ha_1 leaks less than the reference in fewer
+than 3 states at either corner. It prints the carry figures of Section 7 only
+when bo_fa_1 is among the cells it sizes.
+
+The operating points of the logic check and of the leakage runs start with
+gmin stepping (``.option noopiter``). At A = B = 1 the series node z1 is held
+only by subthreshold current, and at some widths ngspice's first Newton step
+was singular there. ngspice then warned, and the driver fails on any warning,
+although gmin stepping went on to converge. Started with gmin stepping, ngspice
+reaches the same operating point without the warning. A run of
+``python3 benches/sizing/size.py --final-only --cell bo_fa_1 --cell bo_maj3_1``
+with this option printed the worst arcs of Section 2 and the figures of
+Sections 4 and 5 unchanged.
+
+10 Limitations
+--------------
 
 The figures are from the schematic, without wiring parasitics, and the
 standby comparison of the release is made on extracted netlists. The sweep
