@@ -35,11 +35,13 @@ bo::cell bo_ha_1 11 0.600 {
     7> n low    7> p high
 }
 
-set x_cn  [bo::xnode 3>]
-set x_z1_left [bo::xnode <4]
-set x_sn  [bo::xnode 4>]
+set x_cn_p     [bo::xnode 2>]
+set x_cn       [bo::xnode 3>]
+set x_z1_left  [bo::xnode <4]
+set x_sn       [bo::xnode 4>]
 set x_z1_right [bo::xnode 5>]
-set x_s   [bo::xnode 7>]
+set x_sn_p     [bo::xnode 5>]
+set x_s        [bo::xnode 7>]
 
 # ------------------------------------------------------------------
 # Inputs
@@ -73,7 +75,6 @@ bo::m1 [expr {$x_z1_left - 0.145}] 0.44 [expr {$x_z1_right + 0.145}] 0.60
 bo::gate_pad 1 1.59
 bo::gate_pad 6 1.59
 bo::m1 [expr {[bo::xcol 1] - 0.13}] 1.59 [expr {[bo::xcol 6] + 0.13}] 1.75
-set x_cn_p [bo::xnode 2>]
 lassign [bo::contact_range [bo::node_index 2>] p] - cn_p_cut
 bo::m1 [expr {$x_cn_p - 0.145}] 1.59 [expr {$x_cn_p + 0.145}] $cn_p_cut
 bo::m1 [expr {$x_cn - 0.145}] 1.07 [expr {$x_cn + 0.145}] 1.75
@@ -90,8 +91,8 @@ bo::m1 [expr {$x_sn - 0.145}] 1.25 [expr {$x_gate + 0.13}] 1.41
 bo::gate_pad 7 1.59
 bo::m1 [expr {$x_gate - 0.13}] 1.25 [expr {$x_gate + 0.13}] 2.09
 lassign [bo::contact_range [bo::node_index 5>] p] - sn_p_cut
-bo::m1 [expr {$x_z1_right - 0.145}] 1.93 [expr {$x_gate + 0.13}] 2.09
-bo::m1 [expr {$x_z1_right - 0.145}] 1.93 [expr {$x_z1_right + 0.145}] $sn_p_cut
+bo::m1 [expr {$x_sn_p - 0.145}] 1.93 [expr {$x_gate + 0.13}] 2.09
+bo::m1 [expr {$x_sn_p - 0.145}] 1.93 [expr {$x_sn_p + 0.145}] $sn_p_cut
 
 # ------------------------------------------------------------------
 # Outputs
