@@ -379,7 +379,7 @@ below in the same form as the findings, with the run that shows it.
        and PMOS widths within 0.44 to 0.86 um. The gate contacts on the
        upper channel track bound the PMOS of some segments further, to
        0.60 um in bo_fa_1's sum stage and 0.80 um in bo_maj3_1, which the
-       driver does not know (Sizing of bo_fa_1 and bo_maj3_1, Section 3).
+       driver does not know (Sizing of the adder cells, Section 3).
      - The tcltest cases device-1 to device-4 (tests/layout/place.test), in
        which an NMOS of 0.61 um and a PMOS of 1.01 um fail and 0.60 um and
        1.00 um are placed, jumper-1 and jumper-2 (tests/layout/wire.test),
@@ -706,7 +706,7 @@ the points below. Each is held in the same form as the findings.
        holds for bo_fa_1's carry segment only, and the driver does not know
        the narrower bounds of the other segments (S1-3).
      - tests/test_sizing.py, where 0.60 um passes and 0.62 um fails, and the
-       sizing run of Sizing of bo_fa_1 and bo_maj3_1, Section 8, which keeps
+       sizing run of Sizing of the adder cells, Section 8, which keeps
        every CDL width.
 
 

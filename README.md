@@ -116,7 +116,7 @@ The library is built and tested from the repository root. The make targets are l
 
 CI calls .ci/run, which installs the Debian and Python packages the project uses, checks for the tools above and then runs `make test`.
 
-The sizing run takes about three minutes on one core (166 s in the run that Sizing of bo_fa_1 and bo_maj3_1, Section 8, quotes) and is not part of `make test`. Its results and method are in Sizing of bo_fa_1 and bo_maj3_1, and the cell layouts are described in Cell layouts.
+The sizing run takes about three minutes on one core (166 s in the run that Sizing of the adder cells, Section 8, quotes) and is not part of `make test`. Its results and method are in Sizing of the adder cells, and the cell layouts are described in Cell layouts.
 
 ## 5 Sign-off
 
