@@ -3,9 +3,11 @@
 // Yosys techmap of $fa cells onto borrow-chain adders
 // ==========================================================================
 
-// Apply after extract_fa, as ORFS does with ADDER_MAP_FILE.
-// A bit with a constant-zero input is a half adder. It is refused here,
-// so the following generic techmap leaves it to the kit's gates.
+// Apply after extract_fa, as ORFS does with ADDER_MAP_FILE. Each bit is
+// mapped on its own, so a constant in one bit does not change its
+// neighbours. A bit with two or three constant inputs gets no cell. It is
+// written as plain logic, which the following techmap and opt fold into a
+// wire, an inverter or a constant.
 
 (* techmap_celltype = "$fa" *)
 module _bo_fa (A, B, C, X, Y);
@@ -16,31 +18,38 @@ module _bo_fa (A, B, C, X, Y);
     (* force_downto *)
     output [WIDTH-1:0] X, Y;
 
+    parameter _TECHMAP_CONSTMSK_A_ = {WIDTH{1'b0}};
+    parameter _TECHMAP_CONSTMSK_B_ = {WIDTH{1'b0}};
+    parameter _TECHMAP_CONSTMSK_C_ = {WIDTH{1'b0}};
     parameter _TECHMAP_CONSTVAL_A_ = {WIDTH{1'bx}};
     parameter _TECHMAP_CONSTVAL_B_ = {WIDTH{1'bx}};
     parameter _TECHMAP_CONSTVAL_C_ = {WIDTH{1'bx}};
 
-    // Half adders
-    function has_zero;
-        input integer width;
-        input [WIDTH-1:0] a, b, c;
-        integer i;
-        begin
-            has_zero = 1'b0;
-            for (i = 0; i < width; i = i + 1)
-                if (a[i] === 1'b0 || b[i] === 1'b0 || c[i] === 1'b0)
-                    has_zero = 1'b1;
-        end
-    endfunction
-
-    wire _TECHMAP_FAIL_ = has_zero(WIDTH, _TECHMAP_CONSTVAL_A_,
-                                   _TECHMAP_CONSTVAL_B_, _TECHMAP_CONSTVAL_C_);
-
-    // Full adders
     genvar i;
     generate
         for (i = 0; i < WIDTH; i = i + 1) begin : bit
-            bo_fa_1 fa (.A(A[i]), .B(B[i]), .CI(C[i]), .S(Y[i]), .CO(X[i]));
+
+            // Constants folded
+            if (_TECHMAP_CONSTMSK_A_[i] + _TECHMAP_CONSTMSK_B_[i] + _TECHMAP_CONSTMSK_C_[i] > 1) begin : folded
+                assign Y[i] = A[i] ^ B[i] ^ C[i];
+                assign X[i] = (A[i] & B[i]) | (A[i] & C[i]) | (B[i] & C[i]);
+            end
+
+            // Half adders
+            else if (_TECHMAP_CONSTVAL_A_[i] === 1'b0) begin : half_a
+                bo_ha_1 ha (.A(B[i]), .B(C[i]), .S(Y[i]), .CO(X[i]));
+            end
+            else if (_TECHMAP_CONSTVAL_B_[i] === 1'b0) begin : half_b
+                bo_ha_1 ha (.A(A[i]), .B(C[i]), .S(Y[i]), .CO(X[i]));
+            end
+            else if (_TECHMAP_CONSTVAL_C_[i] === 1'b0) begin : half_c
+                bo_ha_1 ha (.A(A[i]), .B(B[i]), .S(Y[i]), .CO(X[i]));
+            end
+
+            // Full adders
+            else begin : full
+                bo_fa_1 fa (.A(A[i]), .B(B[i]), .CI(C[i]), .S(Y[i]), .CO(X[i]));
+            end
         end
     endgenerate
 endmodule

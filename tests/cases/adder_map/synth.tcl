@@ -5,6 +5,11 @@
 
 yosys -import
 
+# The cells are read first, as ORFS reads its Liberty files. Without
+# their port directions the final opt cannot remove the unused half
+# adders that extract_fa leaves behind.
+read_verilog $::env(CELLS)
+
 # The order follows ORFS's synth.tcl: coarse synthesis, fine synthesis,
 # extract_fa, the adder map, then the generic techmap.
 read_verilog $::env(SOURCE)
