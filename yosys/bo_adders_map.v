@@ -29,7 +29,7 @@ module _bo_fa (A, B, C, X, Y);
     generate
         for (i = 0; i < WIDTH; i = i + 1) begin : bit
 
-            // Constants folded
+            // Two or three constants
             if (_TECHMAP_CONSTMSK_A_[i] + _TECHMAP_CONSTMSK_B_[i] + _TECHMAP_CONSTMSK_C_[i] > 1) begin : folded
                 assign Y[i] = A[i] ^ B[i] ^ C[i];
                 assign X[i] = (A[i] & B[i]) | (A[i] & C[i]) | (B[i] & C[i]);
