@@ -81,9 +81,10 @@ def test_readme_gives_one_fragment_with_the_majority_kept_out():
     assert DONT_USE_LINE.search(fragment)
 
 
-def test_fragment_maps_every_full_adder_and_no_majority(tmp_path):
+def test_fragment_maps_every_adder_and_no_majority(tmp_path):
     counts = synthesise(fragment_of(README.read_text()), tmp_path)
     assert counts['bo_fa_1'] == 15
+    assert counts['bo_ha_1'] == 1
     assert counts['bo_maj3_1'] == 0
 
 
@@ -92,15 +93,17 @@ def test_without_dont_use_abc_picks_the_majority_gate(tmp_path):
     assert removed == 1
     counts = synthesise(fragment, tmp_path)
     assert counts['bo_fa_1'] == 15
+    assert counts['bo_ha_1'] == 1
     assert counts['bo_maj3_1'] == 8
 
 
-def test_without_the_map_abc_takes_no_full_adder(tmp_path):
+def test_without_the_map_abc_takes_no_adder(tmp_path):
     fragment, removed = re.subn(r'^\s*export\s+ADDER_MAP_FILE\b.*$', '',
                                 fragment_of(README.read_text()), flags=re.M)
     assert removed == 1
     counts = synthesise(fragment, tmp_path)
     assert counts['bo_fa_1'] == 0
+    assert counts['bo_ha_1'] == 0
     assert counts['bo_maj3_1'] == 0
 
 

@@ -17,12 +17,12 @@ The cells are proven in a routed block. bo_sub4 subtracts two 4-bit numbers in a
 
 ## 2 Using the library in an ORFS design
 
-yosys/bo_adders_map.v maps the full adders that Yosys extracts (its `$fa` cells) onto bo_fa_1. An ORFS design on the ihp-sg13g2 platform takes the library by adding the lines below to its config.mk, with BORROW_ROOT set to the absolute path of this repository.
+yosys/bo_adders_map.v maps the adders that Yosys extracts (its `$fa` cells) onto the library, one bit at a time. A bit with three signal inputs becomes bo_fa_1, and a bit with one constant-zero input becomes bo_ha_1 of the other two. An ORFS design on the ihp-sg13g2 platform takes the library by adding the lines below to its config.mk, with BORROW_ROOT set to the absolute path of this repository.
 
 ```make
 # borrow-chain cells
 export BORROW_ROOT = /absolute/path/to/borrow-chain
-BORROW_CELLS       = bo_fa_1 bo_maj3_1
+BORROW_CELLS       = bo_fa_1 bo_ha_1 bo_maj3_1
 
 export ADDER_MAP_FILE        = $(BORROW_ROOT)/yosys/bo_adders_map.v
 export ADDITIONAL_LEFS      += $(foreach cell,$(BORROW_CELLS),$(BORROW_ROOT)/lef/$(cell).lef)
@@ -49,9 +49,9 @@ Every path must be absolute. ORFS is run with `make -f $FLOW_HOME/Makefile`, usu
 
 A user takes the committed lef/ and lib/, which need no build. The project's own blocks read build/lef and build/lib instead (block/views.mk) because they are routed from the views just built. The two sets are equal, because signoff's [[rebuilt]] check compares them in every CI run. The GDS is never committed. It exists only after `make layout`, which needs Magic and the PDK, and ORFS needs it only when it merges the final GDS, where a missing file stops the flow.
 
-Once the Liberty is in the flow, ABC may map any logic onto the library's cells. It takes bo_maj3_1 for a majority function on its own, as it does for the 8-bit vote of the test datapath (tests/cases/user_config). The DONT_USE_CELLS line keeps bo_maj3_1 out, and removing it lets ABC use the gate. The platform adds its own cells to DONT_USE_CELLS after reading the design's config.mk, so the line adds to the platform's list. ABC does not take bo_fa_1, which comes only from the adder map.
+Once the Liberty is in the flow, ABC may map any logic onto the library's cells. It takes bo_maj3_1 for a majority function on its own, as it does for the 8-bit vote of the test datapath (tests/cases/user_config). The DONT_USE_CELLS line keeps bo_maj3_1 out, and removing it lets ABC use the gate. The platform adds its own cells to DONT_USE_CELLS after reading the design's config.mk, so the line adds to the platform's list. ABC takes neither bo_fa_1 nor bo_ha_1, which come only from the adder map.
 
-A bit with a constant-zero input is a half adder. The map leaves it to the kit's gates until bo_ha_1 is in the library, so a datapath made mostly of half adders, such as an incrementer, gains little from the map. Every cell comes in one drive strength. A long ripple chain of bo_fa_1 is slower than the kit gates that ABC restructures, as the subtractor blocks show in Routed blocks, Section 1.
+The map places a half adder wherever Yosys finds one, such as the lowest bit of an addition without carry in. A bit with a constant one and two signal inputs stays a bo_fa_1. A bit with two or three constant inputs gets no cell from the map and is reduced by Yosys to a wire, an inverter or a constant. Every cell comes in one drive strength. A long ripple chain of bo_fa_1 is slower than the kit gates that ABC restructures, as the subtractor blocks show in Routed blocks, Section 1.
 
 The project's blocks route from Metal1 and fill their rows with sg13g2_fill_1 and sg13g2_fill_2 only (block/common.mk). ORFS places fill cells after detailed routing, and the Metal1 of the kit's decap cells then lands on the router's Metal1 wires. A design that routes from Metal1 must set `export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2`. A design that keeps the platform's lowest routing layer (Metal2) can keep the platform's fill, which adds sg13g2_decap_4 and sg13g2_decap_8. On bo_sub4, signoff's routed check failed with the platform's fill and Metal1 routing, and passed with the same fill and Metal2 as the lowest layer. block/common.mk names the run and what failed.
 
