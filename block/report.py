@@ -39,6 +39,7 @@ FLOW_ROUNDING = 0.01
 # Exhaustive bench of bo_sub4 and its output lines
 BENCH = ROOT / 'block' / 'tb_sub4.v'
 VECTOR = re.compile(r'^vector (\d+) (\d+) (\d+) (\d+) (\d+) (\d+)$')
+FINISH = re.compile(r'^.+:\d+: \$finish called at \d+ \(\w+\)$')
 VECTORS = 256
 LARGEST = 15
 
@@ -219,7 +220,7 @@ def read_vectors(text, where):
             vectors.append(tuple(int(value) for value in match.groups()))
         elif line == 'end':
             ended = True
-        elif line.strip() and not line.startswith(('VCD info', 'WARNING')):
+        elif not FINISH.match(line):
             raise ReportError(f'{where}: unread line {line!r}')
     if not ended:
         raise ReportError(f'{where}: the bench did not finish')
@@ -230,18 +231,29 @@ def read_vectors(text, where):
 
 def simulate_sub4(netlist, models, kit):
     """Runs the bench on a routed bo_sub4 netlist with the cells' Verilog models."""
+    if not Path(models).is_dir():
+        raise ReportError(f'{models}: no folder of Verilog models')
     sources = [str(netlist), *map(str, sorted(Path(models).glob('*.v'))),
                str(kit / 'sg13g2_stdcell.v'), str(kit / 'sg13g2_udp.v'), str(BENCH)]
     with tempfile.TemporaryDirectory(prefix='sub4_bench_') as folder:
         binary = Path(folder) / 'bench'
-        built = subprocess.run(['iverilog', '-o', str(binary), *sources],
-                               capture_output=True, text=True, timeout=300)
-        if built.returncode != 0:
-            raise ReportError(f'{netlist}: iverilog failed: {built.stderr.strip()[-400:]}')
-        run = subprocess.run(['vvp', '-n', str(binary)], capture_output=True, text=True, timeout=300)
-        if run.returncode != 0:
-            raise ReportError(f'{netlist}: vvp failed: {run.stderr.strip()[-400:]}')
+        built = run_tool(['iverilog', '-o', str(binary), *sources], netlist)
+        run = run_tool(['vvp', '-n', str(binary)], netlist)
     return read_vectors(run.stdout, f'{netlist} bench')
+
+
+def run_tool(command, netlist):
+    """One simulator step; a missing tool, a time-out or an error fails the report."""
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ReportError(f'{netlist}: {command[0]} did not run: {error}') from None
+    if done.returncode != 0:
+        # The kit's models print many "sorry" lines, which would hide the error
+        lines = [line for line in (done.stdout + done.stderr).splitlines()
+                 if line.strip() and 'sorry:' not in line]
+        raise ReportError(f'{netlist}: {command[0]} failed: {" / ".join(lines[-5:])}')
+    return done
 
 
 def chain_errors(vectors, approximate):

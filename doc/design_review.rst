@@ -30,9 +30,8 @@ printed it, and a figure whose run is not kept in the project is not given.
 1 Findings of the first review
 ------------------------------
 
-The twelve findings and the state of their cover after the first half of
-step 5 are listed below. Section numbers refer to the borrow-chain
-architecture.
+The twelve findings and the state of their cover after step 5 are listed
+below. Section numbers refer to the borrow-chain architecture.
 
 .. list-table::
    :header-rows: 1
@@ -117,8 +116,10 @@ architecture.
      - signoff's faults check on every CI run, from step 1. In the CI run
        of commit af5f6be, cut_carry_fa turned bo_fa_1's lvs item from pass
        to fail (20 nets in the layout against 19 in the schematic).
-       swap_b_ci_ama1 follows the same rule when it lands with bo_fa_ama1_1
-       in step 5, not built yet.
+       swap_b_ci_ama1 follows the same rule since step 5, with
+       ``build = "make layout CELLS=bo_fa_ama1_1"`` and ``fails = "logic"``,
+       and swap_b_ci_ama1_cdl, the same swap in the schematic alone, must
+       fail lvs, which shows that the first changes both views together.
    * - DR-6
      - The planned grid did not span the kit's tables, so the middle grid
        point was a different operating point in each library, and the whole
@@ -714,8 +715,8 @@ the points below. Each is held in the same form as the findings.
 -----------------------------
 
 The third round of the review (Design review of the architecture, Section 4)
-read the two work orders of step 5. Its findings and their cover after the
-first half of step 5, which reads the published tables, are listed below.
+read the two work orders of step 5. Its findings and their cover after
+step 5 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -745,16 +746,26 @@ first half of step 5, which reads the published tables, are listed below.
    * - DR-19
      - A half adder in 10 sites does not fit the project's rows.
      - Minor
-     - bo_ha_1 takes at most 11 sites.
-     - The cell's LEF width, with bo_ha_1 in the second half of step 5
-       (``plan:cell:bo_ha_1``).
+     - bo_ha_1 takes 11 sites (5.28 um): seven gate columns and one
+       diffusion break, because its NMOS network has four nodes of odd
+       degree. bo_fa_ama1_1 takes 7 sites.
+     - lef/bo_ha_1.lef and lef/bo_fa_ama1_1.lef, which signoff's lef and
+       rebuilt checks hold to the built views, and Cell layouts, Sections 7
+       and 8.
    * - DR-20
      - The adder map's test would keep half adders that nothing uses.
      - Costs a day
-     - The map's test reads the cells before synthesis and asserts exact
-       counts.
-     - The adder map's tests with bo_ha_1 in the second half of step 5
-       (``plan:view:adder_map``).
+     - The map's test script reads black-box stubs of bo_fa_1 and bo_ha_1
+       before synthesis, as ORFS reads the Liberty, and a test holds the
+       stubs' ports to models/functions.tcl. The map decides each bit on its
+       own.
+     - tests/test_adder_map.py: a + b gives exactly 3 bo_fa_1 and
+       1 bo_ha_1, a + b + ci 4 bo_fa_1, a $fa with the constant zero on A,
+       on B and on C each one bo_ha_1 of the other two, a 3-bit $fa with one
+       constant bit 2 bo_fa_1 and 1 bo_ha_1, all simulated exhaustively;
+       without the stubs the script keeps 7 bo_ha_1
+       (test_without_the_cells_unused_half_adders_stay), and a garbled map,
+       drifted stubs and the planted swap_adder_map_outputs fail.
    * - DR-21
      - A generated document that names its commit cannot equal its rebuild.
      - Minor

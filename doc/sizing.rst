@@ -557,7 +557,67 @@ The segment limits, the candidates, the choice of the S form and the kit
 equivalent are held to unit tests in tests/test_sizing.py, each with a case
 just past its limit.
 
-11 Limitations
+11 Comparison with kit gates
+----------------------------
+
+Each new cell is compared at the comparison point (0.0966 ns, 0.0234 pF)
+with the kit gates that a user would otherwise place: bo_fa_ama1_1 with
+sg13g2_a21oi_1 and sg13g2_inv_1 and with bo_fa_1, which shows what the
+approximation saves, bo_ha_1 with sg13g2_xor2_1 and sg13g2_and2_1, and
+bo_fa_1 with the NAND-NAND kit-gate adder. Both sides of every pair are
+simulated by benches/sizing/kit_pairs.py at both corners on extracted
+netlists, the library cells from ``make extract`` and the kit cells from
+``signoff extract``. Every figure of this section comes from one run of
+``python3 benches/sizing/kit_pairs.py --jobs 2 --rst
+doc/kit_comparison_tables.rst`` on the cells of step 5, which took 58 s of
+CPU time. The tables below are that run's output.
+
+.. include:: kit_comparison_tables.rst
+
+bo_fa_ama1_1 is 12 % smaller than its kit equivalent and leaks 12 % to 20 %
+less in every state at both corners, with nearly equal energy. Every arc is
+7 % to 20 % slower. The kit pair has the same topology, an a21oi whose
+output is S and drives the inverter, so the difference lies in the device
+widths and the layout parasitics, which this run does not separate. Against
+bo_fa_1 it saves 61 % of the area and 52 % of the energy per operation, and
+it leaks 34 % to 52 % of bo_fa_1's figure in each state at the typical
+corner and 27 % to 83 % at the slow corner. Its S arcs are faster, but its
+carry arcs are up to 1.9 times slower. bo_ha_1 is 15 % smaller than the
+kit pair and leaks less in every state, but it is slower in 10 of its 12
+arcs by up to 65 %, with equal energy. bo_fa_1 keeps the standing of
+Section 7: slower from CI, faster from A and B to CO.
+
+The bench compares each kind of figure once with a second source, at the
+typical corner. A kit arc, a carry arc of bo_fa_1, the leakage states of
+sg13g2_nand2_1 and one transition's energy are set beside the kit's Liberty
+and the project's Liberty in the table below. The tests of
+tests/test_kit_pairs.py hold each comparison and show that a swapped edge,
+a swapped state, the wrong edge's energy and a factor of 2 fail.
+
+========================================  =========  =========  ========  =========  ======
+Quantity                                  Bench      Liberty    Error     Tolerance  Result
+========================================  =========  =========  ========  =========  ======
+sg13g2_nand2_1 A to Y, rise               118.24 ps  129.51 ps  -8.7 %    10 %       pass
+sg13g2_nand2_1 A to Y, fall               151.28 ps  165.60 ps  -8.6 %    10 %       pass
+bo_fa_1 CI to CO, rise                    220.67 ps  220.66 ps  +0.0 %    2 %        pass
+bo_fa_1 CI to CO, fall                    238.40 ps  238.41 ps  -0.0 %    2 %        pass
+sg13g2_nand2_1 leakage, A B = 0 0         41.12 pW   49.06 pW   -16.2 %   15 %       miss
+sg13g2_nand2_1 leakage, A B = 0 1         61.21 pW   67.78 pW   -9.7 %    15 %       pass
+sg13g2_nand2_1 leakage, A B = 1 0         35.27 pW   43.35 pW   -18.6 %   15 %       miss
+sg13g2_nand2_1 leakage, A B = 1 1         157.03 pW  164.79 pW  -4.7 %    15 %       pass
+sg13g2_nand2_1 Y rise energy, A falls     38.61 fJ   35.58 fJ   +8.5 %    15 %       pass
+========================================  =========  =========  ========  =========  ======
+
+The leakage tolerance is the 15 % to which the leakage check holds its own
+deck against the kit's sg13g2_a21oi_1. Two states of the extracted nand2 read
+lower than that, and the test stays in as a listed miss with the row
+plan:miss:kit_pairs_nand2_leakage in signoff/pending. The other leakage
+states and every pair's leakage ratio come from the same deck on both sides,
+so a bias of the extracted netlists moves both sides of a pair. The energy
+reference is the kit's rise_power at the comparison point plus the load's
+C V\ :sup:`2`.
+
+12 Limitations
 --------------
 
 The figures are from the schematic, without wiring parasitics, and the

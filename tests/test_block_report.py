@@ -13,6 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases' / 'block'
+MODELS = ROOT / 'verilog'
 
 sys.path.insert(0, str(ROOT / 'block'))
 import sta_report  # noqa: E402
@@ -46,7 +47,7 @@ def test_sta_report_is_read():
     assert read.cell_area == pytest.approx(159.6672)
     assert [path.endpoint for path in read.paths] == \
         ['d_exact[3]', 'co_exact', 'd_exact[2]', 'd_exact[1]', 'd_exact[0]']
-    assert read.worst().arrival == pytest.approx(0.7926)
+    assert read.worst().arrival == pytest.approx(0.7644)
     assert read.leakage['fa_exact0'] == pytest.approx(2.2539e-10)
 
 
@@ -58,7 +59,7 @@ def test_worst_path_in_both_orders():
 
 
 def test_worst_path_is_read_where_it_is_not_first(tmp_path):
-    path = edited(tmp_path, TYP, '0.6419   data arrival time', '0.9000   data arrival time')
+    path = edited(tmp_path, TYP, '0.6109   data arrival time', '0.9000   data arrival time')
     assert sta_report.read_sta(path).worst().endpoint == 'd_exact[2]'
 
 
@@ -74,13 +75,13 @@ def test_report_without_end_fails(tmp_path):
 
 
 def test_garbled_delay_fails(tmp_path):
-    path = edited(tmp_path, TYP, '0.1556    0.2260 v fa_exact0/CO', '0.15x6    0.2260 v fa_exact0/CO')
+    path = edited(tmp_path, TYP, '0.1534    0.2174 v fa_exact0/CO', '0.15x4    0.2174 v fa_exact0/CO')
     with pytest.raises(ReportError, match='unread line'):
         sta_report.read_sta(path)
 
 
 def test_nan_leakage_fails(tmp_path):
-    path = edited(tmp_path, TYP, '2.2539e-10 1.7603e-06 fa_exact3', 'nan 1.7603e-06 fa_exact3')
+    path = edited(tmp_path, TYP, '2.2539e-10 1.5013e-06 fa_exact3', 'nan 1.5013e-06 fa_exact3')
     with pytest.raises(ReportError):
         sta_report.read_sta(path)
 
@@ -96,13 +97,13 @@ def test_no_path_fails(tmp_path):
 
 
 def test_missing_power_row_fails(tmp_path):
-    path = edited(tmp_path, TYP, ' 5.8992e-07 6.2420e-07 2.2539e-10 1.2143e-06 fa_exact0\n', '')
+    path = edited(tmp_path, TYP, ' 5.7430e-07 6.2263e-07 2.2539e-10 1.1972e-06 fa_exact0\n', '')
     with pytest.raises(ReportError, match='no power row for fa_exact0'):
         sta_report.read_sta(path)
 
 
 def test_cell_without_leakage_fails(tmp_path):
-    path = edited(tmp_path, TYP, '5.8992e-07 6.2420e-07 2.2539e-10 1.2143e-06 fa_exact0',
+    path = edited(tmp_path, TYP, '5.7430e-07 6.2263e-07 2.2539e-10 1.1972e-06 fa_exact0',
                   '0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00 fa_exact0')
     with pytest.raises(ReportError, match='no leakage for fa_exact0'):
         sta_report.read_sta(path)
@@ -115,8 +116,10 @@ def test_cell_without_leakage_fails(tmp_path):
 def test_netlist_instances_are_read():
     instances = sta_report.read_netlist(CASES / 'sub4_6_final.v')
     assert instances['fa_exact3'] == 'bo_fa_1'
+    assert instances['fa_approx3'] == 'bo_fa_ama1_1'
     assert instances['maj'] == 'bo_maj3_1'
-    assert len(instances) == 10
+    assert instances['ha'] == 'bo_ha_1'
+    assert len(instances) == 20
 
 
 def test_empty_netlist_fails(tmp_path):
@@ -156,13 +159,13 @@ def test_garbled_metrics_fail(tmp_path):
 
 
 def test_flow_leakage_is_read():
-    assert sta_report.read_flow_leakage(CASES / 'sub4_6_finish.rpt') == pytest.approx(1.31e-09)
+    assert sta_report.read_flow_leakage(CASES / 'sub4_6_finish.rpt') == pytest.approx(2.22e-09)
 
 
 @pytest.mark.parametrize('old, new, message', [
     ('finish report_power', 'finish report_energy', 'no finish report_power'),
-    ('Total                  3.07e-06', 'Sum                    3.07e-06', 'no Total row'),
-    ('1.31e-09   7.25e-06 100.0%\n                          42.3%', '1.3l-09   7.25e-06 100.0%\n                          42.3%',
+    ('Total                  4.06e-06', 'Sum                    4.06e-06', 'no Total row'),
+    ('2.22e-09   9.11e-06 100.0%\n                          44.6%', '2.2l-09   9.11e-06 100.0%\n                          44.6%',
      'not a number'),
 ])
 def test_bad_flow_power_fails(tmp_path, old, new, message):
@@ -175,8 +178,8 @@ def test_bad_flow_power_fails(tmp_path, old, new, message):
 # Report of a block folder
 # ----------------------------------------------------------------------
 
-# The cases come from a run whose library held bo_fa_1 and bo_maj3_1, so
-# the report is given that list, whatever the library holds now.
+# The report is given the cell list of the run the cases come from,
+# whatever the library holds now.
 CASE_CONFIG = CASES / 'cells.toml'
 
 
@@ -201,8 +204,10 @@ def block_folder(root, name='sub4'):
     shutil.copy(CASES / f'{name}_6_report_log.txt', logs / '6_report.log')
     shutil.copy(CASES / f'{name}_1_2_yosys_log.txt', logs / '1_2_yosys.log')
     shutil.copy(CASES / f'{name}_6_finish.rpt', reports / '6_finish.rpt')
-    for corner in CORNERS:
-        shutil.copy(CASES / f'{name}_sta_{corner}.rpt', folder / f'sta_{corner}.rpt')
+    timed = [sta for block, sta, _ in report.BLOCKS if block == name]
+    for sta in timed:
+        for corner in CORNERS:
+            shutil.copy(CASES / f'{name}_{sta}_{corner}.rpt', folder / f'{sta}_{corner}.rpt')
     return folder
 
 
@@ -225,7 +230,10 @@ def log_of(folder, name):
 
 
 def add_spares(folder, master, count):
-    pins = {'bo_fa_1': ['CO', 'S', 'A', 'B', 'CI'], 'bo_maj3_1': ['X', 'A', 'B', 'C']}[master]
+    pins = {'bo_fa_1':      ['CO', 'S', 'A', 'B', 'CI'],
+            'bo_fa_ama1_1': ['CO', 'S', 'A', 'B', 'CI'],
+            'bo_ha_1':      ['CO', 'S', 'A', 'B'],
+            'bo_maj3_1':    ['X', 'A', 'B', 'C']}[master]
     lines = []
     for number in range(count):
         connections = [f'.{pin}(spare_{master}_{number}_{pin})' for pin in pins]
@@ -248,16 +256,40 @@ def report_rows(text):
     return rows
 
 
-def test_block_figures(tmp_path):
+def errorless_figures():
+    vectors = report.read_vectors(bench_output(), 'bench')
+    return {'exact': report.chain_errors(vectors, False), 'approximate': report.chain_errors(vectors, True)}
+
+
+EXACT_CHAIN = {
+    'fa_exact0': 'bo_fa_1', 'fa_exact1': 'bo_fa_1', 'fa_exact2': 'bo_fa_1', 'fa_exact3': 'bo_fa_1',
+    'inv_exact0': 'sg13g2_inv_1', 'inv_exact1': 'sg13g2_inv_1', 'inv_exact2': 'sg13g2_inv_1',
+    'inv_exact3': 'sg13g2_inv_1', 'fa_exact0_2': 'sg13g2_tiehi',
+}
+APPROXIMATE_CHAIN = {
+    'fa_approx0': 'bo_fa_ama1_1', 'fa_approx1': 'bo_fa_ama1_1', 'fa_approx2': 'bo_fa_ama1_1',
+    'fa_approx3': 'bo_fa_ama1_1', 'inv_approx0': 'sg13g2_inv_1', 'inv_approx1': 'sg13g2_inv_1',
+    'inv_approx2': 'sg13g2_inv_1', 'inv_approx3': 'sg13g2_inv_1', 'fa_approx0_1': 'sg13g2_tiehi',
+}
+SPARES = {'maj': 'bo_maj3_1', 'ha': 'bo_ha_1'}
+
+
+@pytest.mark.parametrize('sta, cells, spares, typical, slow, leakage', [
+    ('sta',        {'bo_fa_1': 4, 'sg13g2_inv_1': 4, 'sg13g2_tiehi': 1},
+     {**APPROXIMATE_CHAIN, **SPARES}, 764.4, 1204.0, 1211.638),
+    ('sta_approx', {'bo_fa_ama1_1': 4, 'sg13g2_inv_1': 4, 'sg13g2_tiehi': 1},
+     {**EXACT_CHAIN, **SPARES}, 689.3, 1101.2, 731.008),
+])
+def test_block_figures(tmp_path, sta, cells, spares, typical, slow, leakage):
     block_folder(tmp_path)
-    block = report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
+    block = report.read_block(tmp_path, 'sub4', CORNERS, CELLS, report=sta)
     assert block.instances == 9
-    assert block.cells == {'bo_fa_1': 4, 'sg13g2_inv_1': 4, 'sg13g2_tiehi': 1}
-    assert block.library == {'bo_fa_1': 4, 'bo_maj3_1': 1}
-    assert block.spares == {'maj': 'bo_maj3_1'}
-    assert block.delay['typ_1p20V_25C'] == pytest.approx(792.6)
-    assert block.delay['slow_1p08V_125C'] == pytest.approx(1248.2)
-    assert block.leakage['typ_1p20V_25C'] == pytest.approx(1211.638)
+    assert block.cells == cells
+    assert block.library == {'bo_fa_1': 4, 'bo_maj3_1': 1, 'bo_fa_ama1_1': 4, 'bo_ha_1': 1}
+    assert block.spares == spares
+    assert block.delay['typ_1p20V_25C'] == pytest.approx(typical)
+    assert block.delay['slow_1p08V_125C'] == pytest.approx(slow)
+    assert block.leakage['typ_1p20V_25C'] == pytest.approx(leakage)
     assert block.core_area == pytest.approx(4768.24)
     assert (block.openroad, block.threads, block.yosys) == ('26Q2', 2, '0.69+post')
 
@@ -275,6 +307,17 @@ def test_block_with_a_missing_report_fails(tmp_path, missing):
         report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
+@pytest.mark.parametrize('corner', CORNERS)
+def test_missing_approximate_chain_report_fails(tmp_path, corner):
+    folders = all_blocks(tmp_path)
+    (folders['sub4'] / f'sta_approx_{corner}.rpt').unlink()
+    with pytest.raises(ReportError, match=f'sta_approx_{corner}.rpt: missing'):
+        report.read_blocks(tmp_path)
+    out = tmp_path / 'report.rst'
+    assert report.main([str(tmp_path), '--out', str(out), '--models', str(MODELS)]) == 1
+    assert not out.exists()
+
+
 def test_chain_instance_missing_from_netlist_fails(tmp_path):
     folder = block_folder(tmp_path)
     edit(netlist_of(folder), 'bo_fa_1 fa_exact2', 'bo_maj3_1 fa_exact2')
@@ -282,18 +325,20 @@ def test_chain_instance_missing_from_netlist_fails(tmp_path):
         report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
-@pytest.mark.parametrize('flow, fails', [('1.19e-09', True), ('1.21e-09', False)])
-def test_flow_leakage_just_past_and_inside_the_chain(tmp_path, flow, fails):
-    # sub4 has a spare, so the flow's whole-block figure may only be larger
+@pytest.mark.parametrize('sta, flow, fails', [('sta', '1.19e-09', True), ('sta', '1.21e-09', False),
+                                              ('sta_approx', '7.20e-10', True),
+                                              ('sta_approx', '7.30e-10', False)])
+def test_flow_leakage_just_past_and_inside_the_chain(tmp_path, sta, flow, fails):
+    # sub4 has spares, so the flow's whole-block figure may only be larger
     folder = block_folder(tmp_path)
     finish = folder / 'reports/ihp-sg13g2/sub4/base/6_finish.rpt'
-    edit(finish, '1.31e-09   7.25e-06 100.0%\n                          42.3%',
-         f'{flow}   7.25e-06 100.0%\n                          42.3%')
+    edit(finish, '2.22e-09   9.11e-06 100.0%\n                          44.6%',
+         f'{flow}   9.11e-06 100.0%\n                          44.6%')
     if fails:
         with pytest.raises(ReportError, match='below the chain'):
-            report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
+            report.read_block(tmp_path, 'sub4', CORNERS, CELLS, report=sta)
     else:
-        report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
+        report.read_block(tmp_path, 'sub4', CORNERS, CELLS, report=sta)
 
 
 # ----------------------------------------------------------------------
@@ -314,7 +359,7 @@ def test_routed_netlist_is_read_whole():
     (' wire net;', ' wire net', 'unread line'),
     ('    maj_b,\n', '    maj_b\n', 'unread line'),
     ('endmodule', 'endmodule\nmodule second ();\nendmodule', 'unread line'),
-    (' sg13g2_inv_1 inv_b3 (', ' sg13g2_inv_1 inv_b2 (', 'inv_b2 is written twice'),
+    (' sg13g2_inv_1 inv_exact3 (', ' sg13g2_inv_1 inv_exact2 (', 'inv_exact2 is written twice'),
 ])
 def test_garbled_netlist_fails(tmp_path, old, new, message):
     path = edited(tmp_path, CASES / 'sub4_6_final.v', old, new)
@@ -331,8 +376,8 @@ def test_netlist_without_instances_fails(tmp_path):
 
 def test_bo_cell_outside_the_library_fails(tmp_path):
     folder = block_folder(tmp_path)
-    edit(netlist_of(folder), 'bo_maj3_1 maj', 'bo_ha_1 maj')
-    with pytest.raises(ReportError, match='maj is a bo_ha_1, which is not a cell of the library'):
+    edit(netlist_of(folder), 'bo_maj3_1 maj', 'bo_fa_2 maj')
+    with pytest.raises(ReportError, match='maj is a bo_fa_2, which is not a cell of the library'):
         report.read_block(tmp_path, 'sub4', CORNERS, CELLS)
 
 
@@ -343,13 +388,16 @@ def test_bo_cell_outside_the_library_fails(tmp_path):
 def test_library_cells_are_counted_in_every_block(tmp_path):
     all_blocks(tmp_path)
     blocks, corners, cells = report.read_blocks(tmp_path)
-    assert [block.library for block in blocks] == [{'bo_fa_1': 4, 'bo_maj3_1': 1},
-                                                  {'bo_fa_1': 0, 'bo_maj3_1': 0},
-                                                  {'bo_fa_1': 3, 'bo_maj3_1': 0}]
-    rows = report_rows(report.write_report(blocks, corners, cells, 'a test'))
-    assert rows['bo_fa_1 in the netlist'] == ['4', '0', '3']
-    assert rows['bo_maj3_1 in the netlist'] == ['1', '0', '0']
-    assert rows['Instances'] == ['9', '23', '12']
+    sub4 = {'bo_fa_1': 4, 'bo_maj3_1': 1, 'bo_fa_ama1_1': 4, 'bo_ha_1': 1}
+    kitref = {'bo_fa_1': 0, 'bo_maj3_1': 0, 'bo_fa_ama1_1': 0, 'bo_ha_1': 0}
+    mapped = {'bo_fa_1': 3, 'bo_maj3_1': 0, 'bo_fa_ama1_1': 0, 'bo_ha_1': 1}
+    assert [block.library for block in blocks] == [sub4, sub4, kitref, mapped]
+    rows = report_rows(report.write_report(blocks, corners, cells, 'a test', errorless_figures()))
+    assert rows['bo_fa_1 in the netlist'] == ['4', '4', '0', '3']
+    assert rows['bo_maj3_1 in the netlist'] == ['1', '1', '0', '0']
+    assert rows['bo_fa_ama1_1 in the netlist'] == ['4', '4', '0', '0']
+    assert rows['bo_ha_1 in the netlist'] == ['1', '1', '0', '1']
+    assert rows['Instances'] == ['9', '9', '23', '13']
 
 
 def test_counts_stay_with_their_block_in_both_orders(tmp_path):
@@ -357,11 +405,15 @@ def test_counts_stay_with_their_block_in_both_orders(tmp_path):
     folders = all_blocks(tmp_path)
     add_spares(folders['mapped'], 'bo_fa_1', 2)
     add_spares(folders['mapped'], 'bo_maj3_1', 2)
+    add_spares(folders['mapped'], 'bo_fa_ama1_1', 5)
+    add_spares(folders['mapped'], 'bo_ha_1', 2)
     blocks, corners, cells = report.read_blocks(tmp_path)
-    rows = report_rows(report.write_report(blocks, corners, cells, 'a test'))
-    assert rows['bo_fa_1 in the netlist'] == ['4', '0', '5']
-    assert rows['bo_maj3_1 in the netlist'] == ['1', '0', '2']
-    assert rows['Instances'] == ['9', '23', '12']
+    rows = report_rows(report.write_report(blocks, corners, cells, 'a test', errorless_figures()))
+    assert rows['bo_fa_1 in the netlist'] == ['4', '4', '0', '5']
+    assert rows['bo_maj3_1 in the netlist'] == ['1', '1', '0', '2']
+    assert rows['bo_fa_ama1_1 in the netlist'] == ['4', '4', '0', '5']
+    assert rows['bo_ha_1 in the netlist'] == ['1', '1', '0', '3']
+    assert rows['Instances'] == ['9', '9', '23', '13']
 
 
 def test_kitref_with_one_bo_maj3_1_fails(tmp_path):
@@ -372,7 +424,7 @@ def test_kitref_with_one_bo_maj3_1_fails(tmp_path):
     with pytest.raises(ReportError, match='block kitref: the kit-only reference holds 1 bo_maj3_1'):
         report.read_blocks(tmp_path)
     out = tmp_path / 'report.rst'
-    assert report.main([str(tmp_path), '--out', str(out)]) == 1
+    assert report.main([str(tmp_path), '--out', str(out), '--models', str(MODELS)]) == 1
     assert not out.exists()
 
 
@@ -380,24 +432,28 @@ def test_sub4_without_bo_maj3_1_fails(tmp_path):
     folders = all_blocks(tmp_path)
     edit(netlist_of(folders['sub4']), ' bo_maj3_1 maj (.X(maj_x),\n    .A(maj_a),\n'
          '    .B(maj_b),\n    .C(maj_c));\n', '')
-    # Without the spare the flow's figure must match the chain's
-    edit(folders['sub4'] / 'reports/ihp-sg13g2/sub4/base/6_finish.rpt',
-         'Total                  3.07e-06   4.18e-06   1.31e-09',
-         'Total                  3.07e-06   4.18e-06   1.21e-09')
     with pytest.raises(ReportError, match='block sub4: no instance of bo_maj3_1'):
+        report.read_blocks(tmp_path)
+
+
+def test_sub4_without_bo_ha_1_fails(tmp_path):
+    folders = all_blocks(tmp_path)
+    edit(netlist_of(folders['sub4']), ' bo_ha_1 ha (.CO(ha_co),\n    .S(ha_s),\n'
+         '    .A(ha_a),\n    .B(ha_b));\n', '')
+    with pytest.raises(ReportError, match='block sub4: no instance of bo_ha_1'):
         report.read_blocks(tmp_path)
 
 
 @pytest.mark.parametrize('name, old, new, message', [
     ('kitref', '-liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib',
      '-liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib '
-     '-liberty /work/build/lib/bo_stdcell_typ_1p20V_25C.lib', 'reads /work/build/lib/bo_stdcell'),
+     '-liberty /work/main/build/lib/bo_stdcell_typ_1p20V_25C.lib', 'reads /work/main/build/lib/bo_stdcell'),
     ('kitref', 'abc -script', 'abc_skipped -script', 'synthesis read no Liberty'),
     ('kitref', 'Executing Verilog-2005 frontend: /usr/local/bin/../share/yosys/techmap.v',
-     'Executing Verilog-2005 frontend: /work/yosys/bo_adders_map.v', 'reads bo_adders_map.v'),
-    ('mapped', 'Executing Verilog-2005 frontend: /work/ci0/yosys/bo_adders_map.v',
-     'Executing Verilog-2005 frontend: /work/ci0/yosys/other_map.v', 'did not read bo_adders_map.v'),
-    ('mapped', ' -liberty /work/ci0/build/lib/bo_stdcell_typ_1p20V_25C.lib', '',
+     'Executing Verilog-2005 frontend: /work/main/yosys/bo_adders_map.v', 'reads bo_adders_map.v'),
+    ('mapped', 'Executing Verilog-2005 frontend: /work/main/yosys/bo_adders_map.v',
+     'Executing Verilog-2005 frontend: /work/main/yosys/other_map.v', 'did not read bo_adders_map.v'),
+    ('mapped', ' -liberty /work/main/build/lib/bo_stdcell_typ_1p20V_25C.lib', '',
      'read no Liberty of the library'),
 ])
 def test_synthesis_of_the_wrong_views_fails(tmp_path, name, old, new, message):
@@ -421,8 +477,8 @@ def test_kitref_final_report_with_the_library_fails(tmp_path):
     edit(log_of(folders['kitref'], '6_report.log'),
          'read_liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib',
          'read_liberty /opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib\n'
-         'read_liberty /work/build/lib/bo_stdcell_typ_1p20V_25C.lib')
-    with pytest.raises(ReportError, match='the kit-only reference reads /work/build/lib/bo_stdcell'):
+         'read_liberty /work/main/build/lib/bo_stdcell_typ_1p20V_25C.lib')
+    with pytest.raises(ReportError, match='the kit-only reference reads /work/main/build/lib/bo_stdcell'):
         report.read_blocks(tmp_path)
 
 
@@ -460,12 +516,24 @@ def test_run_is_dated_by_the_last_block_in_both_orders(tmp_path, order):
 def test_report_is_written(tmp_path):
     all_blocks(tmp_path / 'runs')
     out = tmp_path / 'report.rst'
-    assert report.main([str(tmp_path / 'runs'), '--out', str(out)]) == 0
+    assert report.main([str(tmp_path / 'runs'), '--out', str(out), '--models', str(MODELS)]) == 0
     text = out.read_text()
-    assert 'kitref reads the platform\'s views alone' in text
-    assert 'bo_sub4 is counted without the spare maj (bo_maj3_1)' in text
-    assert report_rows(text)['bo_sub4, exact chain'] == ['b[0]', 'd_exact[3]',
-                                                        'sg13g2_inv_1, bo_fa_1, bo_fa_1, bo_fa_1, bo_fa_1']
+    prose = ' '.join(text.split())
+    assert 'kitref reads the platform\'s views alone' in prose
+    assert ('The column bo_sub4, exact chain counts 4 bo_fa_1, 4 sg13g2_inv_1 and 1 sg13g2_tiehi.'
+            in prose)
+    assert ('The column bo_sub4, approximate chain counts 4 bo_fa_ama1_1, 4 sg13g2_inv_1 and '
+            '1 sg13g2_tiehi.' in prose)
+    assert 'The spares ha (bo_ha_1) and maj (bo_maj3_1) are in neither chain.' in prose
+    rows = report_rows(text)
+    assert rows['Figure'] == ['bo_sub4, exact chain', 'bo_sub4, approximate chain', 'kitref', 'mapped']
+    assert rows['bo_sub4, exact chain'] == ['b[0]', 'd_exact[3]',
+                                            'sg13g2_inv_1, bo_fa_1, bo_fa_1, bo_fa_1, bo_fa_1']
+    assert rows['bo_sub4, approximate chain'] == [
+        'b[0]', 'co_approx', 'sg13g2_inv_1, bo_fa_ama1_1, bo_fa_ama1_1, bo_fa_ama1_1, bo_fa_ama1_1']
+    assert rows['Chain'] == ['Vectors in error', 'ER', 'NMED', 'MRED']
+    assert rows['exact'] == ['0 of 256', '0.000', '0.000', '0.000']
+    assert rows['approximate'] == ['201 of 256', '0.785', '0.290', '1.060']
 
 
 def test_missing_configuration_fails(tmp_path, monkeypatch):
@@ -483,7 +551,7 @@ def bench_output(edit=None):
              for b in range(16) for a in range(16)]
     if edit:
         lines = edit(lines)
-    return '\n'.join(lines + ['end']) + '\n'
+    return '\n'.join(lines + ['end', '/work/block/tb_sub4.v:27: $finish called at 2560000 (1ps)']) + '\n'
 
 
 def test_bench_output_is_read_whole():
@@ -497,6 +565,8 @@ def test_bench_output_is_read_whole():
     (lambda lines: lines[:-1], 'expected each of the 256 once'),
     (lambda lines: lines[:-1] + [lines[0]], 'expected each of the 256 once'),
     (lambda lines: lines + ['vector 3 4 15 0 15 0'], 'expected each of the 256 once'),
+    (lambda lines: lines + ['WARNING: tb_sub4.v:12: port ha_co is not connected'], 'unread line'),
+    (lambda lines: lines + [''], 'unread line'),
 ])
 def test_garbled_bench_output_fails(edit, message):
     with pytest.raises(ReportError, match=message):
@@ -506,6 +576,24 @@ def test_garbled_bench_output_fails(edit, message):
 def test_unfinished_bench_fails():
     with pytest.raises(ReportError, match='did not finish'):
         report.read_vectors(bench_output().replace('end\n', ''), 'bench')
+
+
+def test_errors_without_pdk_root_fail(tmp_path, monkeypatch):
+    block_folder(tmp_path)
+    monkeypatch.delenv('PDK_ROOT', raising=False)
+    with pytest.raises(ReportError, match='PDK_ROOT is not set'):
+        report.read_errors(tmp_path, MODELS)
+
+
+def test_errors_without_a_cell_model_fail(tmp_path):
+    block_folder(tmp_path / 'runs')
+    models = tmp_path / 'verilog'
+    models.mkdir()
+    for model in MODELS.glob('*.v'):
+        if model.name != 'bo_ha_1.v':
+            shutil.copy(model, models / model.name)
+    with pytest.raises(ReportError, match='iverilog failed'):
+        report.read_errors(tmp_path / 'runs', models)
 
 
 def test_chain_errors_by_hand():
@@ -520,3 +608,28 @@ def test_chain_errors_by_hand():
     assert figures['mred'] == pytest.approx((0.5 + 0.0 + 17.0) / 3)
     exact = report.chain_errors(vectors, False)
     assert (exact['wrong'], exact['nmed'], exact['mred']) == (0, 0.0, 0.0)
+
+
+def test_bench_path_with_a_space_is_read():
+    text = bench_output().replace('/work/block/tb_sub4.v', '/work/my repo/block/tb_sub4.v')
+    assert len(report.read_vectors(text, 'bench')) == 256
+
+
+def test_missing_cell_model_is_named(tmp_path):
+    models = tmp_path / 'models'
+    shutil.copytree(MODELS, models)
+    (models / 'bo_ha_1.v').unlink()
+    netlist = CASES / 'sub4_6_final.v'
+    with pytest.raises(ReportError, match='Unknown module type: bo_ha_1'):
+        report.simulate_sub4(netlist, models, report.kit_verilog())
+
+
+def test_missing_model_folder_fails(tmp_path):
+    with pytest.raises(ReportError, match='no folder of Verilog models'):
+        report.simulate_sub4(CASES / 'sub4_6_final.v', tmp_path / 'none', report.kit_verilog())
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv('PATH', str(tmp_path))
+    with pytest.raises(ReportError, match='iverilog did not run'):
+        report.simulate_sub4(CASES / 'sub4_6_final.v', MODELS, report.kit_verilog())

@@ -36,7 +36,7 @@ def run_check(*arguments):
 def test_chain_reports_pass():
     run = run_check(TYP, SLOW)
     assert run.returncode == 0, run.stdout
-    assert 'typ_1p20V_25C: fa_exact1 CI to CO v 149.0 ps' in run.stdout
+    assert 'typ_1p20V_25C: fa_exact1 CI to CO v 153.5 ps' in run.stdout
     assert run.stdout.splitlines()[-1] == 'block_timing_arcs: PASS, 2 corners'
 
 
@@ -57,15 +57,15 @@ def test_worst_path_without_bo_fa_1_fails(tmp_path):
 
 
 def test_zero_delay_arc_fails(tmp_path):
-    path = edited(tmp_path, TYP, '0.0074    0.0540    0.1490    0.3753 v fa_exact1/CO',
-                  '0.0074    0.0540    0.0000    0.3753 v fa_exact1/CO')
+    path = edited(tmp_path, TYP, '0.0074    0.0526    0.1535    0.3712 v fa_exact1/CO',
+                  '0.0074    0.0526    0.0000    0.3712 v fa_exact1/CO', count=3)
     run = run_check(path, SLOW)
     assert run.returncode == 1
     assert 'fa_exact1 CI to fa_exact1/CO has delay 0.0' in run.stdout
 
 
 def test_arc_without_its_input_pin_fails(tmp_path):
-    path = edited(tmp_path, TYP, '             0.0458    0.0002    0.2262 v fa_exact1/CI (bo_fa_1)\n', '')
+    path = edited(tmp_path, TYP, '             0.0499    0.0003    0.2176 v fa_exact1/CI (bo_fa_1)\n', '', count=4)
     run = run_check(path, SLOW)
     assert run.returncode == 1
     assert 'has no input pin of fa_exact1' in run.stdout

@@ -220,8 +220,15 @@ def test_zero_delay_arcs_fail_in_the_arc_check(tmp_path):
         assert read.leakage['fa_exact1'] > 0.0
     run = subprocess.run([sys.executable, str(CHECK), *map(str, reports)], capture_output=True, text=True)
     assert run.returncode == 1, run.stdout
-    for corner in CORNERS:
-        assert f'sta_{corner}.rpt: fa_exact1 CI to fa_exact1/CO has delay 0.0 ns' in run.stdout
+    # Every bo_fa_1 arc on each corner's worst path is named
+    for corner, report in zip(CORNERS, reports):
+        rows = sta_report.read_sta(report).worst().rows
+        arcs = [f'sta_{corner}.rpt: {row.pin.partition("/")[0]} {previous.pin.rpartition("/")[2]} '
+                f'to {row.pin} has delay 0.0 ns'
+                for previous, row in zip(rows, rows[1:]) if row.cell == 'bo_fa_1' and row.cap is not None]
+        assert arcs
+        for arc in arcs:
+            assert arc in run.stdout
     assert 'no leakage' not in run.stdout
     assert 'no report for corner' not in run.stdout
 
