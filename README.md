@@ -111,12 +111,13 @@ The library is built and tested from the repository root. The make targets are l
 | `make views`                  | copies the built LEF, Liberty, Verilog, characterisation tables, error figures and block report over the committed ones |
 | `make clean`                  | removes build/                                                                                           |
 | `python3 benches/sizing/size.py` | runs the sizing sweep and prints the carry figures of bo_fa_1 and the kit-gate adder (`--carry-only` prints only those) |
+| `python3 benches/sizing/kit_pairs.py` | compares bo_fa_ama1_1, bo_ha_1 and bo_fa_1 with their kit-gate equivalents on extracted netlists at both corners (`--rst FILE` writes the tables of Sizing of the adder cells, Section 11) |
 
 `make layout`, `make liberty` and `make block` can run in parallel with `make -j`. In `make test`, JOBS sets the parallel runs of the layout, characterisation, block and leakage steps, and BLOCK_CORES (default 2) sets the threads of each ORFS run. `make liberty` simulates again only the runs whose decks or netlists changed. The routing rules checked after each layout run are no Metal2 wider than one track, at least two Via1 places on every signal pin, and LEF cuts equal to the layout's. CI never runs `make views`.
 
 CI calls .ci/run, which installs the Debian and Python packages the project uses, checks for the tools above and then runs `make test`.
 
-The sizing run takes about three minutes on one core (166 s in the run that Sizing of the adder cells, Section 8, quotes) and is not part of `make test`. Its results and method are in Sizing of the adder cells, and the cell layouts are described in Cell layouts.
+The sizing run takes about three minutes on one core (166 s in the run that Sizing of the adder cells, Section 8, quotes) and is not part of `make test`, nor is the kit comparison (58 s of CPU time with `--jobs 2`). Its results and method are in Sizing of the adder cells, and the cell layouts are described in Cell layouts.
 
 ## 5 Sign-off
 
@@ -142,7 +143,7 @@ The folders of the repository are listed below.
 | checks/         | own checks on the built views (routing rules of each cell, leakage in every state, bo_fa_1 arcs in the block's timing), the Liberty reader (liberty.py) and the project settings reader (project.py) |
 | block/          | bo_sub4's netlist, the reference RTL, ORFS configurations, constraints, timing script and report generator |
 | yosys/          | the adder map                                                            |
-| benches/sizing/ | ngspice sizing sweep on the schematics                                   |
+| benches/sizing/ | ngspice sizing sweep on the schematics, and the comparison with kit gates on extracted netlists (kit_pairs.py) |
 | signoff/        | sign-off configuration, the locked limits file and the pending list      |
 | tests/          | unit tests (pytest), tests/layout/ for the layout procedures (tcltest in Magic) and tests/char/ for the characteriser (tcltest) |
 | tests/cases/    | test inputs written for the project                                      |
