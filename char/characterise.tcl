@@ -262,14 +262,16 @@ proc char::check_settled {values tag cell pin state edge vdd what} {
     }
 }
 
-proc char::leakage {corner name} {
+# Leakage in W by state: the supply's alone (leak) or that of every
+# source (standby)
+proc char::leakage {corner name {kind leak}} {
     set cell [functions::cell $name]
     set path [file join [char::run_folder $corner $name leakage] ngspice.out]
     set values [results::read $path]
     set result {}
     foreach state [arcs::all_states [dict get $cell inputs]] {
         set tag [arcs::state_name $state]
-        dict set result $tag [results::value $values $tag leak $path]
+        dict set result $tag [results::value $values $tag $kind $path]
     }
     return $result
 }
@@ -690,11 +692,12 @@ proc char::cell_data {corner name plan} {
         }
     }
 
-    # Leakage in pW
+    # Leakage in pW, from every source
+    set standby [char::leakage $corner $name standby]
     set leakage_rows {}
     foreach state [arcs::all_states [dict get $cell inputs]] {
         lappend leakage_rows [list [arcs::literals $state] \
-            [expr {[dict get $leakage [arcs::state_name $state]] * 1e12}]]
+            [expr {[dict get $standby [arcs::state_name $state]] * 1e12}]]
     }
 
     # Inputs: capacitance as charge over swing, and the energy of edges

@@ -207,8 +207,11 @@ proc decks::subckt_ports {netlist name} {
 # ------------------------------------------------------------------
 # Leakage deck
 # ------------------------------------------------------------------
-# One operating point for each input state; the supply power is
-# printed as "m STATE leak WATTS".
+# One operating point for each input state. The supply's power is
+# printed as "m STATE leak WATTS", and the power from every source, the
+# supply and each input held high, as "m STATE standby WATTS". Liberty
+# takes the second, as the kit's Liberty counts the inputs' gate current;
+# the energy tables take the first off the supply's charge.
 proc decks::write_leakage {path run} {
     set name    [dict get $run cell]
     set cell    [functions::cell $name]
@@ -224,7 +227,15 @@ proc decks::write_leakage {path run} {
         }
         lappend lines "op"
         lappend lines "let leak = -i(vvdd) * $vdd"
+        set standby "leak"
+        dict for {input value} $state {
+            if {$value} {
+                append standby " - i(v[string tolower $input]) * $vdd"
+            }
+        }
+        lappend lines "let standby = $standby"
         lappend lines "echo \"m [arcs::state_name $state] leak \$&leak\""
+        lappend lines "echo \"m [arcs::state_name $state] standby \$&standby\""
         lappend lines "destroy all"
     }
     decks::finish $path $lines

@@ -261,7 +261,12 @@ def model_lines(models, corner):
 
 
 def deck_text(cell, inputs, ports, corner, netlist, models):
-    """ngspice deck that prints "leak BITS WATTS" for every input state."""
+    """ngspice deck that prints "leak BITS WATTS" for every input state.
+
+    The power is that of every source: the supply's current times VDD, and
+    each input source's current times its own voltage, as the kit's Liberty
+    counts the gate current of an input held high.
+    """
     nodes = []
     names = {pin.upper(): pin for pin in inputs}
     for port in ports:
@@ -292,8 +297,10 @@ def deck_text(cell, inputs, ports, corner, netlist, models):
         bits = ''.join(str(bit) for bit in state)
         for pin, bit in zip(inputs, state):
             lines.append(f'alter vin_{pin.lower()} dc = {bit * corner.vdd:g}')
+        sources = [f'-i(vvdd)*{corner.vdd:g}']
+        sources += [f'-i(vin_{pin.lower()})*{bit * corner.vdd:g}' for pin, bit in zip(inputs, state)]
         lines += ['op',
-                  f'let leak = -i(vvdd)*{corner.vdd:g}',
+                  f'let leak = {" + ".join(sources)}',
                   f'echo leak {bits} $&leak']
     lines += ['quit', '.endc', '.end']
     return '\n'.join(lines) + '\n'
@@ -341,7 +348,7 @@ def parse_output(text, inputs, deck):
 
 
 def simulate(cell, inputs, corner, netlist, folder, kit):
-    """Simulated supply leakage (pW) of each input state of a cell."""
+    """Simulated leakage (pW) of each input state of a cell, from every source."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CheckError(f'extracted netlist {netlist} is missing')

@@ -127,13 +127,17 @@ its other inputs equal) are written as scalar internal_power on the input pin.
 
 Input capacitance is the charge drawn from the input's source over its window
 divided by the supply, averaged over the side states at the middle point, for
-the rising and the falling edge. leakage_power is the supply power of VDD at
-the operating point in each input state, and cell_leakage_power is their mean.
-The current that the inputs' drivers supply to the gates is not counted. The
-sign-off prints it under all sources, and with every input high it doubles
-bo_fa_1's figure at the typical corner (157.8 pW from VDD against 311.8 pW in
-the arcs check of ``signoff run signoff/bo_stdcell.toml`` on the redrawn cells
-of step 4).
+the rising and the falling edge. leakage_power is the power drawn from every
+source at the operating point in each input state: the supply's current
+times VDD, plus each input source's current times its voltage, so an input
+held high adds the gate current it drives and an input held low adds
+nothing. cell_leakage_power is their mean. The kit's Liberty counts leakage
+in the same way, and OpenSTA adds the figures of both libraries in one
+block, so the two must be alike. Counted from the supply alone, bo_fa_1
+with every input high gave 157.8 pW at the typical corner against 311.8 pW
+from every source in the arcs check of ``signoff run
+signoff/bo_stdcell.toml`` on the redrawn cells of step 4. The energy tables
+still take the supply's own leakage off the supply's charge.
 
 5 Figures
 ---------
@@ -143,7 +147,7 @@ doc/make_char_tables.py, which ``make liberty-files`` runs on build/lib. The
 sign-off compares the generated file with the one committed, as it compares
 the Liberty files, so the tables cannot fall behind lib/. The figures are
 those of the Liberty files that ``make liberty`` wrote from the extracted
-netlists of the redrawn cells of step 4.
+netlists of the cells of step 5, with leakage from every source.
 
 .. include:: characterisation_tables.rst
 
@@ -151,8 +155,13 @@ netlists of the redrawn cells of step 4.
 --------
 
 checks/leakage_states.py (``make leakage``) runs an operating point of its own
-in every input state of every cell at each corner and fails where a Liberty
-state is missing or differs by more than 2 % or 1 pW. The sign-off compares
+in every input state of every cell at each corner, counting the power of every
+source as the characteriser does in decks written apart from its own, and
+fails where a Liberty state is missing or differs by more than 2 % or 1 pW.
+Run on the extracted sg13g2_a21oi_1, the same deck gives the kit's Liberty
+within 15 % with every input high, where the supply alone is 77 % low. In
+states 0 0 0 and 1 0 0 it reads 15.1 % and 16.3 % low, a listed miss
+(plan:miss:leakage_kit_a21oi_extracted). The sign-off compares
 only three states, so the fault swap_leakage_when, which exchanges two states'
 ``when`` in the characteriser, is caught by this check. The tests marked
 ``built`` compare one shared event's energy with a separate integration and

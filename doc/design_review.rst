@@ -782,3 +782,74 @@ step 5 are listed below.
        step runs it.
      - tests/test_tables.py (test_build_and_ci_name_no_reference_folder),
        with a planted text to show that the search finds the name.
+
+
+10 Findings of the fourth round
+-------------------------------
+
+The fourth round of the review (Design review of the architecture,
+Section 5) read the work orders of step 6. DR-23 is met by the repair that
+precedes the standby bench. The other findings concern parts of step 6 that
+are not built yet and are rows of signoff/pending. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - The characteriser and the leakage check took leakage as the supply
+       current times VDD, while the kit's Liberty also counts the gate
+       current of every input held high, and OpenSTA adds both kinds in one
+       block. bo_fa_1 with every input high gave 157.8 pW against 311.8 pW
+       from every source at typ.
+     - Costs a day
+     - The characteriser's leakage deck prints the supply's power and the
+       power of every source. Liberty takes the second, and the energy
+       tables still take the first off the supply's charge.
+       checks/leakage_states.py counts every source in decks of its own.
+       lib/, the characterisation tables and the block report are
+       regenerated.
+     - tests/test_leakage_states.py: the supply-only values of bo_fa_1 in
+       tests/cases/leakage/fa_vdd_only_typ.lib fail the check on the built
+       netlist, off by -49 % in state 1 1 1 (test_supply_only_liberty_fails).
+       The check's deck on sg13g2_a21oi_1, extracted by ``signoff extract``
+       in the test's own folder, meets the kit's Liberty within 15 % with
+       every input high, where the supply alone is 77 % low
+       (test_supply_alone_misses_the_kit_liberty). In states 0 0 0 and
+       1 0 0 it is 15.1 % and 16.3 % low, a strict xfail with the row
+       ``plan:miss:leakage_kit_a21oi_extracted``. tests/char/decks.test
+       holds the deck's two figures. signoff's faults check still catches
+       swap_leakage_when.
+   * - DR-24
+     - A datasheet that lists every arc does not fit one page.
+     - Blocks a release
+     - A datasheet shows the worst arc of each output and edge, and its
+       generator fails past 60 lines.
+     - Not built yet (``plan:view:datasheets``).
+   * - DR-25
+     - A generated comparison that names its CI run cannot equal its
+       rebuild.
+     - Costs a day
+     - Each figure names its command only.
+     - Not built yet (``plan:study:kit_comparison``). The kit comparison of
+       step 5, doc/kit_comparison_tables.rst, already names its command
+       only.
+   * - DR-26
+     - Step 6 was called a release while the pending list keeps rows.
+     - Minor
+     - No release is cut while any row stands.
+     - The pending list that CI prints.
+   * - DR-27
+     - The second methods could not catch a swapped edge or state.
+     - Costs a day
+     - Each second method has a case that swaps what it guards.
+     - For the kit comparison of step 5, tests/test_kit_pairs.py swaps the
+       edges of both delay comparisons, the A and B states of the nand2
+       leakage and the edge and size of the energy, and each fails. The
+       standby bench and the study of step 6 are not built yet
+       (``plan:bench:standby``, ``plan:study:kit_comparison``).

@@ -358,3 +358,111 @@ def test_unlisted_cell_fails_end_to_end(tmp_path, simulated_cells, capsys):
     assert status == 1
     assert out[-1] == (f'leakage_states: FAIL {paths[-1]}: '
                        f'cell bo_nokit_1 is not among the cells of {CONFIG}')
+
+
+# ----------------------------------------------------------------------
+# Power from every source against the supply's alone
+# ----------------------------------------------------------------------
+
+def test_deck_counts_every_input_held_high():
+    text = leakage.deck_text('bo_maj3_1', ['A', 'B', 'C'], ['X', 'A', 'B', 'C', 'VDD', 'VSS'],
+                             TYP, NETLIST, Path('/models'))
+    leaks = [line for line in text.splitlines() if line.startswith('let leak')]
+    assert leaks[0] == 'let leak = -i(vvdd)*1.2 + -i(vin_a)*0 + -i(vin_b)*0 + -i(vin_c)*0'
+    assert leaks[5] == 'let leak = -i(vvdd)*1.2 + -i(vin_a)*1.2 + -i(vin_b)*0 + -i(vin_c)*1.2'
+
+
+@pytest.mark.built
+def test_supply_only_liberty_fails(tmp_path, capsys):
+    """bo_fa_1 with the supply-only values it held before every source was counted."""
+    netlists = NETLIST.parent
+    assert (netlists / 'bo_fa_1.spice').is_file(), 'run make extract'
+    status = leakage.main([str(CASES / 'fa_vdd_only_typ.lib'), '--netlists', str(netlists),
+                           '--run', str(tmp_path / 'run'), '--limits', str(CASES / 'typ_limits.toml'),
+                           '--config', str(CASES / 'fa_cells.toml')])
+    last = capsys.readouterr().out.splitlines()[-1]
+    assert status == 1
+    assert re.search(r'bo_fa_1 at typ_1p20V_25C A=1 B=1 CI=1 off by -4\d\.\d\d %', last), last
+    # With every input low both figures are the supply's
+    assert 'A=0 B=0 CI=0' not in last
+
+
+KIT_CELL = 'sg13g2_a21oi_1'
+KIT_INPUTS = ['A1', 'A2', 'B1']
+
+# The kit's Liberty against this check's deck on the extracted kit cell
+KIT_TOLERANCE = 0.15
+
+
+@pytest.fixture(scope='module')
+def kit_a21oi(tmp_path_factory):
+    """The extracted sg13g2_a21oi_1 and the kit Liberty's leakage of each state."""
+    sys.path.insert(0, str(ROOT / 'checks'))
+    import liberty as reader
+
+    folder = tmp_path_factory.mktemp('a21oi')
+    done = subprocess.run(['signoff', 'extract', str(CONFIG), KIT_CELL, '--to', str(folder / 'netlists'),
+                           '--out', str(folder / 'extract')], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-400:] + done.stderr[-400:]
+    netlist = folder / 'netlists' / f'{KIT_CELL}.spice'
+    assert netlist.is_file(), f'signoff extract wrote no {netlist}'
+
+    path = Path(os.environ['PDK_ROOT']) / KIT / 'libs.ref' / 'sg13g2_stdcell' / 'lib' / f'sg13g2_stdcell_{TYP.name}.lib'
+    cell = reader.only(reader.read_liberty(path), 'cell', KIT_CELL)
+    kit = {}
+    for state in leakage.all_states(KIT_INPUTS):
+        levels = dict(zip(KIT_INPUTS, state))
+        # The kit's conditions name the output too
+        levels['Y'] = int(not ((levels['A1'] and levels['A2']) or levels['B1']))
+        found = [reader.number(group, 'value') for group in reader.children(cell, 'leakage_power')
+                 if 'when' in group.attributes
+                 and reader.evaluate(reader.text(group, 'when'), levels, group.where())]
+        assert len(found) == 1, f'{len(found)} leakage groups of {KIT_CELL} hold for {state}'
+        kit[state] = found[0]
+    return folder, netlist, kit
+
+
+def misses(simulated, kit):
+    return {state: simulated[state] / kit[state] - 1 for state in kit
+            if abs(simulated[state] / kit[state] - 1) > KIT_TOLERANCE}
+
+
+@pytest.fixture(scope='module')
+def every_source(kit_a21oi):
+    folder, netlist, kit = kit_a21oi
+    return leakage.simulate(KIT_CELL, KIT_INPUTS, TYP, netlist, folder / 'every', KIT)
+
+
+@pytest.mark.built
+def test_every_source_meets_the_kit_liberty_with_every_input_high(kit_a21oi, every_source):
+    _, _, kit = kit_a21oi
+    assert (1, 1, 1) not in misses(every_source, kit)
+
+
+# The extracted cell reads 15.1 % and 16.3 % below the kit's Liberty in
+# states 0 0 0 and 1 0 0, where no input draws current
+# (plan:miss:leakage_kit_a21oi_extracted).
+@pytest.mark.built
+@pytest.mark.xfail(strict=True, reason='states 0 0 0 and 1 0 0 of the extracted a21oi miss 15 %')
+def test_every_source_meets_the_kit_liberty(kit_a21oi, every_source):
+    _, _, kit = kit_a21oi
+    for state in kit:
+        print(f'{state}: {every_source[state]:.1f} pW against {kit[state]:.1f} pW')
+    assert misses(every_source, kit) == {}
+
+
+@pytest.mark.built
+def test_supply_alone_misses_the_kit_liberty(kit_a21oi, monkeypatch):
+    folder, netlist, kit = kit_a21oi
+    deck_text = leakage.deck_text
+
+    def supply_only(*arguments):
+        return re.sub(r'^let leak = (-i\(vvdd\)\*\S+) .*$', r'let leak = \1',
+                      deck_text(*arguments), flags=re.M)
+
+    monkeypatch.setattr(leakage, 'deck_text', supply_only)
+    simulated = leakage.simulate(KIT_CELL, KIT_INPUTS, TYP, netlist, folder / 'supply', KIT)
+    missed = misses(simulated, kit)
+    for state in kit:
+        print(f'{state}: {simulated[state]:.1f} pW against {kit[state]:.1f} pW')
+    assert (1, 1, 1) in missed and missed[(1, 1, 1)] < -0.5, missed

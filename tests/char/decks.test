@@ -97,6 +97,34 @@ test save-2 {a changed deck is written again} -body {
 } -result {1 1 {.temp 125}}
 
 # ------------------------------------------------------------------
+# Leakage deck
+# ------------------------------------------------------------------
+# The standby expression of each state, in deck order
+proc standby_lines {path} {
+    set result {}
+    foreach line [read_lines $path] {
+        if {[regexp {^let standby = (.*)$} $line -> expression]} {
+            lappend result $expression
+        }
+    }
+    return $result
+}
+
+test leakage-1 {every input held high adds its source's power, a low one nothing} -body {
+    set path [file join [temporaryDirectory] leakage_deck.sp]
+    decks::write_leakage $path [deck_run {}]
+    set lines [standby_lines $path]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 7]
+} -result {8 leak {leak - i(vc) * 1.2} {leak - i(va) * 1.2 - i(vb) * 1.2 - i(vc) * 1.2}}
+
+test leakage-2 {both figures are printed for every state} -body {
+    set path [file join [temporaryDirectory] leakage_deck.sp]
+    decks::write_leakage $path [deck_run {}]
+    set text [join [read_lines $path] \n]
+    list [regexp -all {echo "m \S+ leak } $text] [regexp -all {echo "m \S+ standby } $text]
+} -result {8 8}
+
+# ------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------
 test ports-1 {ports are read from the .subckt line} -body {

@@ -95,6 +95,7 @@ proc fake::tree {folder name} {
     set count 0
     foreach state [arcs::all_states [dict get $cell inputs]] {
         lappend lines "m [arcs::state_name $state] leak [format %e [expr {4e-11 + 1e-12 * [incr count]}]]"
+        lappend lines "m [arcs::state_name $state] standby [format %e [expr {6e-11 + 1e-12 * $count}]]"
     }
     lappend lines "m end"
     fake::write [file join [char::run_folder $corner $name leakage] ngspice.out] $lines
