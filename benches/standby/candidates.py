@@ -63,6 +63,7 @@ BEHAVIOURAL = '''module fa (input a, input b, input ci, output co, output s);
 endmodule
 '''
 
+NAME = r'[A-Za-z_][A-Za-z0-9_]*'
 TOP_NETS = {'a': 'A', 'b': 'B', 'ci': 'CI', 'co': 'CO', 's': 'S'}
 
 # The dont_use list of the kit's ORFS platform
@@ -142,12 +143,11 @@ def read_mapped(path):
         words = statement.split(' ', 1)
         if words[0] in ('input', 'output', 'wire'):
             name = words[1] if len(words) == 2 else ''
-            if not re.fullmatch(r'[A-Za-z_][A-Za-z0-9_]*', name):
+            if not re.fullmatch(NAME, name):
                 raise CandidateError(f'{path}: unmapped declaration "{statement}"')
             declared.setdefault(name, set()).add(words[0])
             continue
-        instance = re.fullmatch(r'([A-Za-z_][A-Za-z0-9_]*) ([A-Za-z_][A-Za-z0-9_]*) \((.*)\)',
-                                statement)
+        instance = re.fullmatch(rf'({NAME}) ({NAME}) \((.*)\)', statement)
         if instance is None:
             raise CandidateError(f'{path}: unmapped statement "{statement}"')
         cell, label, pins = instance.groups()
@@ -155,8 +155,7 @@ def read_mapped(path):
             raise CandidateError(f'{path}: {label} is {cell}, not a kit cell')
         connections = {}
         for pin in pins.split(','):
-            found = re.fullmatch(r'\s*\.([A-Za-z_][A-Za-z0-9_]*)\s*\(\s*([A-Za-z_][A-Za-z0-9_]*)\s*\)\s*',
-                                 pin)
+            found = re.fullmatch(rf'\s*\.({NAME})\s*\(\s*({NAME})\s*\)\s*', pin)
             if found is None:
                 raise CandidateError(f'{path}: {label} has the connection "{pin.strip()}"')
             if found.group(1) in connections:

@@ -126,7 +126,7 @@ def deck_text(circuit, corner, models, header=None):
         start = next((index for index in range(len(lines))
                       if lines[index:index + len(block)] == block), None)
         if start is None:
-            raise StandbyError(f'{circuit.name}: the model lines of the leakage deck were not found')
+            raise StandbyError(f'{circuit.name}: no model lines in the leakage deck')
         lines[start:start + len(block)] = [f'.include {Path(header).resolve()}']
 
     # Output levels after each leakage line
@@ -293,19 +293,28 @@ def second_rows(simulated, reference, tolerance=SECOND_TOLERANCE):
 def print_table(corner, own, others, counts, misses):
     names = list(others)
     print(f'Leakage in pW at {corner.name}, power from every source (supply and inputs held high)')
-    print(f'{"A B CI":8s} {CELL:>10s}' + ''.join(f' {candidates.subckt_name(name):>16s}'
-                                                for name in names))
+    print(f'{"A B CI":8s} {CELL:>10s}' + ''.join(f' {name:>16s}' for name in names))
     for state in STATES:
-        cells = [f' {others[name][state]:10.2f} {"below" if own[state] < others[name][state] else "MISS":>5s}'
-                 for name in names]
+        cells = []
+        for name in names:
+            verdict = 'below' if own[state] < others[name][state] else 'MISS'
+            cells.append(f' {others[name][state]:10.2f} {verdict:>5s}')
         print(f'{bits(state):8s} {own[state]:10.2f}' + ''.join(cells))
-    print(f'{"below":8s} {"":10s}' + ''.join(f' {counts[name]:>10d} {"of " + str(len(STATES)):>5s}' for name in names))
+    total = f'of {len(STATES)}'
+    print(f'{"below":8s} {"":10s}' + ''.join(f' {counts[name]:>10d} {total:>5s}' for name in names))
     print()
     for name, state in misses:
         print(f'missed at {corner.name}: candidate {name}, state A B CI {bits(state)}, '
               f'{CELL} {own[state]:.2f} pW against {others[name][state]:.2f} pW')
     if not misses:
         print(f'no missed state at {corner.name}')
+
+
+def compare(corner, own, others):
+    """Print the table and the missed states, and return the least count."""
+    counts, least, misses = least_count(own, others)
+    print_table(corner, own, others, counts, misses)
+    return least
 
 
 def print_second(corner, rows):
@@ -324,7 +333,8 @@ def print_second(corner, rows):
 def read_corner(name, limits):
     kit, corners = project.read_limits(limits)
     if kit != candidates.KIT:
-        raise StandbyError(f'{limits} names the kit {kit}, and the bench knows {candidates.KIT} only')
+        raise StandbyError(f'{limits} names the kit {kit}, where the bench knows '
+                           f'{candidates.KIT} only')
     if name not in corners:
         raise StandbyError(f'corner {name} is not a [[corner]] of {limits} '
                            f'(known: {", ".join(corners)})')
@@ -365,7 +375,8 @@ def build_candidates(folder):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(f'* candidate {name}: {candidates.CANDIDATES[name]}\n'
                         + '\n'.join(includes) + '\n' + text)
-        circuits.append(Circuit(name, candidates.subckt_name(name), path, INPUTS, OUTPUTS))
+        circuits.append(Circuit(candidates.subckt_name(name), candidates.subckt_name(name), path,
+                                INPUTS, OUTPUTS))
     second = Circuit(SECOND_CELL, SECOND_CELL, netlists / f'{SECOND_CELL}.spice',
                      SECOND_INPUTS, SECOND_OUTPUTS)
     return circuits, second
@@ -422,9 +433,7 @@ def run(options):
     leak = {name: values for name, (values, _) in found.items()}
     print(f'function check pass: {", ".join(found)}, every state, {corner.name}')
     print()
-    others_leak = {circuit.name: leak[circuit.name] for circuit in others}
-    counts, least, misses = least_count(leak[CELL], others_leak)
-    print_table(corner, leak[CELL], others_leak, counts, misses)
+    least = compare(corner, leak[CELL], {circuit.name: leak[circuit.name] for circuit in others})
     print()
 
     # The second method is held to its bound by the tests, where a listed
