@@ -198,9 +198,11 @@ below. Section numbers refer to the borrow-chain architecture.
        (``python3 benches/sizing/size.py``), which sizes each diffusion
        segment on its own and holds the leakage of bo_fa_1 in each input
        state against the NAND-NAND carry kit-gate adder. doc/sizing.rst
-       gives the count of states at both corners from that run. The standby
-       bench (spec row standby_states) on extracted netlists at both corners
-       comes in step 6 (``plan:bench:standby``), not built yet.
+       gives the count of states at both corners from that run. Since
+       step 6 the standby bench (benches/standby, the spec row
+       standby_states) counts the states at both corners on extracted
+       netlists in every CI run. bo_fa_1 leaks less than each of the three
+       kit-cell adders in 8 of 8 states at both corners.
    * - DR-12
      - Generator devices placed apart at a 1.02 um pitch make a 14-device
        row wider than the kit-gate adder, and an NMOS and a PMOS that each
@@ -224,9 +226,8 @@ below. Section numbers refer to the borrow-chain architecture.
 
 Three further cases were raised against the plan after the first review.
 Each holds for the plan as written. Each row gives the rule that the part
-must follow when built and the unit case it must pass. SR-3 concerns a part
-that is not built yet and is a row of signoff/pending. SR-2 is covered since
-step 2 and SR-1 since step 5.
+must follow when built and the unit case it must pass. SR-2 is covered since
+step 2, SR-1 since step 5 and SR-3 since step 6.
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +310,7 @@ step 2 and SR-1 since step 5.
      - At each corner benches/standby counts the states in which bo_fa_1
        leaks less than each candidate separately, prints the least count as
        standby.fa_states_below_kit, and lists the missed states against the
-       candidate that gave it. The bench lands in step 6.
+       candidate that gave it.
      - The example above prints 4 with the candidates given in either
        order, and a candidate with a missing state fails the bench.
      - tests/test_review_cases.py enumerates the example. The means are 7.75
@@ -317,8 +318,11 @@ step 2 and SR-1 since step 5.
        a21oi adder, so the least-mean rule prints 6 and the least count is
        4, with the candidates given in either order. The sizing run of
        step 1 compares bo_fa_1 with the NAND-NAND carry adder alone, so its
-       count is an upper bound on what this rule will print.
-     - ``plan:case:standby_least_count``
+       count is an upper bound on what this rule will print. Since step 6
+       tests/test_standby.py runs the example through the bench's own
+       counting (test_least_count_of_the_review_case) and holds an
+       equal value to be a miss (test_equal_value_is_a_miss).
+     - none since step 6
 
 
 3 Changes made while drawing step 1

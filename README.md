@@ -123,7 +123,9 @@ The sizing run takes about three minutes on one core (166 s in the run that Sizi
 
 The library is signed off only when the last line printed by `signoff run signoff/bo_stdcell.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and those items are still open. SIGNOFF FAIL and SIGNOFF ERROR end the run with a non-zero exit status, so `make test` fails.
 
-Deliberate bugs in tests/faults show that the checks catch them. signoff plants cut_carry_fa and swap_leakage_when in a copy of the project (the [[fault]] entries of signoff/bo_stdcell.toml). tests/test_adder_map.py plants swap_adder_map_outputs itself.
+The specification's one row, standby_states, asks that bo_fa_1 leak less than the full adder built from kit gates in at least 6 of its 8 input states at every corner. signoff decides it with the project's standby bench (benches/standby/standby.py, the [[bench]] named standby), which solves bo_fa_1 and three kit-cell full adders on extracted netlists in every input state and prints the least count over the three adders. The adders are listed in benches/standby/candidates.py: xor2 and a21oi cells, two xor2 with a NAND-NAND carry, and the netlist that Yosys and ABC map a full adder onto from the kit's Liberty. The bench also runs on its own, for example `python3 benches/standby/standby.py --corner typ_1p20V_25C --netlist build/extracted/bo_fa_1.spice`.
+
+Deliberate bugs in tests/faults show that the checks catch them. signoff plants cut_carry_fa, swap_b_ci_ama1, swap_b_ci_ama1_cdl and swap_leakage_when in a copy of the project (the [[fault]] entries of signoff/bo_stdcell.toml). tests/test_adder_map.py plants swap_adder_map_outputs itself.
 
 ## 6 Repository layout
 
@@ -144,6 +146,7 @@ The folders of the repository are listed below.
 | block/          | bo_sub4's netlist, the reference RTL, ORFS configurations, constraints, timing script and report generator |
 | yosys/          | the adder map                                                            |
 | benches/sizing/ | ngspice sizing sweep on the schematics, and the comparison with kit gates on extracted netlists (kit_pairs.py) |
+| benches/standby/ | the standby bench that signoff runs for the row standby_states, and its kit-cell full adders |
 | signoff/        | sign-off configuration, the locked limits file and the pending list      |
 | tests/          | unit tests (pytest), tests/layout/ for the layout procedures (tcltest in Magic) and tests/char/ for the characteriser (tcltest) |
 | tests/cases/    | test inputs written for the project                                      |
