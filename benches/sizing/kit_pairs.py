@@ -372,8 +372,8 @@ def cell_design(name, function, netlists, lef_path):
                   [name], area=macro_area(sizes, name, lef_path), area_source=str(lef_path))
 
 
-def equivalent_design(name, function, netlists, kit_sizes, kit_lef_path):
-    spec = EQUIVALENTS[name]
+def equivalent_design(name, function, netlists, kit_sizes, kit_lef_path, spec=None):
+    spec = spec or EQUIVALENTS[name]
     ports = function['ports'] + ['VDD', 'VSS']
     lines = [f'.subckt {name} {" ".join(ports)}']
     area = 0.0
@@ -714,6 +714,10 @@ def energy_reference(internal, load, vdd):
 
 
 def liberty_cell(path, name):
+    return reader.only(liberty_library(path), 'cell', name)
+
+
+def liberty_library(path):
     library = reader.read_liberty(path)
     units = {'time_unit': '1ns', 'leakage_power_unit': '1pW', 'voltage_unit': '1V'}
     wrong = [unit for unit, text in units.items() if reader.text(library, unit) != text]
@@ -721,7 +725,7 @@ def liberty_cell(path, name):
         wrong.append('capacitive_load_unit')
     if wrong:
         raise KitPairsError(f'{path}: units differ: {", ".join(wrong)}')
-    return reader.only(library, 'cell', name)
+    return library
 
 
 def liberty_delays(cell, output, pin, side_states, inputs):
