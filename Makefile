@@ -69,7 +69,7 @@ script_check = test -f $(1) || { echo "$(1) is missing" >&2; exit 1; }
 log_check    = ! grep -q '^Error parsing' $(1) || { echo "Tcl error, see $(1)" >&2; exit 1; }
 
 .PHONY: all models template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views \
-        block $(BLOCK_RUNS) $(STA_RUNS) block-report checks leakage signoff unit test clean
+        block $(BLOCK_RUNS) $(STA_RUNS) block-report checks leakage compare signoff unit test clean
 
 # ----------------------------------------------------------------
 # Build
@@ -141,6 +141,7 @@ views:
 	cp build/verilog/*.v verilog/
 	cp build/doc/characterisation_tables.rst build/doc/error_figures.rst doc/
 	cp build/block/report.rst doc/blocks.rst
+	cp build/doc/comparison.rst doc/
 
 # ----------------------------------------------------------------
 # Blocks
@@ -189,6 +190,10 @@ checks: leakage
 leakage:
 	$(PYTHON_EXE) checks/leakage_states.py $(LIBS) --jobs $(or $(JOBS),1)
 
+# Kit comparison of the cells and blocks, from build/
+compare: $(MODELS)
+	$(PYTHON_EXE) studies/compare/compare.py --jobs $(or $(JOBS),1) --out build/doc/comparison.rst
+
 signoff:
 	$(SIGNOFF) run signoff/bo_stdcell.toml
 
@@ -214,6 +219,7 @@ test:
 	@scripts/cputime verilog $(MAKE) verilog
 	@scripts/cputime block $(MAKE) $(if $(JOBS),-j$(JOBS) --output-sync=target) block
 	@scripts/cputime checks $(MAKE) checks
+	@scripts/cputime compare $(MAKE) compare
 	@scripts/cputime signoff $(MAKE) signoff
 
 clean:
