@@ -129,14 +129,19 @@ below. Section numbers refer to the borrow-chain architecture.
        max_transition 1.263 ns and max_capacitance 0.18 pF. Comparisons use
        the point 0.0966 ns, 0.0234 pF, and block/kitref is compared with the
        exact chain alone (Sections 6.1 and 7).
-     - The comparison report's test against a hand calculation at the
-       shared point. The grid and limits come with the characteriser in
-       step 2 and the report in step 6 (``plan:study:kit_comparison``).
-       Since step 2 both Liberty files hold the grid and the pin limits, and
+     - Since step 2 both Liberty files hold the grid and the pin limits, and
        the built test of tests/test_built_figures.py holds each pin limit
        to its tables' last index. The characteriser writes each limit from
        the last entry of its index, with tcltest cases in
-       tests/char/liberty.test. The report is not built yet.
+       tests/char/liberty.test. Since step 6 the kit comparison
+       (studies/compare, ``make compare`` in every CI run) measures both
+       sides at the shared point, and tests/test_compare.py composes the
+       majority equivalent's A to X from the kit's Liberty at that point by
+       hand, -6.7 % from the simulation on both edges, with the edges
+       exchanged failing (test_second_methods_agree_and_swaps_differ,
+       test_recorded_delay_with_its_edges_exchanged_misses). Blocks are
+       compared as bo_sub4's exact chain, approximate chain and mapped
+       against kitref (test_block_ratios_to_kitref_in_either_order).
    * - DR-7
      - The compressor paper's Table 1 has X4 to X1 in and Carry and Sum out,
        and its rows 9 to 16 repeat rows 1 to 8, so X4 reaches no device. The
@@ -577,7 +582,10 @@ first cells. Their cover after step 4 is listed below.
      - Costs a day
      - The chain-load figure (CO driving the next adder's CI and 2 fF) is
        printed beside the kit-gate adder's, not targeted.
-     - The same carry table, and the block comparison in doc/blocks.rst.
+     - The same carry table, the block comparison in doc/blocks.rst, and
+       since step 6 every arc of bo_fa_1 beside the three kit-cell adders at
+       both corners in Kit comparison, which ``make compare`` writes in
+       every CI run.
    * - DR-16
      - The 0.36 um pin spacing held under one reading only.
      - Minor
@@ -793,8 +801,9 @@ step 5 are listed below.
 
 The fourth round of the review (Design review of the architecture,
 Section 5) read the work orders of step 6. DR-23 is met by the repair that
-precedes the standby bench. The other findings concern parts of step 6 that
-are not built yet and are rows of signoff/pending. They are listed below.
+precedes the standby bench, and DR-25 and DR-27 by the standby bench and the
+kit comparison. DR-24 and DR-26 concern the datasheets and the release,
+which are not built yet. The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -839,10 +848,11 @@ are not built yet and are rows of signoff/pending. They are listed below.
      - A generated comparison that names its CI run cannot equal its
        rebuild.
      - Costs a day
-     - Each figure names its command only.
-     - Not built yet (``plan:study:kit_comparison``). The kit comparison of
-       step 5, doc/kit_comparison_tables.rst, already names its command
-       only.
+     - Each figure names its command only (``make compare``, ``make
+       block``).
+     - signoff's [[rebuilt]] check on doc/comparison.rst in every CI run,
+       and tests/test_compare.py (test_study_gives_the_same_bytes_twice,
+       test_document_names_its_generator_and_command_only).
    * - DR-26
      - Step 6 was called a release while the pending list keeps rows.
      - Minor
@@ -852,8 +862,11 @@ are not built yet and are rows of signoff/pending. They are listed below.
      - The second methods could not catch a swapped edge or state.
      - Costs a day
      - Each second method has a case that swaps what it guards.
-     - For the kit comparison of step 5, tests/test_kit_pairs.py swaps the
-       edges of both delay comparisons, the A and B states of the nand2
-       leakage and the edge and size of the energy, and each fails. The
-       standby bench and the study of step 6 are not built yet
-       (``plan:bench:standby``, ``plan:study:kit_comparison``).
+     - tests/test_kit_pairs.py swaps the edges of both delay comparisons,
+       the A and B states of the nand2 leakage and the edge and size of the
+       energy, and each fails. tests/test_compare.py does the same for the
+       composed majority delay (edges 41.6 % apart) and for one transition's
+       energy against internal_power plus C V\ :sup:`2` (the reverse
+       toggle, twice and half the energy miss). tests/test_standby.py
+       exchanges the nand2's A and B states against the kit's Liberty
+       (test_swapped_liberty_states_fail).

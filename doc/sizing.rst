@@ -560,37 +560,22 @@ just past its limit.
 11 Comparison with kit gates
 ----------------------------
 
-Each new cell is compared at the comparison point (0.0966 ns, 0.0234 pF)
-with the kit gates that a user would otherwise place: bo_fa_ama1_1 with
-sg13g2_a21oi_1 and sg13g2_inv_1 and with bo_fa_1, which shows what the
-approximation saves, bo_ha_1 with sg13g2_xor2_1 and sg13g2_and2_1, and
-bo_fa_1 with the NAND-NAND kit-gate adder. Both sides of every pair are
-simulated by benches/sizing/kit_pairs.py at both corners on extracted
-netlists, the library cells from ``make extract`` and the kit cells from
-``signoff extract``. Every figure of this section comes from one run of
-``python3 benches/sizing/kit_pairs.py --jobs 2 --rst
-doc/kit_comparison_tables.rst`` on the cells of step 5, which took 58 s of
-CPU time. The tables below are that run's output.
+Every cell is set beside the kit gates that a user would otherwise place in
+Kit comparison (doc/comparison.rst), which ``make compare`` writes in every
+CI run from the extracted netlists at both corners, with benches/sizing/kit_pairs.py
+as its simulator. Three of its results bear on the sizing. bo_fa_1 keeps the
+standing of Section 7: slower from CI, faster from A and B to CO. The kit
+pair of sg13g2_a21oi_1 and sg13g2_inv_1 has the topology of bo_fa_ama1_1, an
+a21oi whose output is S and drives the inverter, so the 7 % to 20 % by which
+every arc of bo_fa_ama1_1 is slower lies in the device widths and the layout
+parasitics. bo_ha_1 is slower than sg13g2_xor2_1 with sg13g2_and2_1 in 10 of
+its 12 arcs.
 
-.. include:: kit_comparison_tables.rst
-
-bo_fa_ama1_1 is 12 % smaller than its kit equivalent and leaks 12 % to 20 %
-less in every state at both corners, with nearly equal energy. Every arc is
-7 % to 20 % slower. The kit pair has the same topology, an a21oi whose
-output is S and drives the inverter, so the difference lies in the device
-widths and the layout parasitics, which this run does not separate. Against
-bo_fa_1 it saves 61 % of the area and 52 % of the energy per operation, and
-it leaks 34 % to 52 % of bo_fa_1's figure in each state at the typical
-corner and 27 % to 83 % at the slow corner. Its S arcs are faster, but its
-carry arcs are up to 1.9 times slower. bo_ha_1 is 15 % smaller than the
-kit pair and leaks less in every state, but it is slower in 10 of its 12
-arcs by up to 65 %, with equal energy. bo_fa_1 keeps the standing of
-Section 7: slower from CI, faster from A and B to CO.
-
-The bench compares each kind of figure once with a second source, at the
+The simulator compares each kind of figure once with a second source, at the
 typical corner. A kit arc, a carry arc of bo_fa_1, the leakage states of
 sg13g2_nand2_1 and one transition's energy are set beside the kit's Liberty
-and the project's Liberty in the table below. The tests of
+and the project's Liberty in the table below, from one run of
+``python3 benches/sizing/kit_pairs.py --jobs 2`` on the cells of step 5. The tests of
 tests/test_kit_pairs.py hold each comparison and show that a swapped edge,
 a swapped state, the wrong edge's energy and a factor of 2 fail.
 
