@@ -14,7 +14,6 @@ import liberty as reader  # noqa: E402
 import project  # noqa: E402
 
 LIBRARY = 'bo_stdcell'
-DELAY_CELL = 'bo_fa_1'
 
 # Comparison point, ns and pF
 SLEW = 0.0966
@@ -86,14 +85,14 @@ def list_table(widths, rows):
     return lines
 
 
-def delay_table(corners, libraries):
+def delay_table(corners, libraries, name):
     delays = {}
     for corner in corners:
-        delays[corner] = arc_delays(reader.only(libraries[corner], 'cell', DELAY_CELL))
+        delays[corner] = arc_delays(reader.only(libraries[corner], 'cell', name))
     arcs = list(delays[corners[0]])
     for corner in corners[1:]:
         if sorted(delays[corner]) != sorted(arcs):
-            raise TableError(f'{DELAY_CELL} has other arcs at {corner} than at {corners[0]}')
+            raise TableError(f'{name} has other arcs at {corner} than at {corners[0]}')
 
     header = ['Arc'] + [f'{corner} {edge} (ps)' for corner in corners for edge in ('rise', 'fall')]
     rows = [header]
@@ -118,17 +117,16 @@ def cell_table(corners, cells, libraries):
 def fragment(folder, limits, config):
     corners = project.corner_names(limits)
     cells = project.cell_names(config)
-    if DELAY_CELL not in cells:
-        raise TableError(f'{config}: [library] cells does not name {DELAY_CELL}')
     libraries = {corner: read_corner(folder, corner) for corner in corners}
     for path in sorted(Path(folder).glob(f'{LIBRARY}_*.lib')):
         if path.stem[len(LIBRARY) + 1:] not in corners:
             raise TableError(f'{path} belongs to no corner of {limits}')
 
     lines = HEADER + ['']
-    lines += textwrap.wrap(f"{DELAY_CELL}'s delays at the comparison point ({SLEW} ns, {LOAD} pF) "
-                           'are listed below, with the slowest of its groups for each arc.', 78)
-    lines += [''] + delay_table(corners, libraries) + ['']
+    for name in cells:
+        lines += textwrap.wrap(f"{name}'s delays at the comparison point ({SLEW} ns, {LOAD} pF) "
+                               'are listed below, with the slowest of its groups for each arc.', 78)
+        lines += [''] + delay_table(corners, libraries, name) + ['']
     lines += textwrap.wrap('The input capacitance of every pin and the mean leakage of every '
                            'cell are listed below.', 78)
     lines += [''] + cell_table(corners, cells, libraries)

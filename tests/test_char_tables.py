@@ -10,6 +10,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / 'checks'))
+import project  # noqa: E402
 GENERATOR = ROOT / 'doc' / 'make_char_tables.py'
 COMMITTED = ROOT / 'doc' / 'characterisation_tables.rst'
 CASES = ROOT / 'tests' / 'cases' / 'char_tables'
@@ -137,10 +139,10 @@ def test_cell_missing_at_one_corner_fails(tmp_path):
     fails(run_case(folder), 'has no cell bo_fa_1')
 
 
-def test_delay_cell_missing_from_config_fails(tmp_path):
-    config = tmp_path / 'cells.toml'
-    config.write_text('[library]\ncells = ["bo_maj3_1"]\n')
-    fails(run_case(case_folder(tmp_path), config=config), 'does not name bo_fa_1')
+def test_every_listed_cell_gets_its_arcs():
+    text = (ROOT / 'doc' / 'characterisation_tables.rst').read_text()
+    for name in project.cell_names(ROOT / 'signoff' / 'bo_stdcell.toml'):
+        assert f"{name}'s delays at the comparison point" in text
 
 
 def test_arc_missing_at_one_corner_fails(tmp_path):
