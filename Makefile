@@ -69,7 +69,8 @@ script_check = test -f $(1) || { echo "$(1) is missing" >&2; exit 1; }
 log_check    = ! grep -q '^Error parsing' $(1) || { echo "Tcl error, see $(1)" >&2; exit 1; }
 
 .PHONY: all models template layout $(LAYOUT_CELLS) extract liberty liberty-files verilog views \
-        block $(BLOCK_RUNS) $(STA_RUNS) block-report checks leakage compare signoff unit test clean
+        block $(BLOCK_RUNS) $(STA_RUNS) block-report checks leakage compare datasheets signoff \
+        unit test clean
 
 # ----------------------------------------------------------------
 # Build
@@ -142,6 +143,8 @@ views:
 	cp build/doc/characterisation_tables.rst build/doc/error_figures.rst doc/
 	cp build/block/report.rst doc/blocks.rst
 	cp build/doc/comparison.rst doc/
+	@mkdir -p doc/datasheets
+	cp build/doc/datasheets/*.rst build/doc/datasheets/*.svg doc/datasheets/
 
 # ----------------------------------------------------------------
 # Blocks
@@ -194,6 +197,10 @@ leakage:
 compare: $(MODELS)
 	$(PYTHON_EXE) studies/compare/compare.py --jobs $(or $(JOBS),1) --out build/doc/comparison.rst
 
+# One-page datasheets from the committed views and the built GDS
+datasheets: $(MODELS)
+	$(PYTHON_EXE) doc/make_datasheet.py --out build/doc/datasheets
+
 signoff:
 	$(SIGNOFF) run signoff/bo_stdcell.toml
 
@@ -220,6 +227,7 @@ test:
 	@scripts/cputime block $(MAKE) $(if $(JOBS),-j$(JOBS) --output-sync=target) block
 	@scripts/cputime checks $(MAKE) checks
 	@scripts/cputime compare $(MAKE) compare
+	@scripts/cputime datasheets $(MAKE) datasheets
 	@scripts/cputime signoff $(MAKE) signoff
 
 clean:
