@@ -151,6 +151,9 @@ netlists of the cells of step 5, with leakage from every source.
 
 .. include:: characterisation_tables.rst
 
+The datasheet of each cell (doc/datasheets) sets its worst arc of each output
+and edge and its leakage in every state beside its kit-gate equivalent.
+
 6 Checks
 --------
 
