@@ -222,8 +222,12 @@ below. Section numbers refer to the borrow-chain architecture.
        The width of each cell in sites is the SIZE in its LEF, compared with
        the kit-gate adder (two sg13g2_xor2_1 and three sg13g2_nand2_1, 28
        sites in the kit's LEF). ``make layout`` gives bo_fa_1 18 sites
-       (8.64 um, 32.66 um2) and bo_maj3_1 8 sites (doc/layout.rst). The
-       datasheet records it in step 6 (``plan:view:datasheets``).
+       (8.64 um, 32.66 um2) and bo_maj3_1 8 sites (doc/layout.rst). Since
+       step 6 each datasheet (doc/make_datasheet.py, ``make datasheets`` in
+       every CI run, held by [[rebuilt]]) sets the cell's width in sites
+       beside its kit-gate equivalent's, and tests/test_datasheets.py
+       recomputes the area from the LEF SIZE and the transistor count from
+       the CDL (test_area_is_the_lef_size, test_transistor_count_is_the_cdl).
 
 
 2 Cases of the second review
@@ -802,8 +806,8 @@ step 5 are listed below.
 The fourth round of the review (Design review of the architecture,
 Section 5) read the work orders of step 6. DR-23 is met by the repair that
 precedes the standby bench, and DR-25 and DR-27 by the standby bench and the
-kit comparison. DR-24 and DR-26 concern the datasheets and the release,
-which are not built yet. The findings are listed below.
+kit comparison, and DR-24 and DR-26 by the datasheets and the README of
+release 1. The findings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -841,9 +845,14 @@ which are not built yet. The findings are listed below.
    * - DR-24
      - A datasheet that lists every arc does not fit one page.
      - Blocks a release
-     - A datasheet shows the worst arc of each output and edge, and its
-       generator fails past 60 lines.
-     - Not built yet (``plan:view:datasheets``).
+     - A datasheet shows the worst arc of each output and edge, every arc
+       stays in the characterisation tables, and the generator fails past
+       60 lines, a row of figures counting 12.
+     - tests/test_datasheets.py: a case of exactly one page passes and one
+       line over fails (test_exactly_one_page_passes,
+       test_one_line_over_the_page_fails), and figures too wide for one row
+       are stacked and overrun. The four datasheets of ``make datasheets``
+       take 60, 60, 54 and 54 lines.
    * - DR-25
      - A generated comparison that names its CI run cannot equal its
        rebuild.
@@ -856,8 +865,11 @@ which are not built yet. The findings are listed below.
    * - DR-26
      - Step 6 was called a release while the pending list keeps rows.
      - Minor
-     - No release is cut while any row stands.
-     - The pending list that CI prints.
+     - No release is cut while any row stands. Step 6 removes every
+       release 1 row, and the README says which rows remain and why.
+     - The pending list that CI prints, README Section 6, and one run of
+       ``signoff run signoff/bo_stdcell.toml --release`` at the end of
+       step 6.
    * - DR-27
      - The second methods could not catch a swapped edge or state.
      - Costs a day

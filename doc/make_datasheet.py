@@ -1070,7 +1070,7 @@ def document(sheet, corners, figures):
     lines += heading('4 Timing', '-')
     lines += paragraph(
         f'The worst arc of each output and edge at {SLEW} ns and {LOAD} pF is listed below '
-        f'with its ratio to {equivalent}. The kit comparison lists every arc.')
+        f'with its ratio to {equivalent}. Every arc stays in the characterisation tables.')
     header = ['Output', 'Edge']
     for corner in corners:
         header += [f'Arc {short(corner)}', f'Delay {short(corner)} (ps)', f'Ratio {short(corner)}']

@@ -353,7 +353,7 @@ def test_figures_too_wide_for_one_row_are_stacked_and_overrun(views, monkeypatch
         limits=sheet.project.LIMITS, config=CONFIG, cell=['bo_fa_1'], lib=views['lib'],
         lef=views['lef'], cdl=views['cdl'], gds=views['gds'], comparison=views['comparison'],
         sizing=sheet.SIZING, template=sheet.TEMPLATE)
-    with pytest.raises(sheet.DatasheetError, match=r'bo_fa_1: 71 lines, past the page of 60'):
+    with pytest.raises(sheet.DatasheetError, match=r'bo_fa_1: 72 lines, past the page of 60'):
         sheet.generate(options)
 
 

@@ -322,7 +322,7 @@ SIGNOFF_STEP = '\t@scripts/cputime signoff $(MAKE) signoff\n'
 @pytest.mark.parametrize('old, new, message', [
     (SIGNOFF_STEP, SIGNOFF_STEP + '\t@scripts/cputime datasheets $(MAKE) datasheets\n',
      "'signoff', 'datasheets'"),
-    ('\t@scripts/cputime compare $(MAKE) compare\n', '', "'checks', 'signoff'"),
+    ('\t@scripts/cputime compare $(MAKE) compare\n', '', "'checks', 'datasheets'"),
     ('\t$(MAKE) verilog\n\t$(MAKE) block\n', '\t$(MAKE) block\n\t$(MAKE) verilog\n',
      "'block', 'verilog'"),
 ], ids=['step_added', 'step_removed', 'steps_swapped'])

@@ -34,7 +34,7 @@ make
 make test
 ```
 
-`make` builds every view of every cell and places and routes the three blocks. `make test` runs the unit tests, the whole build again, the project's own checks, the kit comparison and the sign-off, and stops at the first step that fails. Because it repeats the build, `make test` can also be run on its own, as CI does. Section 4 lists the steps of both.
+`make` builds every view of every cell and places and routes the three blocks. `make test` runs the unit tests, the whole build again, the project's own checks, the kit comparison, the datasheets and the sign-off, and stops at the first step that fails. Because it repeats the build, `make test` can also be run on its own, as CI does. Section 4 lists the steps of both.
 
 ## 2 Using the library in an ORFS design
 
@@ -112,7 +112,7 @@ The library is built and tested from the repository root. The make targets are l
 | Command                       | Action                                                                                                   |
 |-------------------------------|----------------------------------------------------------------------------------------------------------|
 | `make`                        | runs `models`, `template`, `layout`, `extract`, `liberty`, `verilog` and `block` in turn, which builds every view and routes the three blocks, so it needs PDK_ROOT and FLOW_HOME |
-| `make test`                   | runs `models`, `unit`, `template`, `layout`, `extract`, `liberty`, `verilog`, `block`, `checks`, `compare` and `signoff` in turn, each as a make of its own, and prints each step's CPU time |
+| `make test`                   | runs `models`, `unit`, `template`, `layout`, `extract`, `liberty`, `verilog`, `block`, `checks`, `compare`, `datasheets` and `signoff` in turn, each as a make of its own, and prints each step's CPU time |
 | `make unit`                   | runs the unit tests: pytest without the `built` tests, tests/char (tcltest) and tests/layout (tcltest in Magic) |
 | `make models`                 | reads the published truth tables in tests/fixtures/published, writes the derived cell functions (build/models) and the error figures (build/doc/error_figures.rst) |
 | `make template`               | measures the row template from the kit and compares it with tech/template.tcl                            |
@@ -127,8 +127,9 @@ The library is built and tested from the repository root. The make targets are l
 | `make block-sub4`             | places, routes and times one block (also `block-kitref` and `block-mapped`)                              |
 | `make checks`                 | runs the leakage check, the check of the bo_fa_1 arcs in bo_sub4's timing and the `built` tests          |
 | `make compare`                | compares every cell with its kit-gate equivalents on extracted netlists at both corners, and the blocks with kitref, and writes build/doc/comparison.rst |
+| `make datasheets`             | writes the one-page datasheet of every cell, with its layout and delay figures, into build/doc/datasheets |
 | `make signoff`                | runs `signoff run signoff/bo_stdcell.toml`                                                               |
-| `make views`                  | copies the built LEF, Liberty, Verilog, characterisation tables, error figures, block report and kit comparison over the committed ones |
+| `make views`                  | copies the built LEF, Liberty, Verilog, characterisation tables, error figures, block report, kit comparison and datasheets over the committed ones |
 | `make clean`                  | removes build/                                                                                           |
 | `python3 benches/sizing/size.py` | runs the sizing sweep and prints the carry figures of bo_fa_1 and the kit-gate adder (`--carry-only` prints only those) |
 | `python3 benches/sizing/kit_pairs.py` | compares bo_fa_ama1_1, bo_ha_1 and bo_fa_1 with their kit-gate equivalents on extracted netlists at both corners and prints its second methods (`--rst FILE` writes tables) |
