@@ -347,22 +347,22 @@ def parse_output(text, inputs, deck):
     return results
 
 
-def simulate(cell, inputs, corner, netlist, folder, kit):
-    """Simulated leakage (pW) of each input state of a cell, from every source."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CheckError(f'extracted netlist {netlist} is missing')
+def run_deck(name, text, folder, kit, printed=('leak',)):
+    """ngspice on one deck in a fresh run folder; its standard output.
+
+    Lines that start with one of the printed words are the deck's own
+    results and are not searched for ngspice's complaints.
+    """
     if shutil.which('ngspice') is None:
         raise CheckError('ngspice was not found on PATH')
     models, spiceinit = kit_paths(kit)
-
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / '.spiceinit')
-    deck = folder / f'{cell}.sp'
-    deck.write_text(deck_text(cell, inputs, subckt_ports(netlist, cell), corner, netlist, models))
+    deck = folder / f'{name}.sp'
+    deck.write_text(text(models))
 
     env = dict(os.environ, PDK=kit, OMP_NUM_THREADS='1')
     try:
@@ -370,13 +370,24 @@ def simulate(cell, inputs, corner, netlist, folder, kit):
                               capture_output=True, text=True, timeout=RUN_LIMIT)
     except subprocess.TimeoutExpired:
         raise CheckError(f'{deck}: ngspice did not finish within {RUN_LIMIT} s') from None
-    (folder / f'{cell}.log').write_text(done.stdout + done.stderr)
+    (folder / f'{name}.log').write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise CheckError(f'{deck}: ngspice exited with {done.returncode}, see {cell}.log')
+        raise CheckError(f'{deck}: ngspice exited with {done.returncode}, see {name}.log')
     for line in (done.stdout + '\n' + done.stderr).splitlines():
-        if TROUBLE.search(line) and not line.startswith('leak'):
+        if TROUBLE.search(line) and not line.startswith(printed):
             raise CheckError(f'{deck}: ngspice printed {line.strip()!r}')
-    return parse_output(done.stdout, inputs, deck)
+    return done.stdout, deck
+
+
+def simulate(cell, inputs, corner, netlist, folder, kit):
+    """Simulated leakage (pW) of each input state of a cell, from every source."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CheckError(f'extracted netlist {netlist} is missing')
+    ports = subckt_ports(netlist, cell)
+    output, deck = run_deck(cell, lambda models: deck_text(cell, inputs, ports, corner, netlist, models),
+                            folder, kit)
+    return parse_output(output, inputs, deck)
 
 
 # ----------------------------------------------------------------------

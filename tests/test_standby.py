@@ -364,7 +364,7 @@ def test_run_with_leakage_but_no_levels_fails(tmp_path, monkeypatch):
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv('PATH', str(tmp_path))
-    with pytest.raises(bench.StandbyError, match='ngspice was not found'):
+    with pytest.raises(bench.leakage.CheckError, match='ngspice was not found'):
         bench.solve(write_candidate(tmp_path), TYP, tmp_path / 'run', KIT)
 
 

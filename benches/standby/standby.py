@@ -8,7 +8,6 @@ import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -43,10 +42,6 @@ SECOND_INPUTS    = ['A', 'B']
 SECOND_OUTPUTS   = ['Y']
 SECOND_CORNER    = 'typ_1p20V_25C'
 SECOND_TOLERANCE = 0.15
-
-# RUN_LIMIT (seconds) only guards against a hung ngspice, as in the
-# leakage check. A run that reaches it fails the bench.
-RUN_LIMIT = 600
 
 EXIT_PASS    = 0
 EXIT_FAIL    = 1
@@ -171,33 +166,11 @@ def solve(circuit, corner, folder, kit, header=None):
     """Leakage (pW) and output levels (V) of each input state."""
     if not Path(circuit.netlist).is_file():
         raise StandbyError(f'netlist {circuit.netlist} of {circuit.name} is missing')
-    if shutil.which('ngspice') is None:
-        raise StandbyError('ngspice was not found on PATH')
-    models, spiceinit = leakage.kit_paths(kit)
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / '.spiceinit')
-    deck = folder / f'{circuit.name}.sp'
-    deck.write_text(deck_text(circuit, corner, models, header))
-
-    env = dict(os.environ, PDK=kit, OMP_NUM_THREADS='1')
-    try:
-        done = subprocess.run(['ngspice', '-b', deck.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        raise StandbyError(f'{deck}: ngspice did not finish within {RUN_LIMIT} s') from None
-    (folder / f'{circuit.name}.log').write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise StandbyError(f'{deck}: ngspice exited with {done.returncode}, '
-                           f'see {circuit.name}.log')
-    for line in (done.stdout + '\n' + done.stderr).splitlines():
-        if leakage.TROUBLE.search(line) and not line.startswith(('leak', 'level')):
-            raise StandbyError(f'{deck}: ngspice printed {line.strip()!r}')
-    return (leakage.parse_output(done.stdout, circuit.inputs, deck),
-            parse_levels(done.stdout, circuit, deck))
+    output, deck = leakage.run_deck(
+        circuit.name, lambda models: deck_text(circuit, corner, models, header), folder, kit,
+        printed=('leak', 'level'))
+    return (leakage.parse_output(output, circuit.inputs, deck),
+            parse_levels(output, circuit, deck))
 
 
 def solve_all(circuits, corner, folder, kit, header=None, jobs=1):
