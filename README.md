@@ -157,9 +157,9 @@ signoff/pending, the pending list, holds a row for every figure that is not met 
 | plan:cell:*                                    | release 2's cells: bo_fa_2 (bo_fa_1 with twice the output drive), bo_fa_ama2_1, bo_fa_ama3_1, bo_fa_inxa3_1, and the exact and approximate 4:2 compressors bo_cmp42_1 and bo_cmp42a_1 |
 | plan:study:vos, plan:model:vos, plan:bench:vos | release 2's voltage-over-scaling study of bo_sub4's two chains, the model that recomputes its error figures, and its CI bench at 1.20, 1.00 and 0.80 V                                |
 | plan:later:*                                   | later work: an 8-bit subtractor, a compressor-based 8x8 partial-product tree, the fast corner and further drive strengths                                                             |
-| plan:miss:*                                    | four listed misses, cross-checks against the kit's Liberty or hand estimates that fall outside their bounds for a cause not yet shown                                                 |
+| plan:miss:*                                    | five listed misses: four cross-checks against the kit's Liberty or hand estimates that fall outside their bounds for a cause not yet shown, and bo_fa_ama1_1's cross-load row         |
 
-The listed misses are given below. Each is held by the test that its row names, which passes while the miss stands and fails once the figure is met, so that the row is then removed. The misses are to be closed by better benches, not kept for good.
+The listed misses are given below. Each is held by the test that its row names, which passes while the miss stands and fails once the figure is met, so that the row is then removed. The misses are to be closed by better benches, not kept for good. plan:miss:cross_load_ama1 is a fault of the cell itself and is closed by its redraw, which gives S two inverters of its own (Design review, DR-29).
 
 | Row                                   | Cross-check                                                                                      |
 |---------------------------------------|--------------------------------------------------------------------------------------------------|
@@ -167,6 +167,7 @@ The listed misses are given below. Each is held by the test that its row names, 
 | plan:miss:input_capacitance_estimate  | two hand estimates of the cells' input capacitance against their Liberty                         |
 | plan:miss:kit_pairs_nand2_leakage     | the extracted sg13g2_nand2_1's leakage in two states against the kit's Liberty                   |
 | plan:miss:leakage_kit_a21oi_extracted | the leakage check's deck on the extracted sg13g2_a21oi_1 in two states against the kit's Liberty |
+| plan:miss:cross_load_ama1             | bo_fa_ama1_1's CO delay with 0.001 pF and with 0.18 pF on S, against each other                  |
 
 ## 7 Repository layout
 
