@@ -170,6 +170,12 @@ only three states, so the fault swap_leakage_when, which exchanges two states'
 ``built`` compare one shared event's energy with a separate integration and
 each pin limit with its tables' last index. They pass.
 
+A table holds each arc with the same load on every output, so each output
+of a cell is driven by a stage of its own, and the cross-load bench of
+Sizing of the adder cells, Section 10.3, holds every output's delay within
+5 % whether the other outputs carry 0.001 pF or 0.18 pF. Its built tests run
+in ``make checks``.
+
 The same tests compare each input capacitance at the typical corner with two
 hand estimates, and both estimates miss. W L Cox from the PSP card's toxo,
 with the overlaps and the extracted wire capacitance added, gives 1.9 to 2.1

@@ -764,7 +764,7 @@ step 5 are listed below.
      - Minor
      - bo_ha_1 takes 11 sites (5.28 um): seven gate columns and one
        diffusion break, because its NMOS network has four nodes of odd
-       degree. bo_fa_ama1_1 takes 7 sites.
+       degree. bo_fa_ama1_1 takes 10 sites.
      - lef/bo_ha_1.lef and lef/bo_fa_ama1_1.lef, which signoff's lef and
        rebuilt checks hold to the built views, and Cell layouts, Sections 7
        and 8.
@@ -882,3 +882,26 @@ release 1. The findings are listed below.
        toggle, twice and half the energy miss). tests/test_standby.py
        exchanges the nand2's A and B states against the kit's Liberty
        (test_swapped_liberty_states_fail).
+
+
+11 Findings of the fifth round
+------------------------------
+
+The fifth round (Design review of the architecture, Section 6) read the plan
+of release 2. Its finding on a cell of release 1 is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-29
+     - bo_fa_ama1_1 took S from the node that drives the CO inverter, so
+       CO's Liberty missed S's load.
+     - Costs a day
+     - S takes two inverters of its own, in 10 sites.
+     - tests/test_cross_load.py at both corners.

@@ -120,6 +120,7 @@ Cell                   Sites   Width (um)  Area (um2)   Devices    Jumpers
 bo_fa_1                18      8.64        32.66        28         2
 bo_maj3_1              8       3.84        14.52        12         1
 bo_ha_1                11      5.28        19.96        14         0
+bo_fa_ama1_1           10      4.80        18.14        12         0
 kit-gate full adder    28      13.44       50.80        32         0
 =====================  ======  ==========  ===========  =========  ==========
 
@@ -244,35 +245,46 @@ VSS     inout      VSS rail
 --------------
 
 bo_fa_ama1_1 is the mirror adder's carry stage reduced to the node
-S = !(B + A CI), followed by the CO inverter. It takes 7 sites (3.36 um,
-12.70 um2) with 8 devices and no Metal2 jumper. The kit equivalent,
-sg13g2_a21oi_1 with sg13g2_inv_1, takes 8 sites.
+cn = !(B + A CI), which drives the CO inverter and the first of two S
+inverters and nothing else, so neither output's delay depends on the other
+output's load. It takes 10 sites (4.80 um, 18.14 um2) with 12 devices and
+no Metal2 jumper. The kit equivalent, sg13g2_a21oi_1 with sg13g2_inv_1,
+takes 8 sites, and there S is the a21oi's output that also drives the
+inverter.
 
-The stage and the inverter form two diffusion segments. On its own the NMOS
-row could run on into the inverter through a shared VSS node, but the PMOS
-row of the stage ends on S where the inverter needs VDD, so both rows break
-once. The columns are listed below, left to right, with the nodes named as
-in cdl/bo_fa_ama1_1.cdl. The node left of column 1 is VSS / p1, and the
-second segment starts with a VSS / VDD node left of column 4.
+The stage, the CO inverter and the S inverters form three diffusion
+segments. The PMOS row of the stage ends on cn where an inverter needs VDD,
+and CO and sn each end their segment, so both rows break twice. At the
+0.51 um pitch the nine nodes need 4.59 um, so 10 sites is the fewest. The
+columns are listed below, left to right, with the nodes named as in
+cdl/bo_fa_ama1_1.cdl. The node left of column 1 is VSS / p1, the second
+segment starts with a VSS / VDD node left of column 4 and the third with
+sn / sn left of column 5.
 
 =======  =====  =====  =====  ===========================
 Column   Gate   NMOS   PMOS   Node to its right (N / P)
 =======  =====  =====  =====  ===========================
 1        CI     MN3    MP2    n1 / VDD
-2        A      MN2    MP1    S / p1
-3        B      MN1    MP3    VSS / S (segment end)
-4        S      MN4    MP4    CO / CO
+2        A      MN2    MP1    cn / p1
+3        B      MN1    MP3    VSS / cn (segment end)
+4        cn     MN4    MP4    CO / CO (segment end)
+5        cn     MN5    MP5    VSS / VDD
+6        sn     MN6    MP6    S / S
 =======  =====  =====  =====  ===========================
 
-Every input drives one column, so no poly jumper is needed. A is contacted
-on R1 at column 2 and B on R5 at column 3, the only columns whose
-neighbours leave those tracks free of rail drops. CI is contacted in the
-channel on the lower track. S rises from its NMOS node to the same track,
-right of CI's bar, and runs on it to its PMOS node and to the gate of the
-CO inverter. n1 keeps no cut. The VDD node between the two visits of p1
-keeps only the cut beside the rail, and p1 is joined under it by
-bo::p_join, which refuses the join when it would come within 0.18 um of that
-cut. This holds the stage PMOS at 0.64 um or more.
+A is contacted on R1 at column 2 and B on R5 at column 3, the only columns
+whose neighbours leave those tracks free of rail drops. CI is contacted in
+the channel on the lower track. cn rises from its NMOS node to the same
+track, right of CI's bar, runs on it to its PMOS node and on to a poly
+contact over the VSS / VDD node left of column 4. A poly strip in the
+channel carries it from there to column 4, because a contact on column 4
+itself would overlap CO's stripe, which crosses the channel at the next
+node. Columns 4 and 5 are joined by the JL jumper. sn crosses the channel
+at its node and runs on the lower track over column 5 to column 6. n1 keeps
+no cut. The VDD node between the two visits of p1 keeps only the cut beside
+the rail, and p1 is joined under it by bo::p_join, which refuses the join
+when it would come within 0.18 um of that cut. This holds the stage PMOS at
+0.64 um or more.
 
 The pins are listed below, with the Via1 places that
 ``make layout CELLS=bo_fa_ama1_1`` prints. All are Metal1.
@@ -283,8 +295,8 @@ Pin     Direction  Shape                                                 Places
 A       input      R1 bar between the two VSS drops                      2
 B       input      R5 bar between the two VDD rises                      2
 CI      input      lower channel track at the left side                  2
-CO      output     riser at the right side, with both CO cuts            3
-S       output     NMOS riser, lower channel track and PMOS riser        7
+CO      output     stripe across the channel at its node, both cuts      5
+S       output     riser at the right side, with both S cuts             3
 VDD     inout      VDD rail
 VSS     inout      VSS rail
 ======  =========  ====================================================  ======

@@ -1009,7 +1009,7 @@ def gather(name, sources, corners, functions, segments, site):
     return {
         'name': name, 'function': function, 'inputs': inputs, 'outputs': outputs,
         'equivalent': equivalent, 'equivalent_cells': comparison['equivalent'],
-        'size': size, 'size_rows': size_rows,
+        'size': size, 'size_rows': size_rows, 'wider_by': sites - round(equivalent_sites),
         'footprint': footprints.pop(), 'segments': segment_widths(name, segments, devices),
         'pins': pins, 'leakage': leakage, 'leakage_ratio': leakage_ratio, 'timing': timing,
         'curves': curves, 'slew': slews.pop(),
@@ -1060,11 +1060,12 @@ def document(sheet, corners, figures):
         f'The cell is {height:.2f} um high, and its footprint is {sheet["footprint"]}. Its '
         f'size is listed below beside that of {equivalent} ({sheet["equivalent_cells"]}).')
     lines += rst_table(['Figure', name, equivalent, 'Ratio'], sheet['size_rows'])
-    lines += paragraph('The diffusion segments and their device widths in the CDL are listed '
-                       'below.')
-    lines += rst_table(['Segment', 'Devices', 'Width (um)'],
-                       [(segment, devices, f'{value:.2f}')
-                        for segment, devices, value in sheet['segments']])
+    wider = sheet['wider_by']
+    if wider > 0:
+        lines += paragraph(f'{name} is {wider} site{"s" if wider > 1 else ""} wider than '
+                           f'{equivalent}.')
+    lines += paragraph('The device widths of each diffusion segment are given in the CDL and '
+                       'in Sizing of the adder cells.')
 
     # Timing
     lines += heading('4 Timing', '-')

@@ -394,18 +394,20 @@ bo_fa_ama1_1 is the first approximation of the mirror adder (A Comparative
 Analysis of Different Approximate Adders Used for Image Compression and
 Image Addition, Table 1, Sum1 and Cout1). Its derived model gives
 CO = B + A CI and S = !CO in every row. The NMOS network pulls the inner node
-to VSS through B alone or through A and CI in series, which is the carry
+cn to VSS through B alone or through A and CI in series, which is the carry
 network of bo_fa_1 with MN2 shorted and MN4 removed. The PMOS network is its
-dual, with A and CI in parallel from VDD in series with B. Since S = !CO,
-the inner node itself is S, and the CO inverter follows it. The schematic
-is cdl/bo_fa_ama1_1.cdl.
+dual, with A and CI in parallel from VDD in series with B. cn drives two
+inverters and nothing else. The first gives CO, and the second feeds a third
+inverter that gives S, so no output net drives a gate in the cell and
+neither output's delay depends on the other output's load (Section 10.3).
+The schematic is cdl/bo_fa_ama1_1.cdl.
 
 The transistor count is given below beside the published counts for AMA1.
 
 =====================================================  ===========
 Design                                                 Transistors
 =====================================================  ===========
-bo_fa_ama1_1                                           8
+bo_fa_ama1_1                                           12
 sg13g2_a21oi_1 with sg13g2_inv_1 (kit equivalent)      8
 AMA1, comparative analysis, Table 4, first count row   20
 AMA1, comparative analysis, Table 4, second count row  16
@@ -414,101 +416,106 @@ AMA1, comparative analysis, Table 4, second count row  16
 The published design keeps a sum stage, and the paper's text on
 approximation 1 removes 8 of the mirror adder's 24 transistors. The
 published truth table makes S the complement of CO, so here the sum stage
-reduces to the carry node.
+reduces to two inverters after the carry node.
 
 10.2 Device widths
 ~~~~~~~~~~~~~~~~~~
 
-The stage and the CO inverter are separate diffusion segments (Cell
-layouts, Section 8), so each is sized on its own. The limits and the chosen
-widths are listed below. The delay column is the worst 50 % delay among the
-arcs that time the segment, at the chosen width, at the typical corner.
+The stage, the CO inverter and the two S inverters are three diffusion
+segments (Cell layouts, Section 8), so each is sized on its own, and the two
+S inverters share one width. The limits and the chosen widths are listed
+below. The delay column is the worst 50 % delay among the arcs that time the
+segment, at the chosen width, at the typical corner.
 
 ==========  =================  =============  =========  ==========
 Segment     Devices            Limits/um      Width/um   Delay/ps
 ==========  =================  =============  =========  ==========
-stage_n     MN1, MN2, MN3      0.44 to 0.60   0.60       388.1
-stage_p     MP1, MP2, MP3      0.64 to 1.00   1.00       448.5
-inv_n       MN4                0.44 to 0.60   0.60       448.5
-inv_p       MP4                0.44 to 1.00   1.00       448.5
+stage_n     MN1, MN2, MN3      0.44 to 0.60   0.60       249.1
+stage_p     MP1, MP2, MP3      0.64 to 1.00   1.00       262.4
+co_inv_n    MN4                0.44 to 0.60   0.60       231.1
+co_inv_p    MP4                0.44 to 1.00   1.00       212.9
+s_inv_n     MN5, MN6           0.44 to 0.60   0.44       262.4
+s_inv_p     MP5, MP6           0.44 to 1.00   0.86       262.4
 ==========  =================  =============  =========  ==========
 
 The NMOS limits are those of Section 3. The PMOS limits follow this cell's
-wiring. No gate contact sits on the upper channel track, because S and CI
-both run on the lower one, so pSD.i alone stops every PMOS at 1.00 um. The
-p1 join passes under the VDD cut between its two visits, which holds the
-stage PMOS at 0.64 um or more, and bo::p_join refuses a narrower one. Trial
-runs of ``make layout`` with the widths of the cell file edited, which are
-not kept in the project, stop at the join with the stage PMOS at 0.63 um, and
-complete with the stage PMOS at 0.64 um and every other segment at 0.44 um.
-The sign-off's drc passed on that layout and on the layout at the chosen
-widths, which are the upper limits.
+wiring. Every gate contact sits on the lower channel track, so pSD.i alone
+stops every PMOS at 1.00 um. The p1 join passes under the VDD cut between
+its two visits, which holds the stage PMOS at 0.64 um or more, and
+bo::p_join refuses a narrower one.
 
-Every arc of the cell starts in the stage and ends at S and, through the
-inverter, at CO. The worst arc of each NMOS candidate is listed below, in ps.
+Every stage arc ends at both outputs, the CO inverter's segments are timed
+on the arcs that end at CO and the S inverters' on those that end at S. The
+worst arc of each NMOS candidate is listed below, in ps.
 
-=========  =========  =========
-Width/um   stage_n    inv_n
-=========  =========  =========
-0.44       477.6      483.2
-0.46       463.4      477.9
-0.50       438.1      468.2
-0.54       416.1      459.7
-0.60       388.1      448.5
-=========  =========  =========
+=========  =========  =========  =========
+Width/um   stage_n    co_inv_n   s_inv_n
+=========  =========  =========  =========
+0.44       274.0      255.8      262.4
+0.46       270.1      251.8      262.0
+0.50       263.0      244.7      261.3
+0.54       256.9      238.7      260.7
+0.60       249.1      231.1      260.2
+=========  =========  =========  =========
 
 The PMOS candidates are listed below in the same form. A dash marks a width
 outside the segment's limits.
 
-=========  =========  =========
-Width/um   stage_p    inv_p
-=========  =========  =========
-0.44       --         491.7
-0.58       --         448.3
-0.64       597.0      --
-0.66       584.9      440.9
-0.72       552.1      442.3
-0.86       492.5      445.4
-1.00       448.5      448.5
-=========  =========  =========
+=========  =========  =========  =========
+Width/um   stage_p    co_inv_p   s_inv_p
+=========  =========  =========  =========
+0.44       --         302.7      327.3
+0.58       --         262.9      292.6
+0.64       302.3      --         --
+0.66       299.0      248.0      280.4
+0.72       290.1      239.1      273.4
+0.86       274.1      223.6      262.4
+1.00       262.4      212.9      256.0
+=========  =========  =========  =========
 
-The sweep started from the upper limits and kept them under the rule of
-Section 3. The stage segments have no other width within 5 % of the
-fastest. The inverter segments do (inv_n down to 0.50 um, inv_p down to
-0.58 um), so their widths depend on the starting point, as in Section 3.
-Every candidate kept the standby count at 8 of 8 at both corners. The
-slowest arc is CI falling with A = 1 and B = 0, which lowers CO in 448.5 ps,
-because S carries the table load and rises slowly before the inverter
-switches.
+The sweep started from the upper limits for the stage and the CO inverter
+and from 0.44 and 0.72 um for the S inverters. It moved s_inv_p to 0.86 um,
+the smallest width within 5 % of the fastest, and a second sweep from the
+moved widths kept every segment. The slowest arc is CI falling with A = 1
+and B = 0, which raises S in 262.4 ps through the stage and both S
+inverters.
 
-10.3 S from the inner node or through an inverter
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+10.3 Outputs on stages of their own
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The run also times a ten-transistor form, in which the inner node drives
-only the CO inverter and S comes from a second inverter on CO, as wide as
-the first. Drive is the growth of an arc's delay from 0.001 pF to 0.0234 pF,
-divided by the load step, and the weakest arc of an output gives its figure.
-Both forms at the chosen widths are listed below.
+A Liberty table holds each arc at one load, the same on every output
+(Characterisation, Section 2), and a timing tool gives an output no
+dependence on the load of another. A cell whose output net also drives
+another output's stage therefore has tables that hold only where both
+outputs carry the same load. bo_fa_ama1_1 keeps cn off both output nets for
+this reason (Design review of the architecture, DR-29).
 
-==========  =======  =====  ======  ========  ==========
-S form      Devices  Sites  Output  Worst/ps  Drive/kohm
-==========  =======  =====  ======  ========  ==========
-inner       8        7      CO      448.5     14.04
-inner       8        7      S       245.3     6.55
-buffered    10       8      CO      207.5     3.33
-buffered    10       8      S       347.9     8.78
-==========  =======  =====  ======  ========  ==========
+benches/sizing/cross_load.py holds the rule on the extracted netlist of
+every cell with more than one output, at both corners. Each output is timed
+at 0.0234 pF, after a 0.0966 ns ramp on one input, in every side state in
+which that input's edge switches it, once with 0.001 pF and once with
+0.18 pF on every other output. The two delays must differ by less than 5 %
+of the first. The worst arc of each cell is listed below, from
+``python3 benches/sizing/cross_load.py --jobs 3``.
 
-On delay and drive alone the buffered form would be taken, because its
-worst arc is 22 % shorter and its CO drives four times as strongly. Its
-fifth gate column, with the break that the PMOS row still needs, makes it
-8 sites wide, which is the width of the kit equivalent and past this cell's
-limit of 7 sites. The run therefore takes S from the inner node, which also
-gives S the stronger drive of the two forms. The cost is a slow CO whenever
-S carries a load, as the worst arc shows. The comparative analysis gives the
-same reason for the buffer after Cout in the conventional mirror adder, in
-its text on approximation 2. The run exits with 1 if the form it chooses is
-not the one of the CDL.
+============  ======  ==========================  ========  ========  ==========
+Cell          Corner  Worst arc                   0.001 pF  0.18 pF   Difference
+============  ======  ==========================  ========  ========  ==========
+bo_fa_1       typ     CI fall to S rise, A=1 B=0  340.1 ps  333.4 ps  2.0 %
+bo_fa_1       slow    CI fall to S rise, A=0 B=1  515.6 ps  505.5 ps  2.0 %
+bo_ha_1       typ     A rise to S fall, B=1       252.0 ps  247.3 ps  1.9 %
+bo_ha_1       slow    A rise to S fall, B=1       393.9 ps  386.0 ps  2.0 %
+bo_fa_ama1_1  typ     B fall to S rise, A=1 CI=0  242.0 ps  239.9 ps  0.9 %
+bo_fa_ama1_1  slow    B fall to S rise, A=0 CI=1  352.0 ps  348.8 ps  0.9 %
+============  ======  ==========================  ========  ========  ==========
+
+bo_fa_ama1_1's CO arcs move by 0.1 % at most. B rising with A = CI = 0
+raises CO in 158.3 ps at the typical corner with either load on S. The
+built tests of tests/test_cross_load.py run the same bench in ``make
+checks``. They also time bo_fa_1's CI to CO arc with both outputs at
+0.0234 pF against the Liberty's table at that point, within 2 % (220.7 ps
+rising and 238.4 ps falling at typ, the same to 0.1 ps in the Liberty), and
+fail against the other edge's table.
 
 10.4 Standby leakage
 ~~~~~~~~~~~~~~~~~~~~
@@ -523,39 +530,42 @@ is compared with the reference below, in pW.
 =========  ============  ===========  ============  ===========
 A B CI     cell typ      kit typ      cell slow     kit slow
 =========  ============  ===========  ============  ===========
-0 0 0      143.7         167.4         560.5         652.4
-0 0 1      136.1         160.8         625.8         741.3
-0 1 0      120.4         137.1         532.6         616.1
-0 1 1      101.7         115.9         527.1         609.9
-1 0 0      134.3         158.5         616.8         729.0
-1 0 1      114.7         129.4        1000.0        1139.2
-1 1 0      101.7         115.9         527.1         609.9
-1 1 1       54.0          62.9         365.2         428.9
+0 0 0      226.1         167.4         991.8         652.4
+0 0 1      218.4         160.8        1057.1         741.3
+0 1 0      202.8         137.1         963.9         616.1
+0 1 1      184.1         115.9         958.4         609.9
+1 0 0      216.6         158.5        1048.1         729.0
+1 0 1      197.1         129.4        1431.3        1139.2
+1 1 0      184.1         115.9         958.4         609.9
+1 1 1      136.3          62.9         796.6         428.9
 =========  ============  ===========  ============  ===========
 
-bo_fa_ama1_1 leaks less than its kit equivalent in 8 of 8 states at both
-corners. The closest state is 1 0 1, at 88.6 % of the reference at the
-typical corner and 87.8 % at the slow corner. Both circuits have the same
-topology, so the margin comes from the narrower devices (0.60 and 1.00 um
-against the kit's 0.74 and 1.12 um). The schematic passes the logic check
-of Section 5 in all 8 states at both corners.
+bo_fa_ama1_1 leaks more than its kit equivalent in every state at both
+corners, because it carries two more inverters, each with one device off in
+every state, and its stage and CO inverter stand at their upper widths. The
+count of 6 of 8 states below the reference, which the other cells keep, is
+not met at any width. With every segment at its smallest width the schematic
+is below the reference in 5 of 8 states at the typical corner
+(test_ama1_smallest_widths_still_miss_the_standby_count), so the count does
+not bound this cell's sweep, the run exits with 1 on it, and the miss is
+listed as plan:miss:ama1_standby_kit_pair in signoff/pending
+(test_ama1_standby_count_against_the_kit_pair, a strict xfail). The
+schematic passes the logic check of Section 5 in all 8 states at both
+corners.
 
 10.5 Reproduction
 ~~~~~~~~~~~~~~~~~
 
-The figures of this section were printed by the command below, on the
-committed CDL files, which left the figures of bo_fa_1 and bo_maj3_1 in
-Sections 2 to 7 unchanged. It took 251 s on one core of a machine shared
-with other jobs. ``--cell bo_fa_ama1_1`` printed the same figures for this
-cell in 120 s.
+The figures of Sections 10.2 and 10.4 were printed by the command below on
+the committed CDL, in 38 s on one core of a machine shared with other jobs.
 
 .. code-block:: sh
 
-   python3 benches/sizing/size.py
+   python3 benches/sizing/size.py --cell bo_fa_ama1_1
 
-The segment limits, the candidates, the choice of the S form and the kit
-equivalent are held to unit tests in tests/test_sizing.py, each with a case
-just past its limit.
+The segment limits, the candidates, the arcs of each output segment and the
+kit equivalent are held to unit tests in tests/test_sizing.py, each with a
+case just past its limit.
 
 11 Comparison with kit gates
 ----------------------------
@@ -564,12 +574,12 @@ Every cell is set beside the kit gates that a user would otherwise place in
 Kit comparison (doc/comparison.rst), which ``make compare`` writes in every
 CI run from the extracted netlists at both corners, with benches/sizing/kit_pairs.py
 as its simulator. Three of its results bear on the sizing. bo_fa_1 keeps the
-standing of Section 7: slower from CI, faster from A and B to CO. The kit
-pair of sg13g2_a21oi_1 and sg13g2_inv_1 has the topology of bo_fa_ama1_1, an
-a21oi whose output is S and drives the inverter, so the 7 % to 20 % by which
-every arc of bo_fa_ama1_1 is slower lies in the device widths and the layout
-parasitics. bo_ha_1 is slower than sg13g2_xor2_1 with sg13g2_and2_1 in 10 of
-its 12 arcs.
+standing of Section 7: slower from CI, faster from A and B to CO. In the kit
+pair of sg13g2_a21oi_1 and sg13g2_inv_1, S is the a21oi's output and also
+drives the inverter, so the pair's CO arcs carry S's load. bo_fa_ama1_1's CO
+arcs take 0.53 to 0.70 of the pair's at the typical corner, and its S arcs,
+which pass two more inverters, 1.12 to 1.86. bo_ha_1 is slower than
+sg13g2_xor2_1 with sg13g2_and2_1 in 10 of its 12 arcs.
 
 The simulator compares each kind of figure once with a second source, at the
 typical corner. A kit arc, a carry arc of bo_fa_1, the leakage states of

@@ -15,7 +15,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases' / 'cross_load'
 EXTRACTED = ROOT / 'build' / 'extracted'
-PENDING = ROOT / 'signoff' / 'pending'
 
 SPEC = importlib.util.spec_from_file_location('cross_load',
                                               ROOT / 'benches' / 'sizing' / 'cross_load.py')
@@ -26,8 +25,6 @@ _, CORNERS = bench.project.read_limits(bench.project.LIMITS)
 TYP = CORNERS['typ_1p20V_25C']
 SLOW = CORNERS['slow_1p08V_125C']
 MULTI_OUTPUT = ['bo_fa_1', 'bo_fa_ama1_1', 'bo_ha_1']
-
-AMA1_MISS = 'plan:miss:cross_load_ama1'
 
 
 def arc(input_pin='A', edge='rise', side=(('B', 1),), output='CO', output_edge='rise'):
@@ -137,16 +134,10 @@ def test_corners_map_to_the_sizing_models():
         bench.model_corner(dataclasses.replace(TYP, vdd=1.32))
 
 
-# The release 1 bo_fa_ama1_1 took 2.78 ns from B to CO at slow_1p08V_125C
-# with 0.18 pF on S.
+# An output whose stage waits on a 0.18 pF node took 2.78 ns at
+# slow_1p08V_125C, so the window leaves room for twice that.
 def test_window_holds_the_slowest_known_case():
     assert bench.window(SLOW, [bench.TABLE_LOAD, bench.HEAVY_LOAD]) > 2 * 2.78e-9
-
-
-def test_pending_holds_the_ama1_row():
-    keys = [line.split()[0] for line in PENDING.read_text().splitlines()
-            if line.strip() and not line.startswith('#')]
-    assert AMA1_MISS in keys
 
 
 # ----------------------------------------------------------------------
@@ -419,15 +410,9 @@ def test_every_multi_output_cell_is_timed(built):
     assert 'bo_maj3_1: not applicable, one output (X), so no other output to load' in out
 
 
-AMA1 = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    f'{AMA1_MISS}: S is taken from the stage node that drives the CO inverter, so CO takes '
-    '5.5 to 10 times as long with 0.18 pF on S as with 0.001 pF'))
-
-
 @pytest.mark.built
-@pytest.mark.parametrize('name, corner', [
-    pytest.param(name, corner, marks=[AMA1] if name == 'bo_fa_ama1_1' else [])
-    for name in MULTI_OUTPUT for corner in CORNERS])
+@pytest.mark.parametrize('name, corner', [(name, corner) for name in MULTI_OUTPUT
+                                          for corner in CORNERS])
 def test_cross_load_row(built, name, corner):
     report, _ = built
     rows = report.rows[(name, corner)]

@@ -353,7 +353,7 @@ def test_figures_too_wide_for_one_row_are_stacked_and_overrun(views, monkeypatch
         limits=sheet.project.LIMITS, config=CONFIG, cell=['bo_fa_1'], lib=views['lib'],
         lef=views['lef'], cdl=views['cdl'], gds=views['gds'], comparison=views['comparison'],
         sizing=sheet.SIZING, template=sheet.TEMPLATE)
-    with pytest.raises(sheet.DatasheetError, match=r'bo_fa_1: 72 lines, past the page of 60'):
+    with pytest.raises(sheet.DatasheetError, match=r'bo_fa_1: 68 lines, past the page of 60'):
         sheet.generate(options)
 
 
@@ -452,3 +452,13 @@ def test_built_layout_figure_draws_every_layer_of_the_gds(name):
         index = layout.find_layer(layer, datatype)
         drawn = index is not None and not db.Region(cell.begin_shapes_rec(index)).is_empty()
         assert (f'>{kit_name}</text>' in figure) == drawn, kit_name
+
+
+def test_a_cell_wider_than_its_equivalent_says_so(views):
+    done = run(views)
+    assert done.returncode == 0, done.stderr
+    text = (views['out'] / 'bo_fa_ama1_1.rst').read_text()
+    assert table_row(text, 'Width, sites (um)')[1:3] == ['10 (4.80)', '8 (3.84)']
+    assert 'bo_fa_ama1_1 is 2 sites wider than kit_ama1.' in ' '.join(text.split())
+    for name in ('bo_fa_1', 'bo_ha_1', 'bo_maj3_1'):
+        assert 'wider than' not in (views['out'] / f'{name}.rst').read_text(), name

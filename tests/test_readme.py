@@ -369,7 +369,7 @@ def readme_row(cell):
     ('bo_ha_1', '| 0.846 |', '| 0.845 |', 'Area 0.845, comparison gives 0.846'),
     ('bo_maj3_1', '| 0.892 ', '| 0.893 ', 'Worst arc 0.893'),
     ('bo_fa_1', '| 0.479 ', '| 0.535 ', 'Mean leakage 0.535'),
-    ('bo_fa_ama1_1', '| 0.980 ', '| 0.981 ', 'Energy 0.981'),
+    ('bo_fa_ama1_1', '| 1.117 ', '| 1.118 ', 'Energy 1.118'),
     ('bo_fa_1', '| 18 ', '| 19 ', 'bo_fa_1: width'),
     ('bo_fa_1', '| 18 ', '| 17 ', 'bo_fa_1: width'),
     ('bo_fa_1', '| kit_fa_c |', '| kit_fa_x |', 'no row against kit_fa_x'),

@@ -203,11 +203,12 @@ def test_broken_deck_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# bo_fa_ama1_1: segment limits, S form and kit equivalent
+# bo_fa_ama1_1: segment limits, output stages and kit equivalent
 # ----------------------------------------------------------------------
 
 AMA1 = (ROOT / 'tests' / 'cases' / 'sizing' / 'ama1_widths.cdl').read_text()
-AMA1_WIDTHS = {'sn': '0.60', 'sp': '1.00', 'inn': '0.60', 'inp': '1.00'}
+AMA1_WIDTHS = {'sn': '0.60', 'sp': '1.00', 'con': '0.60', 'cop': '1.00',
+               'son': '0.44', 'sop': '0.86'}
 
 
 def ama1_cell(tmp_path, **widths):
@@ -222,8 +223,9 @@ def ama1_cell(tmp_path, **widths):
 @pytest.mark.parametrize('widths', [
     {},
     {'sp': '0.64'},
-    {'inp': '0.44'},
-    {'sn': '0.44', 'inn': '0.44'},
+    {'cop': '0.44', 'sop': '0.44'},
+    {'sn': '0.44', 'con': '0.44'},
+    {'sop': '1.00', 'son': '0.60'},
 ])
 def test_ama1_widths_at_the_segment_limits_pass(tmp_path, widths):
     ama1_cell(tmp_path, **widths)
@@ -232,90 +234,69 @@ def test_ama1_widths_at_the_segment_limits_pass(tmp_path, widths):
 @pytest.mark.parametrize('widths', [
     {'sp': '0.62'},
     {'sp': '1.02'},
-    {'inp': '0.42'},
-    {'inp': '1.02'},
+    {'cop': '0.42'},
+    {'cop': '1.02'},
+    {'sop': '1.02'},
     {'sn': '0.62'},
-    {'inn': '0.42'},
+    {'con': '0.42'},
+    {'son': '0.62'},
 ])
 def test_ama1_width_past_a_segment_limit_fails(tmp_path, widths):
     with pytest.raises(size.SizingError, match='outside'):
         ama1_cell(tmp_path, **widths)
 
 
+def test_ama1_s_inverters_share_one_width(tmp_path):
+    text = AMA1.format(**AMA1_WIDTHS).replace('MN6 S sn VSS VSS sg13_lv_nmos m=1 w=0.44u',
+                                              'MN6 S sn VSS VSS sg13_lv_nmos m=1 w=0.46u')
+    path = tmp_path / 'bo_fa_ama1_1.cdl'
+    path.write_text(text)
+    cell = size.parse_cdl(path)
+    cell.update(size.CELLS['bo_fa_ama1_1'])
+    with pytest.raises(size.SizingError, match='differ'):
+        size.check_widths(cell, cell['stacks'])
+
+
 def test_candidates_keep_to_the_segment_limits():
     ama1 = size.CELLS['bo_fa_ama1_1']
     assert size.candidate_widths(ama1, 'stage_p', 'p', 1.00) == [0.64, 0.66, 0.72, 0.86, 1.00]
-    assert size.candidate_widths(ama1, 'inv_p', 'p', 0.80) == [0.44, 0.58, 0.66, 0.72, 0.80,
-                                                               0.86, 1.00]
+    assert size.candidate_widths(ama1, 'co_inv_p', 'p', 0.80) == [0.44, 0.58, 0.66, 0.72, 0.80,
+                                                                  0.86, 1.00]
+    assert size.candidate_widths(ama1, 's_inv_p', 'p', 0.86) == [0.44, 0.58, 0.66, 0.72, 0.86,
+                                                                 1.00]
     fa = size.CELLS['bo_fa_1']
     assert size.candidate_widths(fa, 'carry_p', 'p', 0.86) == [0.44, 0.58, 0.66, 0.72, 0.86]
     assert size.candidate_widths(fa, 'carry_n', 'n', 0.54) == [0.44, 0.46, 0.50, 0.54, 0.60]
 
 
-def forms(inner_s, inner_co, buffered_s, buffered_co):
-    return {'inner': {'s': (inner_s, 1.0), 'co': (inner_co, 1.0)},
-            'buffered': {'s': (buffered_s, 1.0), 'co': (buffered_co, 1.0)}}
+def test_ama1_output_segments_time_their_own_output():
+    stacks = size.CELLS['bo_fa_ama1_1']['stacks']
+    for stack, output in (('co_inv_n', 'co'), ('co_inv_p', 'co'),
+                          ('s_inv_n', 's'), ('s_inv_p', 's')):
+        assert {arc[3] for arc in stacks[stack][1]} == {output}
+    for stack in ('stage_n', 'stage_p'):
+        assert {arc[3] for arc in stacks[stack][1]} == {'s', 'co'}
 
 
-BOTH_FIT = {'inner': 7, 'buffered': 7}
+def test_ama1_inverter_arcs_move_their_output_the_right_way():
+    cell = dict(size.CELLS['bo_fa_ama1_1'], inputs=['A', 'B', 'CI'])
+    stacks = cell['stacks']
+    assert {size.arc_states(cell, arc)[1] for arc in stacks['co_inv_n'][1]} == {'fall'}
+    assert {size.arc_states(cell, arc)[1] for arc in stacks['co_inv_p'][1]} == {'rise'}
 
 
-def test_form_keeps_the_inner_node_within_the_knee():
-    assert size.choose_form(forms(100.0, 104.9, 80.0, 100.0), BOTH_FIT, 7) == 'inner'
-    assert size.choose_form(forms(104.9, 100.0, 100.0, 80.0), BOTH_FIT, 7) == 'inner'
-
-
-def test_form_takes_the_inverter_just_past_the_knee():
-    assert size.choose_form(forms(100.0, 105.1, 80.0, 100.0), BOTH_FIT, 7) == 'buffered'
-    assert size.choose_form(forms(105.1, 100.0, 100.0, 80.0), BOTH_FIT, 7) == 'buffered'
-
-
-def test_form_past_the_site_limit_is_not_taken():
-    sites = {'inner': 7, 'buffered': 8}
-    assert size.choose_form(forms(100.0, 200.0, 80.0, 100.0), sites, 7) == 'inner'
-    assert size.choose_form(forms(100.0, 200.0, 80.0, 100.0), sites, 8) == 'buffered'
-
-
-def test_form_fails_when_none_fits():
-    with pytest.raises(size.SizingError, match='no form'):
-        size.choose_form(forms(100.0, 100.0, 100.0, 100.0), {'inner': 7, 'buffered': 8}, 6)
-
-
-def test_form_fails_on_a_missing_form():
-    with pytest.raises(size.SizingError):
-        size.choose_form({'inner': forms(1, 1, 1, 1)['inner']}, BOTH_FIT, 7)
-    with pytest.raises(size.SizingError):
-        size.choose_form(forms(1, 1, 1, 1), {'inner': 7}, 7)
-
-
-def test_form_figures_take_the_worst_delay_and_weakest_drive():
-    arcs = [(0, 'rise', (0, 0, 1), 's'), (1, 'rise', (0, 0, 0), 's')]
-    step = size.LOAD - size.LIGHT_LOAD
-    light = [50e-12, 40e-12]
-    heavy = [50e-12 + 2e3 * step, 40e-12 + 5e3 * step]
-    figures = size.form_figures(None, arcs, light, heavy)
-    assert figures['s'][0] == max(heavy)
-    assert figures['s'][1] == pytest.approx(5e3)
-    figures = size.form_figures(None, arcs[::-1], light[::-1], heavy[::-1])
-    assert figures['s'][0] == max(heavy)
-    assert figures['s'][1] == pytest.approx(5e3)
-
-
-def test_form_figures_fail_when_delay_does_not_grow():
-    arcs = [(0, 'rise', (0, 0, 1), 's')]
-    with pytest.raises(size.SizingError, match='does not grow'):
-        size.form_figures(None, arcs, [60e-12], [60e-12])
-
-
-def test_buffered_form_moves_s_to_its_own_inverter(tmp_path):
-    cell = ama1_cell(tmp_path)
+# The two S inverters leak in every state, and no width of the sweep
+# keeps six of eight states below the kit pair.
+@pytest.mark.xfail(strict=True, reason='plan:miss:ama1_standby_kit_pair')
+def test_ama1_standby_count_against_the_kit_pair(tmp_path):
+    cell = size.load_cell('bo_fa_ama1_1')
     widths = size.stack_widths(cell, cell['stacks'])
-    lines = size.buffered(cell, widths, 'ama1_buffered').splitlines()
-    devices = [line.split() for line in lines[1:-1]]
-    assert len(devices) == 10
-    assert [d[0] for d in devices if 'S' in d[1:5]] == ['XMN5', 'XMP5']
-    assert all(d[2] == 'CO' for d in devices if d[0] in ('XMN5', 'XMP5'))
-    assert sum(1 for d in devices if 'y' in d[1:5]) == 5
+    reference, text = size.reference_of(cell)
+    subckts = [('bo_fa_ama1_1', size.subckt(cell, cell['stacks'], widths, 'bo_fa_ama1_1')),
+               (reference, text)]
+    for corner in size.CORNERS:
+        table = size.leakage(tmp_path / corner, 'leak', cell, subckts, corner)
+        assert size.states_below(table['bo_fa_ama1_1'], table[reference]) >= size.STATES_NEEDED
 
 
 def ama1_model_rows():
@@ -473,3 +454,21 @@ def test_unknown_standby_reference_fails():
     with pytest.raises(size.SizingError, match='no standby reference nokit_ha'):
         size.reference_of({'name': 'bo_ha_1', 'reference': 'nokit_ha'})
     assert size.reference_of({'name': 'bo_fa_1'})[0] == 'kit_fa'
+
+
+def test_ama1_keeps_the_standby_count_of_the_specification():
+    ama1 = size.CELLS['bo_fa_ama1_1']
+    assert ama1.get('states_needed', size.STATES_NEEDED) == 6
+    assert ama1['standby_bounds_sweep'] is False
+
+
+def test_ama1_smallest_widths_still_miss_the_standby_count(tmp_path):
+    cell = size.load_cell('bo_fa_ama1_1')
+    smallest = {stack: size.width_limits(cell, stack, cell['devices'][members[0]]['kind'])[0]
+                for stack, (members, _) in cell['stacks'].items()}
+    assert smallest['stage_p'] == 0.64 and smallest['s_inv_n'] == 0.44
+    reference, text = size.reference_of(cell)
+    subckts = [('smallest', size.subckt(cell, cell['stacks'], smallest, 'smallest')),
+               (reference, text)]
+    table = size.leakage(tmp_path, 'leak', cell, subckts, 'typ')
+    assert size.states_below(table['smallest'], table[reference]) == 5

@@ -32,7 +32,7 @@ from size import SizingError  # noqa: E402
 
 KIT        = 'ihp-sg13g2'
 TABLE_LOAD = size.LOAD
-LIGHT_LOAD = size.LIGHT_LOAD
+LIGHT_LOAD = 0.001e-12
 HEAVY_LOAD = 0.18e-12
 LIMIT      = 0.05
 MAX_JOBS   = 3

@@ -197,11 +197,15 @@ STATES = [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]
 # bo_fa_ama1_1
 # ----------------------------------------------------------------------
 
-# S is the stage's own node, so every stage arc ends at S and, through
-# the CO inverter, at CO.
+# The stage node cn drives the CO inverter and the first S inverter, so
+# every stage arc ends at both outputs.
 def both_outputs(arcs):
     return [(index, edge, static, output)
             for index, edge, static in arcs for output in ('s', 'co')]
+
+
+def to_output(arcs, output):
+    return [(index, edge, static, output) for index, edge, static in arcs]
 
 
 AMA1_PULL_DOWN = [(1, 'rise', (0, 0, 0)), (1, 'rise', (1, 0, 0)), (1, 'rise', (0, 0, 1)),
@@ -209,16 +213,18 @@ AMA1_PULL_DOWN = [(1, 'rise', (0, 0, 0)), (1, 'rise', (1, 0, 0)), (1, 'rise', (0
 AMA1_PULL_UP   = [(1, 'fall', (0, 1, 0)), (1, 'fall', (1, 1, 0)), (1, 'fall', (0, 1, 1)),
                   (0, 'fall', (1, 0, 1)), (2, 'fall', (1, 0, 1))]
 AMA1_STACKS = {
-    'stage_n': (['MN1', 'MN2', 'MN3'], both_outputs(AMA1_PULL_DOWN)),
-    'stage_p': (['MP1', 'MP2', 'MP3'], both_outputs(AMA1_PULL_UP)),
-    'inv_n':   (['MN4'], both_outputs(AMA1_PULL_DOWN + AMA1_PULL_UP)),
-    'inv_p':   (['MP4'], both_outputs(AMA1_PULL_DOWN + AMA1_PULL_UP)),
+    'stage_n':  (['MN1', 'MN2', 'MN3'], both_outputs(AMA1_PULL_DOWN)),
+    'stage_p':  (['MP1', 'MP2', 'MP3'], both_outputs(AMA1_PULL_UP)),
+    'co_inv_n': (['MN4'], to_output(AMA1_PULL_UP, 'co')),
+    'co_inv_p': (['MP4'], to_output(AMA1_PULL_DOWN, 'co')),
+    's_inv_n':  (['MN5', 'MN6'], to_output(AMA1_PULL_DOWN + AMA1_PULL_UP, 's')),
+    's_inv_p':  (['MP5', 'MP6'], to_output(AMA1_PULL_DOWN + AMA1_PULL_UP, 's')),
 }
 
 # The p1 join passes under the VDD cut between its two visits, which
 # holds the stage PMOS at 0.64 um or more. pSD.i holds every PMOS at
-# 1.00 um or less, and no other wire of the cell comes nearer.
-AMA1_LIMITS = {'stage_p': (0.64, 1.00), 'inv_p': (0.44, 1.00)}
+# 1.00 um or less, and no gate contact of the cell comes nearer.
+AMA1_LIMITS = {'stage_p': (0.64, 1.00), 'co_inv_p': (0.44, 1.00), 's_inv_p': (0.44, 1.00)}
 
 # Kit equivalent for the standby comparison
 KIT_AMA1 = """.subckt kit_ama1 CO S A B CI VDD VSS
@@ -232,16 +238,17 @@ def ama1(a, b, c):
     return {'s': 1 - carry, 'co': carry}
 
 
+# The two S inverters leak in every state, so the cell leaks more than
+# the kit pair in three of eight states at typ even with every segment
+# at its smallest width. No candidate keeps the count, so it does not
+# bound the sweep, and the run still fails on it.
 CELLS['bo_fa_ama1_1'] = {
     'stacks': AMA1_STACKS,
     'logic': ama1,
     'standby': True,
     'reference': 'kit_ama1',
+    'standby_bounds_sweep': False,
     'stack_limits': AMA1_LIMITS,
-    # S from an inverter on CO adds a fifth gate column, and the PMOS
-    # row still needs its break, so that form takes 8 sites.
-    'sites': 7,
-    'form_sites': {'inner': 7, 'buffered': 8},
 }
 
 
@@ -684,7 +691,10 @@ def sweep(folder, cell, kit_leak, timing, base_below):
     for stack, widths, timed_names, names in plan:
         rows = [{'width': width, 'delay': worst_of(per_arc[timed_name]), 'below': below[name]}
                 for width, timed_name, name in zip(widths, timed_names, names)]
-        picks[stack] = choose(rows, base[stack], cell.get('states_needed', STATES_NEEDED))
+        needed = cell.get('states_needed', STATES_NEEDED)
+        if not cell.get('standby_bounds_sweep', True):
+            needed = 0
+        picks[stack] = choose(rows, base[stack], needed)
         report.append((stack, rows, picks[stack]))
     return picks, report
 
@@ -712,90 +722,6 @@ def final(folder, cell, kit_leak):
             kit[corner] = table[reference]
             below[corner] = states_below(table[cell['name']], table[reference], count)
     return timing, leak, below, kit
-
-
-# ----------------------------------------------------------------------
-# S from the inner node or through an inverter
-# ----------------------------------------------------------------------
-
-# Drive is the growth of an arc's delay from the light to the table
-# load, in ohms, and the weakest arc of an output gives its drive.
-LIGHT_LOAD = 1e-15
-FORMS = ('inner', 'buffered')
-
-
-def buffered(cell, widths, name):
-    """The cell with S taken from a second inverter on CO, as wide as the first."""
-    text = subckt(cell, cell['stacks'], widths, name).splitlines()
-    lines = [text[0]]
-    for line in text[1:-1]:
-        words = line.split()
-        words[1:5] = ['y' if net == 'S' else net for net in words[1:5]]
-        lines.append(' '.join(words))
-    for device, model, supply, stack in (('XMN5', 'sg13_lv_nmos', 'VSS', 'inv_n'),
-                                         ('XMP5', 'sg13_lv_pmos', 'VDD', 'inv_p')):
-        lines.append(f'{device} S CO {supply} {supply} {model} w={widths[stack]:.2f}u '
-                     f'l={LENGTH:.2f}u ng=1 m=1')
-    lines.append('.ends')
-    return '\n'.join(lines)
-
-
-def form_figures(cell, arcs, light, heavy):
-    """Worst delay (s) and weakest drive (ohm) of each output from per-arc delays."""
-    figures = {}
-    for output in sorted({arc[3] for arc in arcs}):
-        picked = [i for i, arc in enumerate(arcs) if arc[3] == output]
-        worst = worst_of([heavy[i] for i in picked])
-        slopes = [(heavy[i] - light[i]) / (LOAD - LIGHT_LOAD) for i in picked]
-        if any(slope <= 0 for slope in slopes):
-            raise SizingError(f'{output}: delay does not grow with load')
-        figures[output] = (worst, max(slopes))
-    return figures
-
-
-def choose_form(figures, sites, limit):
-    """Form of S among those that fit the site limit.
-
-    S stays on the inner node unless the inverter shortens the worst arc
-    by more than KNEE.
-    """
-    if sorted(figures) != sorted(FORMS) or sorted(sites) != sorted(FORMS):
-        raise SizingError(f'forms {sorted(figures)} and {sorted(sites)} are not {list(FORMS)}')
-    fitting = [form for form in FORMS if sites[form] <= limit]
-    if not fitting:
-        raise SizingError(f'no form of S fits in {limit} sites')
-    if len(fitting) == 1:
-        return fitting[0]
-    worst = {form: max(delay for delay, _ in figures[form].values()) for form in FORMS}
-    if worst['buffered'] * (1 + KNEE) < worst['inner']:
-        return 'buffered'
-    return 'inner'
-
-
-def s_forms(folder, cell):
-    name = cell['name']
-    widths = stack_widths(cell, cell['stacks'])
-    arcs = []
-    for _, group in cell['stacks'].values():
-        arcs += [arc for arc in group if arc not in arcs]
-    subs = [(f'{name}_inner', subckt(cell, cell['stacks'], widths, f'{name}_inner'), arcs),
-            (f'{name}_buffered', buffered(cell, widths, f'{name}_buffered'), arcs)]
-    light = delays(folder, f'{name}_forms_light', cell, subs, load=LIGHT_LOAD)
-    heavy = delays(folder, f'{name}_forms_table', cell, subs)
-    return {form: form_figures(cell, arcs, light[f'{name}_{form}'], heavy[f'{name}_{form}'])
-            for form in FORMS}
-
-
-def print_forms(cell, figures, choice):
-    counts = {'inner': len(cell['devices']), 'buffered': len(cell['devices']) + 2}
-    print(f'{"S form":9s} {"devices":>7s} {"sites":>5s} {"output":6s} {"worst/ps":>9s} '
-          f'{"drive/kohm":>10s}')
-    for form in FORMS:
-        for output, (worst, drive) in sorted(figures[form].items()):
-            print(f'{form:9s} {counts[form]:7d} {cell["form_sites"][form]:5d} {output.upper():6s} '
-                  f'{worst * 1e12:9.1f} {drive / 1e3:10.2f}')
-    print(f'S form {choice} (within {cell["sites"]} sites, inner unless the inverter '
-          f'gains more than {KNEE:.0%})')
 
 
 # ----------------------------------------------------------------------
@@ -932,12 +858,6 @@ def main():
             moved = [s for s in picks if abs(picks[s] - widths[s]) > 1e-9]
             print('sweep picks the CDL widths' if not moved else
                   'sweep moves ' + ' '.join(f'{s}={picks[s]:.2f}' for s in moved))
-
-        if 'form_sites' in cell:
-            forms = s_forms(folder, cell)
-            choice = choose_form(forms, cell['form_sites'], cell['sites'])
-            print_forms(cell, forms, choice)
-            failed |= choice != 'inner'
 
         widths = stack_widths(cell, cell['stacks'])
         print('as written: ' + ' '.join(f'{s}={w:.2f}' for s, w in widths.items()))

@@ -1,12 +1,16 @@
-* ama1_widths.cdl: bo_fa_ama1_1 with {sn} {sp} {inn} {inp} in place of the segment widths (um)
+* ama1_widths.cdl: bo_fa_ama1_1 with {sn} {sp} {con} {cop} {son} {sop} in place of the segment widths (um)
 .SUBCKT bo_fa_ama1_1 CO S A B CI VDD VSS
 *.PININFO A:I B:I CI:I CO:O S:O VDD:B VSS:B
-MN1 S B VSS VSS sg13_lv_nmos m=1 w={sn}u l=130.00n ng=1
-MN2 S A n1 VSS sg13_lv_nmos m=1 w={sn}u l=130.00n ng=1
+MN1 cn B VSS VSS sg13_lv_nmos m=1 w={sn}u l=130.00n ng=1
+MN2 cn A n1 VSS sg13_lv_nmos m=1 w={sn}u l=130.00n ng=1
 MN3 n1 CI VSS VSS sg13_lv_nmos m=1 w={sn}u l=130.00n ng=1
 MP1 p1 A VDD VDD sg13_lv_pmos m=1 w={sp}u l=130.00n ng=1
 MP2 p1 CI VDD VDD sg13_lv_pmos m=1 w={sp}u l=130.00n ng=1
-MP3 S B p1 VDD sg13_lv_pmos m=1 w={sp}u l=130.00n ng=1
-MN4 CO S VSS VSS sg13_lv_nmos m=1 w={inn}u l=130.00n ng=1
-MP4 CO S VDD VDD sg13_lv_pmos m=1 w={inp}u l=130.00n ng=1
+MP3 cn B p1 VDD sg13_lv_pmos m=1 w={sp}u l=130.00n ng=1
+MN4 CO cn VSS VSS sg13_lv_nmos m=1 w={con}u l=130.00n ng=1
+MP4 CO cn VDD VDD sg13_lv_pmos m=1 w={cop}u l=130.00n ng=1
+MN5 sn cn VSS VSS sg13_lv_nmos m=1 w={son}u l=130.00n ng=1
+MP5 sn cn VDD VDD sg13_lv_pmos m=1 w={sop}u l=130.00n ng=1
+MN6 S sn VSS VSS sg13_lv_nmos m=1 w={son}u l=130.00n ng=1
+MP6 S sn VDD VDD sg13_lv_pmos m=1 w={sop}u l=130.00n ng=1
 .ENDS

@@ -13,11 +13,11 @@ The cells of release 1 are listed below with one line of figures each. The width
 | Cell         | Function                                            | Width (sites) | Against  | Area  | Worst arc | Mean leakage | Energy | Datasheet                                       |
 |--------------|-----------------------------------------------------|---------------|----------|-------|-----------|--------------|--------|-------------------------------------------------|
 | bo_fa_1      | full adder, S = A ^ B ^ CI, CO = maj(A, B, CI)      | 18            | kit_fa_c | 0.643 | 0.915     | 0.479        | 0.779  | [bo_fa_1](doc/datasheets/bo_fa_1.rst)           |
-| bo_fa_ama1_1 | approximate full adder AMA1, CO = B + A CI, S = !CO | 7             | kit_ama1 | 0.875 | 1.114     | 0.842        | 0.980  | [bo_fa_ama1_1](doc/datasheets/bo_fa_ama1_1.rst) |
+| bo_fa_ama1_1 | approximate full adder AMA1, CO = B + A CI, S = !CO | 10            | kit_ama1 | 1.250 | 0.633     | 1.346        | 1.117  | [bo_fa_ama1_1](doc/datasheets/bo_fa_ama1_1.rst) |
 | bo_ha_1      | half adder, S = A ^ B, CO = A B                     | 11            | kit_ha   | 0.846 | 1.176     | 0.671        | 0.994  | [bo_ha_1](doc/datasheets/bo_ha_1.rst)           |
 | bo_maj3_1    | majority gate, X = maj(A, B, C)                     | 8             | kit_maj  | 0.615 | 0.892     | 0.442        | 0.820  | [bo_maj3_1](doc/datasheets/bo_maj3_1.rst)       |
 
-Every cell is smaller and leaks less than its kit-gate equivalent. bo_fa_ama1_1 and bo_ha_1 are slower than theirs, and a ripple chain of bo_fa_1 is slower than the kit gates that ABC restructures (Routed blocks, Section 1).
+bo_fa_1, bo_ha_1 and bo_maj3_1 are smaller and leak less than their kit-gate equivalents. bo_fa_ama1_1 is 10 sites wide, 2 more than sg13g2_a21oi_1 with sg13g2_inv_1, and it leaks more and takes more energy per operation than that pair, because each of its outputs is driven by an inverter of its own. Its CO delay therefore holds whatever S drives, as its Liberty tables assume, and its worst arc is shorter than the pair's. bo_ha_1 is slower than its equivalent, and a ripple chain of bo_fa_1 is slower than the kit gates that ABC restructures (Routed blocks, Section 1).
 
 The functions of bo_fa_1 and bo_fa_ama1_1 are derived by program from the published truth tables (A Comparative Analysis of Different Approximate Adders Used for Image Compression and Image Addition, Table 1), and their error figures are recomputed in Error figures of the published approximate adders. Each cell's datasheet gives its figures on one page.
 
@@ -133,8 +133,9 @@ The library is built and tested from the repository root. The make targets are l
 | `make clean`                  | removes build/                                                                                           |
 | `python3 benches/sizing/size.py` | runs the sizing sweep and prints the carry figures of bo_fa_1 and the kit-gate adder (`--carry-only` prints only those) |
 | `python3 benches/sizing/kit_pairs.py` | compares bo_fa_ama1_1, bo_ha_1 and bo_fa_1 with their kit-gate equivalents on extracted netlists at both corners and prints its second methods (`--rst FILE` writes tables) |
+| `python3 benches/sizing/cross_load.py` | times every output of each cell with more than one output, with the other outputs at 0.001 pF and at 0.18 pF, on extracted netlists at both corners, and fails where the two differ by 5 % or more (its built tests run in `make checks`) |
 
-`make layout`, `make liberty` and `make block` can run in parallel with `make -j`. In `make test`, JOBS sets the parallel runs of the layout, characterisation, block, leakage and comparison steps, and BLOCK_CORES (default 2) sets the threads of each ORFS run. `make liberty` simulates again only the runs whose decks or netlists changed. The routing rules checked after each layout run are no Metal2 wider than one track, at least two Via1 places on every signal pin, and LEF cuts equal to the layout's. CI never runs `make views`.
+`make layout`, `make liberty` and `make block` can run in parallel with `make -j`. In `make test`, JOBS sets the parallel runs of the layout, characterisation, block, leakage and comparison steps and of the cross-load bench (at most 3), and BLOCK_CORES (default 2) sets the threads of each ORFS run. `make liberty` simulates again only the runs whose decks or netlists changed. The routing rules checked after each layout run are no Metal2 wider than one track, at least two Via1 places on every signal pin, and LEF cuts equal to the layout's. CI never runs `make views`.
 
 CI calls .ci/run, which installs the Debian and Python packages the project uses, checks for the tools above, prints the pending list (Section 6) and then runs `make test` with JOBS set to the number of cores.
 
@@ -157,9 +158,9 @@ signoff/pending, the pending list, holds a row for every figure that is not met 
 | plan:cell:*                                    | release 2's cells: bo_fa_2 (bo_fa_1 with twice the output drive), bo_fa_ama2_1, bo_fa_ama3_1, bo_fa_inxa3_1, and the exact and approximate 4:2 compressors bo_cmp42_1 and bo_cmp42a_1 |
 | plan:study:vos, plan:model:vos, plan:bench:vos | release 2's voltage-over-scaling study of bo_sub4's two chains, the model that recomputes its error figures, and its CI bench at 1.20, 1.00 and 0.80 V                                |
 | plan:later:*                                   | later work: an 8-bit subtractor, a compressor-based 8x8 partial-product tree, the fast corner and further drive strengths                                                             |
-| plan:miss:*                                    | five listed misses: four cross-checks against the kit's Liberty or hand estimates that fall outside their bounds for a cause not yet shown, and bo_fa_ama1_1's cross-load row         |
+| plan:miss:*                                    | five listed misses: four cross-checks against the kit's Liberty or hand estimates that fall outside their bounds for a cause not yet shown, and one standby count not met          |
 
-The listed misses are given below. Each is held by the test that its row names, which passes while the miss stands and fails once the figure is met, so that the row is then removed. The misses are to be closed by better benches, not kept for good. plan:miss:cross_load_ama1 is a fault of the cell itself and is closed by its redraw, which gives S two inverters of its own (Design review, DR-29).
+The listed misses are given below. Each is held by the test that its row names, which passes while the miss stands and fails once the figure is met, so that the row is then removed. The first four are to be closed by better benches, not kept for good. The last is the cost of giving each of bo_fa_ama1_1's outputs an inverter of its own (Sizing of the adder cells, Section 10.4).
 
 | Row                                   | Cross-check                                                                                      |
 |---------------------------------------|--------------------------------------------------------------------------------------------------|
@@ -167,7 +168,7 @@ The listed misses are given below. Each is held by the test that its row names, 
 | plan:miss:input_capacitance_estimate  | two hand estimates of the cells' input capacitance against their Liberty                         |
 | plan:miss:kit_pairs_nand2_leakage     | the extracted sg13g2_nand2_1's leakage in two states against the kit's Liberty                   |
 | plan:miss:leakage_kit_a21oi_extracted | the leakage check's deck on the extracted sg13g2_a21oi_1 in two states against the kit's Liberty |
-| plan:miss:cross_load_ama1             | bo_fa_ama1_1's CO delay with 0.001 pF and with 0.18 pF on S, against each other                  |
+| plan:miss:ama1_standby_kit_pair       | bo_fa_ama1_1's leakage against sg13g2_a21oi_1 with sg13g2_inv_1, 6 of 8 states below            |
 
 ## 7 Repository layout
 
