@@ -309,5 +309,5 @@ and lef checks pass on this layout.
 
 Every device of a segment has one width, so the output inverters are as
 wide as the stacks they follow. Rail nodes and joined nodes keep one cut
-each, which adds contact resistance that the extracted netlists and the
-Liberty include.
+each. The extracted netlists hold capacitance only, so neither they nor the
+Liberty include that contact resistance.
