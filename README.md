@@ -155,7 +155,8 @@ signoff/pending, the pending list, holds a row for every figure that is not met 
 
 | Rows                                           | Contents                                                                                                                                                                              |
 |------------------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| plan:cell:*                                    | release 2's cells: bo_fa_2 (bo_fa_1 with twice the output drive), bo_fa_ama2_1, bo_fa_ama3_1, bo_fa_inxa3_1, and the exact and approximate 4:2 compressors bo_cmp42_1 and bo_cmp42a_1 |
+| plan:cell:*                                    | release 2's cells: bo_fa_2 and bo_ha_2 (bo_fa_1 and bo_ha_1 with twice the output drive), bo_fa_ama2_1, bo_fa_ama3_1, bo_fa_inxa3_1, and the exact and approximate 4:2 compressors bo_cmp42_1 and bo_cmp42a_1 |
+| plan:block:*                                   | release 2's blocks: a 16-bit adder on the library (add16) and on the kit alone (kitref16), and an 8-tap FIR filter (fir8)                                                          |
 | plan:study:vos, plan:model:vos, plan:bench:vos | release 2's voltage-over-scaling study of bo_sub4's two chains, the model that recomputes its error figures, and its CI bench at 1.20, 1.00 and 0.80 V                                |
 | plan:later:*                                   | later work: an 8-bit subtractor, a compressor-based 8x8 partial-product tree, the fast corner and further drive strengths                                                             |
 | plan:miss:*                                    | five listed misses: four cross-checks against the kit's Liberty or hand estimates that fall outside their bounds for a cause not yet shown, and one standby count not met          |
